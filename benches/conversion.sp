@@ -1,20 +1,27 @@
-conversion: fagim, RF 2.44 GHz at -40 dBm available, LO 2.42 GHz
-.include ../cells/fagim.spice
-VDD vdd 0 {vdd}
-IREF vdd iref 20u
-xdut vdd 0 rfp rfn lop lon ifp ifn iref fagim
-CLP ifp 0 1p
-CLN ifn 0 1p
-VRP rfp_s 0 dc 0 sin(0 4.472m 2.44g)
-VRN rfn_s 0 dc 0 sin(0 -4.472m 2.44g)
-RRP rfp_s rfp 50
-RRN rfn_s rfn 50
-VLP lop_s 0 dc 0 sin(0 0.15 2.42g)
-VLN lon_s 0 dc 0 sin(0 -0.15 2.42g)
-RLP lop_s lop 50
-RLN lon_s lon 50
+conversion: fagim downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz
+* The whole mixer as transistors in the test bed of testbed.inc, with the
+* RF source at -40 dBm available from 2 x 50 Ohm.
+* The transient starts from the converged operating point (LO and RF at
+* zero) and runs 250 ns: the common-mode loop settles with the LO running
+* within the first 150 ns; the figures come from the last 50 ns (1 IF period,
+* 121 LO and 122 RF periods), and fagim.conversion fails the run if the
+* cycle-averaged output common mode or PCM still drift there, or if the
+* operating point came from ngspice's transient fallback.
+.param rf_emf=8.944m
+.include testbed.inc
+.save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm)
++ v(xdut.vocmref) v(xdut.pcm) v(xdut.xcore.csp) v(xdut.xcore.csn) i(vdd)
++ @n.xdut.xcore.xload.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xload.xm9.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xload.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xload.xm10.nsg13_lv_pmos[ids]
 .control
 op
-print v(ifp) v(ifn) v(xdut.pcm) v(xdut.vocm) v(xdut.vocmref) v(xdut.lop) v(xdut.gp) v(xdut.xcore.csp) i(vdd)
+* Saturation voltage of the load PMOS at the operating point, for the margin.
+let vsdsat_fixed = @n.xdut.xcore.xload.xm7.nsg13_lv_pmos[vdss]
+let vsdsat_steered = @n.xdut.xcore.xload.xm9.nsg13_lv_pmos[vdss]
+echo "op: vsdsat_fixed_v $&vsdsat_fixed vsdsat_steered_v $&vsdsat_steered"
+tran 10p 250n 0 10p
+let ifix = @n.xdut.xcore.xload.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xload.xm8.nsg13_lv_pmos[ids]
+let isteer = @n.xdut.xcore.xload.xm9.nsg13_lv_pmos[ids] + @n.xdut.xcore.xload.xm10.nsg13_lv_pmos[ids]
+wrdata conversion.dat v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm) v(xdut.vocmref) v(xdut.pcm) v(xdut.xcore.csp) v(xdut.xcore.csn) ifix isteer
 .endc
 .end
