@@ -7,7 +7,7 @@ conversion: fagim downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz
 * 121 LO and 122 RF periods), and fagim.conversion fails the run if the
 * cycle-averaged output common mode or PCM still drift there, or if the
 * operating point came from ngspice's transient fallback.
-.param rf_emf=8.944m
+.param rf_emf=8.944m rf2_emf=0
 .include testbed.inc
 .save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm)
 + v(xdut.vocmref) v(xdut.pcm) v(xdut.xcore.csp) v(xdut.xcore.csn) i(vdd)

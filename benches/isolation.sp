@@ -4,7 +4,7 @@ isolation: LO-to-IF isolation of fagim, untrimmed, with the RF source quiet
 * runs 250 ns; fagim.isolation takes the 2.42 GHz tone of the differential
 * output over the last 50 ns (121 LO periods), after the same settling and
 * operating-point checks as the conversion bench.
-.param rf_emf=0
+.param rf_emf=0 rf2_emf=0
 .include testbed.inc
 .save v(vdd) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(xdut.pcm)
 .control
