@@ -19,6 +19,10 @@ op
 let vsdsat_fixed = @n.xdut.xcore.xload.xm7.nsg13_lv_pmos[vdss]
 let vsdsat_steered = @n.xdut.xcore.xload.xm9.nsg13_lv_pmos[vdss]
 echo "op: vsdsat_fixed_v $&vsdsat_fixed vsdsat_steered_v $&vsdsat_steered"
+* Quad device current at the balanced LO (the operating point has the LO at
+* zero), for its inversion coefficient.
+let iquad = @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids]
+echo "op: iquad_a $&iquad"
 tran 10p 250n 0 10p
 let ifix = @n.xdut.xcore.xload.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xload.xm8.nsg13_lv_pmos[ids]
 let isteer = @n.xdut.xcore.xload.xm9.nsg13_lv_pmos[ids] + @n.xdut.xcore.xload.xm10.nsg13_lv_pmos[ids]

@@ -12,6 +12,9 @@ from fagim.transient import F_IF, F_LO, F_RF, check_settled, main, logged_value,
 NAMES = ["vdd", "idd", "ifp", "ifn", "rfp", "rfn", "lop", "lon", "vocm", "vocmref", "pcm", "csp", "csn", "ifix", "isteer"]
 QUAD_VDS_MIN = 0.1        # V: least quad V_DS at the LO peak (architecture, operating point)
 PMOS_EXTRA = 0.05         # V: PMOS V_SD above V_SDsat
+# Quad device: W = 75 um, L_eff = 0.2 - 0.059 um; sEKV specific current of
+# SG13G2 nMOS, 708 nA per square (sEKV Design in IHP SG13G2, parameter table).
+QUAD_ISPEC = 708e-9 * 75 / 0.141
 
 
 def measure(folder, log):
@@ -39,6 +42,7 @@ def measure(folder, log):
         "vocm_err_mv": (tones.mean(t, w["vocm"], t0, t1) - tones.mean(t, w["vocmref"], t0, t1)) * 1e3,
         "out_cm_v": tones.mean(t, cm, t0, t1),
         "steered_share": i_steer / (i_fix + i_steer),
+        "quad_ic": logged_value(log, "iquad_a") / QUAD_ISPEC,
         "quad_margin_mv": (float(quad_vds.min()) - QUAD_VDS_MIN) * 1e3,
         "pmos_margin_mv": (float(pmos_vsd.min()) - vsdsat - PMOS_EXTRA) * 1e3,
         "cm_drift_mv": drifts["output common mode"],
