@@ -48,7 +48,7 @@ import sys
 
 import numpy as np
 
-from fagim import frozen, netlist, ngspice, tones
+from fagim import flatten, frozen, ngspice, tones
 
 F_LO = 2.42e9            # Hz, LO
 F_RF = 2.44e9            # Hz, RF tone of the conversion gain
@@ -151,12 +151,12 @@ class Design:
 
     def __init__(self, root, netlist_path):
         self.top_file = os.path.join(root, "cells", "fagim.spice")
-        subckts = netlist.read_subckts([netlist_path, self.top_file])
+        subckts = flatten.read_subckts([netlist_path, self.top_file])
         if "fagim" not in subckts:
             raise BenchError(f"{self.top_file} defines no subcircuit fagim")
-        self.leaves = netlist.flatten(subckts, "fagim", "xdut", self.TOP_NODES)
+        self.leaves = flatten.flatten(subckts, "fagim", "xdut", self.TOP_NODES)
         for leaf in self.leaves:
-            leaf.block = netlist.block_of(leaf, BLOCKS)
+            leaf.block = flatten.block_of(leaf, BLOCKS)
         top = subckts["fagim"]
         port = dict(zip(top.ports, self.TOP_NODES))
 
@@ -209,10 +209,10 @@ class Design:
         for leaf in self.leaves:
             if leaf.kind == "mos":
                 self.sources.append(Source(leaf.path, leaf.block, "mos", leaf.nodes["d"], leaf.nodes["s"],
-                                           netlist.KIT_DEVICES[leaf.model][2]))
+                                           flatten.KIT_DEVICES[leaf.model][2]))
             elif leaf.kind == "res":
                 self.sources.append(Source(leaf.path, leaf.block, "res", leaf.nodes["1"], leaf.nodes["2"],
-                                           netlist.KIT_DEVICES[leaf.model][2]))
+                                           flatten.KIT_DEVICES[leaf.model][2]))
             elif leaf.kind == "r":
                 self.sources.append(Source(leaf.path, leaf.block, "r", leaf.nodes["p"], leaf.nodes["n"], None))
         for name, a, b, block in (("rrp", "rfp_s", "rfp", "source"), ("rrn", "rfn_s", "rfn", "source"),
@@ -1039,7 +1039,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, netlist.NetlistError, ngspice.SimulationError, frozen.EstimateError,
+    except (BenchError, flatten.NetlistError, ngspice.SimulationError, frozen.EstimateError,
             tones.WaveformError) as err:
         print(f"noise bench: FAIL: {err}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,8 @@
-"""Tests of fagim.netlist and of the noise bench's reading of the mixer's netlist."""
+"""Tests of fagim.flatten and of the noise bench's reading of the mixer's flatten."""
 import os
 import unittest
 
-from fagim import netlist, noise
+from fagim import flatten, noise
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,8 +14,8 @@ def case(name):
 
 class Flatten(unittest.TestCase):
     def setUp(self):
-        subckts = netlist.read_subckts([case("small.spice")])
-        self.leaves = netlist.flatten(subckts, "top", "xdut", ["vdd", "0", "in", "out"])
+        subckts = flatten.read_subckts([case("small.spice")])
+        self.leaves = flatten.flatten(subckts, "top", "xdut", ["vdd", "0", "in", "out"])
         self.by_path = {leaf.path: leaf for leaf in self.leaves}
 
     def test_names_as_ngspice_flattens_them(self):
@@ -42,11 +42,11 @@ class Flatten(unittest.TestCase):
         self.assertEqual(self.by_path["xdut.xb.xr1"].cells, ["top", "stage"])
         self.assertEqual(self.by_path["c.xdut.cw"].cells, ["top"])
         blocks = {"stage": lambda leaf: "r" if leaf.kind == "res" else "s", "top": "t"}
-        self.assertEqual(netlist.block_of(self.by_path["xdut.xa.xr1"], blocks), "r")
-        self.assertEqual(netlist.block_of(self.by_path["xdut.xa.xm1"], blocks), "s")
-        self.assertEqual(netlist.block_of(self.by_path["c.xdut.cw"], blocks), "t")
-        with self.assertRaisesRegex(netlist.NetlistError, "no known block"):
-            netlist.block_of(self.by_path["c.xdut.cw"], {"stage": "s"})
+        self.assertEqual(flatten.block_of(self.by_path["xdut.xa.xr1"], blocks), "r")
+        self.assertEqual(flatten.block_of(self.by_path["xdut.xa.xm1"], blocks), "s")
+        self.assertEqual(flatten.block_of(self.by_path["c.xdut.cw"], blocks), "t")
+        with self.assertRaisesRegex(flatten.NetlistError, "no known block"):
+            flatten.block_of(self.by_path["c.xdut.cw"], {"stage": "s"})
 
     def test_count(self):
         self.assertEqual(len(self.leaves), 2 * 4 + 1)
@@ -54,30 +54,30 @@ class Flatten(unittest.TestCase):
 
 class Garbled(unittest.TestCase):
     def test_missing_file(self):
-        with self.assertRaisesRegex(netlist.NetlistError, "cannot read netlist"):
-            netlist.read_subckts([case("absent.spice")])
+        with self.assertRaisesRegex(flatten.NetlistError, "cannot read netlist"):
+            flatten.read_subckts([case("absent.spice")])
 
     def test_missing_ends(self):
-        with self.assertRaisesRegex(netlist.NetlistError, "no .ends"):
-            netlist.read_subckts([case("no_ends.spice")])
+        with self.assertRaisesRegex(flatten.NetlistError, "no .ends"):
+            flatten.read_subckts([case("no_ends.spice")])
 
     def test_unknown_subcircuit(self):
-        subckts = netlist.read_subckts([case("unknown_cell.spice")])
-        with self.assertRaisesRegex(netlist.NetlistError, "missing_stage.*not defined"):
-            netlist.flatten(subckts, "top", "xdut", ["vdd", "0", "in", "out"])
+        subckts = flatten.read_subckts([case("unknown_cell.spice")])
+        with self.assertRaisesRegex(flatten.NetlistError, "missing_stage.*not defined"):
+            flatten.flatten(subckts, "top", "xdut", ["vdd", "0", "in", "out"])
 
     def test_wrong_port_count(self):
-        subckts = netlist.read_subckts([case("bad_ports.spice")])
-        with self.assertRaisesRegex(netlist.NetlistError, "3 nodes, expected 4"):
-            netlist.flatten(subckts, "top", "xdut", ["vdd", "0", "in", "out"])
+        subckts = flatten.read_subckts([case("bad_ports.spice")])
+        with self.assertRaisesRegex(flatten.NetlistError, "3 nodes, expected 4"):
+            flatten.flatten(subckts, "top", "xdut", ["vdd", "0", "in", "out"])
 
     def test_element_the_estimate_cannot_read(self):
-        with self.assertRaisesRegex(netlist.NetlistError, "element e1 .* reads only kit devices"):
-            netlist.read_subckts([case("foreign_element.spice")])
+        with self.assertRaisesRegex(flatten.NetlistError, "element e1 .* reads only kit devices"):
+            flatten.read_subckts([case("foreign_element.spice")])
 
     def test_defined_twice(self):
-        with self.assertRaisesRegex(netlist.NetlistError, "defined twice"):
-            netlist.read_subckts([case("small_leaf.spice"), case("small_leaf.spice")])
+        with self.assertRaisesRegex(flatten.NetlistError, "defined twice"):
+            flatten.read_subckts([case("small_leaf.spice"), case("small_leaf.spice")])
 
 
 class MixerDesign(unittest.TestCase):
