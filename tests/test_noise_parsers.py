@@ -7,7 +7,7 @@ import unittest
 
 import numpy as np
 
-from fagim import netlist, ngspice, noise
+from fagim import flatten, ngspice, noise
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
 
@@ -19,10 +19,10 @@ def case(name):
 def fake_design():
     """One kit MOS ahead of the switches, a capacitor with its series
     resistor, and the signal source's resistor, as in noise_*.raw."""
-    m1 = netlist.Leaf("mos", "xdut.xm1", {"d": "xdut.cs", "g": "xdut.g", "s": "0", "b": "0"}, ["fagim", "gm"],
+    m1 = flatten.Leaf("mos", "xdut.xm1", {"d": "xdut.cs", "g": "xdut.g", "s": "0", "b": "0"}, ["fagim", "gm"],
                       "sg13_lv_nmos")
     m1.block = "gm"
-    c1 = netlist.Leaf("cap", "xdut.xc1", {"plus": "rfp", "minus": "xdut.g"}, ["fagim", "rf_input"], "cap_cmim")
+    c1 = flatten.Leaf("cap", "xdut.xc1", {"plus": "rfp", "minus": "xdut.g"}, ["fagim", "rf_input"], "cap_cmim")
     c1.block = "rf_input"
     sources = [noise.Source("xdut.xm1", "gm", "mos", "xdut.cs", "0", "nsg13_lv_nmos"),
                noise.Source("rrp", "source", "r", "rfp_s", "rfp", None)]
