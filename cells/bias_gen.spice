@@ -1,31 +1,81 @@
 * bias_gen: mirrors the bench reference current IREF (20 uA into IREF) and
 * sets the gate and LO common modes and the load biases through replicas.
+* Every branch is fed by a mirror of IREF: no self-biased loop, so no
+* start-up circuit. The kit's NMOS at L = 1u carry ~10 % more at V_DS 0.7 V
+* than at 0.4 V, so the IREF mirror uses L = 4u (within 2 % from 0.25 to
+* 0.7 V) and the VBN diode sits at the LO tail's V_DS. PMOS fingers are at
+* most 8u: the kit's model gives one 32u finger about the V_SG of an 8u one.
+* Supply current 147 uA at tt, 141-153 uA over the corners (.op; IREF's own
+* 20 uA not counted).
 .subckt bias_gen VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF
-* IREF diode: W = 4u, L = 1u (the unit NMOS of every mirror here).
-XM0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-* NMOS copy of IREF (1:1) into the PMOS diode PB.
-XM1 PB IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-* VBN diode, fed from PB: a second NMOS diode, so that the long VBN line to
-* the tails hangs on a node of its own and not on the IREF pin.
-XM10 VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XM11 VBN PB VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-* NMOS copies (1:1) that sink 20 uA from the VBP replica and the VOCMREF
-* resistor.
-XM2 VBP VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XM3 VOCMREF VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-* PMOS diode and copies (1:1) that source 20 uA into the M1 and LO-pair replicas.
-XM4 PB PB VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-XM5 VGCM PB VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-XM6 VLOCM PB VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-* M1 replica: 1/37.4 of M1 (W = 1.07u, L = 0.13u) at 20 uA -> 0.75 mA in M1.
-XM7 VGCM VGCM VSS VSS sg13_lv_nmos w=1.07u l=0.13u ng=1
-* Fixed-load replica: 1/28.1 of a fixed load PMOS (W = 6.83u, L = 1u) at
-* 20 uA -> 0.5625 mA = 75 % of 0.75 mA in each fixed load.
-XM8 VBP VBP VDD VDD sg13_lv_pmos w=6.83u l=1u ng=1
-* LO-pair replica: 1/45 of a buffer pair device (W = 0.44u, L = 0.13u) at
-* 20 uA (= 0.9 mA / 45), over 10 kOhm (0.2 V) for the tail's headroom.
-XM9 VLOCM VLOCM NL VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
-XR1 NL VSS VSS rppd w=0.5u l=19u b=0
-* VOCMREF: VDD - 20 uA * 22 kOhm = VDD - 0.44 V, mid-window at tt.
-XR2 VDD VOCMREF VSS rppd w=0.5u l=42u b=0
+*
+* Reference. IREF diode W = 4u, L = 4u (V_GS ~ 0.55 V); its copies match it
+* within 2 % from V_DS 0.25 to 0.7 V.
+XM0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+* 20 uA into the PMOS diode PB.
+XM1 PB IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+* PB diode: W = 64u (8 fingers of 8u), L = 1u, IC ~ 1.3 at 20 uA, so that
+* its copies saturate at V_SD ~ 0.12 V (the VLOCM source has 0.11-0.14 V at
+* the slow corners at 1.08 V).
+XM4 PB PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
+*
+* VBN: 20 uA into a diode of the 4u x 1u unit that the LO tail (90 fingers)
+* and the CMFB tail (1 finger) copy. 60u, not 64u: its V_SD (0.78 V at tt)
+* is 0.37 V above the PB diode's, which adds ~6 %; 60u gives 19.9 uA and a
+* 1.79 mA tail at tt.
+XM11 VBN PB VDD VDD sg13_lv_pmos w=60u l=1u ng=8
+* RS = 6.2 kOhm at 20 uA puts the diode's drain 0.125 V under its gate, at
+* ~0.29 V: the LO tail's V_DS, so that the 90:1 ratio holds at L = 1u.
+XRS VBN D10 VSS rppd w=0.5u l=12u b=0
+XM10 D10 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+*
+* LO common-mode replica VL and VOCMREF: one string at 20 uA.
+* RA = 15.6 kOhm = 36.4 R_L at 1/45 of I_T/2: VL = VDD - 0.81 I_T*R_L/2
+* = VDD - 0.31 V, the quad gate CM plus 0.07 V. The 0.07 V is the rise of
+* the mean common-source voltage that the running LO adds (0.057-0.078 V
+* over the corners in conversion runs), so that the M1 replica below sits
+* at M1's mean V_DS. rppd like R_L, so VL follows R_L over the corners.
+XRA VDD VL VSS rppd w=0.5u l=30.5u b=0
+* RB = 6.5 kOhm: VOCMREF = VDD - 0.45 V at tt, mid-window. The window's
+* lower edge follows the gate CM (R_L*I_T) and its upper edge VDD: over the
+* corners and ff/85 C/1.08 V, conversion runs put VOCMREF 2-30 mV under the
+* middle of the window (2 mV where the window is narrowest, 87 mV).
+XRB VL VOCMREF VSS rppd w=0.5u l=12.5u b=0
+XM3 VOCMREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+*
+* VGCM: a replica of the M1 + quad stack, at 40 uA (1/18.9 of one side).
+* M5 (2 x PB, 16 fingers of 8u) feeds 40 uA into VGCM, the top of the stack
+* and the gate of the M1 replica M7 (a cascoded diode). It needs no
+* compensation: an .ac of the VGCM node's impedance falls monotonically from
+* 2.2 kOhm at 1 MHz, with no peak up to 20 GHz (tt, ff_cold, ss_cold).
+XM5 VGCM PB VDD VDD sg13_lv_pmos w=128u l=1u ng=16
+* MQ: one 7.5u x 0.2u quad finger (5.3 uA/um, the quad's 5 uA/um at the
+* crossing), gate at VL: holds M7's drain at M1's mean V_DS. Where the fast
+* corners leave MQ in triode (VL - V_GS,q above VGCM), M7 sits at
+* V_DS ~ V_GS, where M1 then sits too (0.51 V at ff_cold).
+XMQ VGCM VL CSR VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+* M7: the M1 replica, one finger W = 2.65u, L = 0.13u. A 2.65u finger
+* carries ~15 % less per um than M1's 5u fingers (85 % at tt, 79-89 % over
+* the corners for 2.5u), so 40 uA / 2.65u = 15.1 uA/um here gives M1 its
+* 18.75 uA/um: 0.757 mA per side with the LO running at tt, 0.727-0.803 mA
+* over the corners and ff/85 C/1.08 V (conversion runs).
+XM7 CSR VGCM VSS VSS sg13_lv_nmos w=2.65u l=0.13u ng=1
+*
+* VBP: M8 is one 8u x 1u finger of the fixed load (24 such fingers a side)
+* at 24 uA: 24 x 24 uA = 0.57 mA, 75 % of M1's 0.75 mA. The fixed load sits
+* at V_SD ~ 0.45 V against the replica's 0.62 V and carries slightly less:
+* steered share 0.25 at tt, 0.24-0.27 over the corners (conversion runs).
+XM8 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+* M2: 24 uA = 1.17 x IREF (W = 4.69u, L = 4u).
+XM2 VBP IREF VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
+*
+* VLOCM: a replica of one buffer pair device over a resistor.
+* M6 (PB copy) feeds 20 uA into M9, 1/45 of a 40u pair device (W = 0.89u,
+* L = 0.13u, 22.5 uA/um as the pair at the crossing), over R1 = 12.8 kOhm
+* (NL ~ 0.26 V, with the pair's body effect). The narrow replica reads
+* 32-41 mV above the pair, so the LO tail gets V_DS = 0.26-0.29 V, 46-116 mV
+* above its V_DSsat over the corners (most at the cold ones).
+XM6 VLOCM PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
+XM9 VLOCM VLOCM NL VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
+XR1 NL VSS VSS rppd w=0.5u l=25u b=0
 .ends bias_gen

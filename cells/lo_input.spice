@@ -2,11 +2,17 @@
 * the gate bias from VLOCM through resistors. A cell of its own so that
 * frozen-phase decks can drive the pair gates (LPG, LNG) at DC.
 .subckt lo_input LOP_IN LON_IN LPG LNG VLOCM VSS
-* Coupling: cap_cmim 18u x 18u = 0.49 pF against ~0.04 pF at each pair
-* gate: > 90 % of the LO reaches the gates at 2.42 GHz.
-XC1 LOP_IN LPG cap_cmim w=18u l=18u
-XC2 LON_IN LNG cap_cmim w=18u l=18u
-* Bias: rppd 10 kOhm (w = 0.5u, l = 19u): >> |Z| of the gate node at 2.42 GHz.
+* Coupling: cap_cmim 26u x 26u = 1.0 pF against ~0.09 pF at each pair gate
+* (C_gs of the 40 um pair plus its Miller part): .ac at the tt operating
+* point gives 0.91 of the source EMF across LPG-LNG at 2.42 GHz (0.85 with
+* 0.49 pF). The MINUS (bottom) plate faces the pin, whose 50 Ohm source
+* swamps its parasitic; the gate node sees the top plate.
+XC1 LPG LOP_IN cap_cmim w=26u l=26u
+XC2 LNG LON_IN cap_cmim w=26u l=26u
+* Bias: rppd 10 kOhm (w = 0.5u, l = 19u; 8.8-10.9 kOhm over the corners):
+* >> the ~0.7 kOhm of the gate node at 2.42 GHz, and with 1.0 pF a corner
+* at 16 MHz, far below the LO. Each side's noise reaches the pair as LO
+* noise, which the double-balanced quad cancels.
 XR1 LPG VLOCM VSS rppd w=0.5u l=19u b=0
 XR2 LNG VLOCM VSS rppd w=0.5u l=19u b=0
 .ends lo_input

@@ -1,0 +1,17 @@
+# LO-to-IF isolation 38.6 dB at tt, under the 40 dB aim
+
+**Shown by:** `signoff sim signoff/mixer.toml isolation --corner tt -j 2`:
+worst of 10 samples 38.61 dB (sample 6; limit 35). ss_hot 40.2, ff_cold 37.6,
+ss_cold 38.4 dB, sample 6 the worst at each.
+
+**Cause:** M1/M2 mismatch in the frozen core. Sample 6 rerun with mismatch
+switched off (mm_ok = 0) in `lo_input`, `lo_buffer` and `bias_gen`, the last
+blocks instantiated: 39.29 dB, 0.7 dB from the LO path (the leak moved by 8 %,
+so the core's draws were kept). With M1/M2 alone switched off: 78 dB (the later instances then draw
+other values). The kit draws a 2 nm sigma of channel length for each instance
+whatever its area, about 3 % of M1's current at a 71 nm effective length, and
+(4/pi) x that DC difference into the output capacitance is the leak.
+
+**Fix:** none in the LO path, which is balanced (its mismatch costs 0.7 dB).
+The core (frozen) would need M1/M2 as several interleaved instances (each with
+its own draw, as the extracted fingers may come out), or a longer L.
