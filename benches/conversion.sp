@@ -23,6 +23,8 @@ echo "op: vsdsat_fixed_v $&vsdsat_fixed vsdsat_steered_v $&vsdsat_steered"
 * zero), for its inversion coefficient.
 let iquad = @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids]
 echo "op: iquad_a $&iquad"
+let im1 = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]
+echo "op: im1_a $&im1"
 tran 10p 250n 0 10p
 let ifix = @n.xdut.xcore.xload.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xload.xm8.nsg13_lv_pmos[ids]
 let isteer = @n.xdut.xcore.xload.xm9.nsg13_lv_pmos[ids] + @n.xdut.xcore.xload.xm10.nsg13_lv_pmos[ids]

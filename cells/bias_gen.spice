@@ -54,12 +54,11 @@ XM5 VGCM PB VDD VDD sg13_lv_pmos w=128u l=1u ng=16
 * corners leave MQ in triode (VL - V_GS,q above VGCM), M7 sits at
 * V_DS ~ V_GS, where M1 then sits too (0.51 V at ff_cold).
 XMQ VGCM VL CSR VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
-* M7: the M1 replica, one finger W = 2.65u, L = 0.13u. A 2.65u finger
-* carries ~15 % less per um than M1's 5u fingers (85 % at tt, 79-89 % over
-* the corners for 2.5u), so 40 uA / 2.65u = 15.1 uA/um here gives M1 its
-* 18.75 uA/um: 0.757 mA per side with the LO running at tt, 0.727-0.803 mA
-* over the corners and ff/85 C/1.08 V (conversion runs).
-XM7 CSR VGCM VSS VSS sg13_lv_nmos w=2.65u l=0.13u ng=1
+* M7: the M1 replica, one finger W = 4u, L = 0.2u (M1's L). 40 uA / 4u =
+* 10 uA/um against M1's 12.5 uA/um: the narrow finger carries more per um
+* than M1's 7.5u fingers (3.2u gave 0.955 mA in M1). With 4u, M1 takes
+* 0.744 mA at the operating point at tt (conversion bench, op).
+XM7 CSR VGCM VSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
 *
 * VBP: M8 is one 8u x 1u finger of the fixed load (24 such fingers a side)
 * at 24 uA: 24 x 24 uA = 0.57 mA, 75 % of M1's 0.75 mA. The fixed load sits

@@ -9,9 +9,9 @@ xgm VSS GP GN CSP CSN gm
 xquad CSP CSN LOP LON OUTP OUTN VSS quad
 xload VDD OUTP OUTN VBP PCM VOCM load
 * Row-end dummies: one unit finger at each end of each row.
-* gm row (5 um x 0.13 um fingers)
-XD1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XD2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+* gm row (7.5 um x 0.2 um fingers)
+XD1 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+XD2 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
 * quad row (7.5 um x 0.2 um fingers)
 XD3 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
 XD4 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1

@@ -17,3 +17,9 @@ the LO to 0.43 V and the gain by 0.3 dB at tt (0.4 dB at ff/85 C/1.08 V). More
 M1 current buys about 0.4 dB per 0.1 mA a side (0.73 mA: 12.16 dB, 0.83 mA:
 12.6 dB, 0.95 mA: 12.98 dB, R_L 390 Ohm), against the 5 mW row. Still open:
 the aim needs a higher R_eff or gm1 in the core.
+
+**Fix (in the core):** R_D raised from 2 x 1.35 kOhm to 2 x 1.8 kOhm (R_D
+carries no bias current), and M1/M2 from 40u x 0.13u to 60u x 0.2u with the
+replica M7 in bias_gen at L = 0.2u (gm1 ~ 8.8 mS at 0.744 mA). The same
+bench then gave gain_db 14.39 at tt (13.27 at ss_hot, the least corner), at
+power_mw 4.31.
