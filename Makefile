@@ -33,12 +33,5 @@ twotone:
 	 status=$$?; cat docs/runs/twotone.txt; exit $$status
 
 pending:
-	@echo "== signoff/twotone:
-	@mkdir -p docs/runs
-	@{ echo "# make twotone: $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot"; \
-	   echo "# tree: $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
-	   $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot 2>&1; } > docs/runs/twotone.txt; \
-	 status=$$?; cat docs/runs/twotone.txt; exit $$status
-
-pending: what is not met or not built yet"
+	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending

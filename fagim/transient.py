@@ -64,16 +64,16 @@ def window(t):
     return t1 - WINDOW, t1
 
 
-def check_settled(t, waves):
-    """Fail unless each named wave's average over the last SETTLE_CYCLES LO
+def check_settled(t, waves, cycles=SETTLE_CYCLES):
+    """Fail unless each named wave's average over the last `cycles` LO
     periods is within DRIFT_LIMIT of its average over the periods before.
     Returns the drifts in mV."""
     drifts = {}
     for name, y in waves.items():
-        d = tones.drift(t, y, 1 / F_LO, float(t[-1]), SETTLE_CYCLES)
+        d = tones.drift(t, y, 1 / F_LO, float(t[-1]), cycles)
         drifts[name] = d * 1e3
         if abs(d) > DRIFT_LIMIT:
-            raise BenchError(f"{name} still drifts by {d * 1e3:.2f} mV between the last two {WINDOW * 1e9:.0f} ns windows")
+            raise BenchError(f"{name} still drifts by {d * 1e3:.2f} mV between the last two {cycles / F_LO * 1e9:.0f} ns windows")
     return drifts
 
 

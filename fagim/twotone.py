@@ -9,7 +9,10 @@ from fagim.transient import BenchError, check_settled, main
 
 F_IF1, F_IF2 = 20e6, 25e6          # 2.44 and 2.445 GHz against the 2.42 GHz LO
 F_IM_LOW, F_IM_HIGH = 15e6, 30e6   # 2 f1 - f2 and 2 f2 - f1 at the IF
-WINDOW = 200e-9                    # whole periods of 15, 20, 25 and 30 MHz
+WINDOW = 200e-9                    # whole periods of 15, 20, 25 and 30 MHz,
+                                   # and of the 5 MHz beat of the two tones
+BEAT_CYCLES = 484                  # LO periods in 200 ns: the settling check's
+                                   # averages span whole beats
 LEVELS = {"40": -40.0, "37": -37.0}
 NAMES = ["ifp", "ifn", "rfp", "rfn", "pcm"]
 
@@ -28,7 +31,7 @@ def level(folder, tag):
     t1 = float(t[-1])
     t0 = t1 - WINDOW
     out = w["ifp"] - w["ifn"]
-    check_settled(t, {"output common mode": (w["ifp"] + w["ifn"]) / 2, "PCM": w["pcm"]})
+    check_settled(t, {"output common mode": (w["ifp"] + w["ifn"]) / 2, "PCM": w["pcm"]}, BEAT_CYCLES)
     fund = min(abs(tones.phasor(t, out, f, t0, t1)) for f in (F_IF1, F_IF2))
     im3 = max(abs(tones.phasor(t, out, f, t0, t1)) for f in (F_IM_LOW, F_IM_HIGH))
     return fund, im3
