@@ -40,7 +40,7 @@ import sys
 
 import numpy as np
 
-from fagim import netlist
+from fagim import netlist, tones
 
 TOP = "cells/fagim.spice"
 LO_SWITCHED_V = 0.3        # V: pair-gate difference of the switched case
@@ -127,28 +127,9 @@ def worst(cases):
 def read_ac(path, names):
     """An ngspice wrdata file of complex .ac vectors `names`: (f, {name: complex})."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as err:
-        raise LoopError(f"cannot read {path}: {err.strerror}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3 * len(names):
-            raise LoopError(f"{path}:{number}: {len(words)} columns, expected {3 * len(names)} for {', '.join(names)}")
-        try:
-            rows.append([float(w) for w in words])
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-    if len(rows) < 3:
-        raise LoopError(f"{path}: fewer than three frequencies")
-    data = np.array(rows)
-    f = data[:, 0]
-    for k in range(1, len(names)):
-        if not np.array_equal(data[:, 3 * k], f):
-            raise LoopError(f"{path}: the frequency column of {names[k]} differs from that of {names[0]}")
+        f, data = tones.read_columns(path, names, per_vector=3, scale="frequency", least=3)
+    except tones.WaveformError as err:
+        raise LoopError(str(err)) from None
     return f, {n: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k, n in enumerate(names)}
 
 

@@ -17,40 +17,49 @@ class WaveformError(Exception):
     """A waveform file or window that cannot give a trustworthy figure."""
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with the vectors `names`, in order.
-
-    Returns (t, {name: values}). Fails on a missing file, a column count that
-    does not match the names, non-numeric text, a time axis that differs
-    between column pairs, or a time axis that does not rise.
-    """
+def read_columns(path, names, per_vector=2, scale="time", least=2):
+    """Read an ngspice wrdata file of the vectors `names`, in order, each
+    written as `per_vector` columns whose first is the scale (time or
+    frequency). Returns the scale and an array of the other columns, one row
+    per point. Fails on a missing file, a column count that does not match
+    the names, non-numeric text, a scale that differs between vectors,
+    fewer than `least` points, or a value that is not finite."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as err:
-        raise WaveformError(f"cannot read waveform file {path}: {err.strerror}") from None
+        raise WaveformError(f"cannot read {path}: {err.strerror}") from None
+    width = per_vector * len(names)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
-        if len(words) != 2 * len(names):
-            raise WaveformError(f"{path}:{number}: {len(words)} columns, expected {2 * len(names)} for {', '.join(names)}")
+        if len(words) != width:
+            raise WaveformError(f"{path}:{number}: {len(words)} columns, expected {width} for {', '.join(names)}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two time points")
+    if len(rows) < least:
+        raise WaveformError(f"{path}: fewer than {['no', 'one', 'two', 'three'][least] if least < 4 else least} points")
     data = np.array(rows)
-    t = data[:, 0]
+    x = data[:, 0]
     for k in range(1, len(names)):
-        if not np.array_equal(data[:, 2 * k], t):
-            raise WaveformError(f"{path}: the time column of {names[k]} differs from that of {names[0]}")
-    if not np.all(np.diff(t) > 0):
-        raise WaveformError(f"{path}: time does not rise at every point")
+        if not np.array_equal(data[:, per_vector * k], x):
+            raise WaveformError(f"{path}: the {scale} column of {names[k]} differs from that of {names[0]}")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
+    return x, data
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of real vectors `names` (columns: time,
+    value, time, value, ...). Returns (t, {name: values}); fails as
+    read_columns does, and where time does not rise at every point."""
+    t, data = read_columns(path, names)
+    if not np.all(np.diff(t) > 0):
+        raise WaveformError(f"{path}: time does not rise at every point")
     return t, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
