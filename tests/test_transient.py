@@ -12,7 +12,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "transient")
 
 class OperatingPoint(unittest.TestCase):
     def test_transient_fallback_fails(self):
-        with open(os.path.join(CASES, "fallback.log")) as handle:
+        with open(os.path.join(CASES, "fallback.log.txt")) as handle:
             log = handle.read()
         with self.assertRaisesRegex(transient.BenchError, "transient fallback"):
             transient.check_operating_point(log)
