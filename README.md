@@ -118,5 +118,6 @@ Python 3 with NumPy; `.ci/run` installs what a registry gives and calls
 
 ## CI
 
-`bash .ci/run` on a clean clone with an empty HOME: measured time to be
-filled in by the run below.
+`bash .ci/run` on a clean clone with an empty HOME, 8 cores: 163 s (2 min
+43 s) in all, of which the signoff run took 154 s for its spec check; verdict
+SIGNOFF OPEN, with every open item on `signoff/pending`.
