@@ -26,11 +26,11 @@ signoff:
 	done
 
 twotone:
-	@mkdir -p docs/runs
+	@mkdir -p build docs/runs
 	@{ echo "# make twotone: $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot"; \
 	   echo "# tree: $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
-	   $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot 2>&1; } > docs/runs/twotone.txt; \
-	 status=$$?; cat docs/runs/twotone.txt; exit $$status
+	   $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot 2>&1; } > build/twotone.txt; \
+	 status=$$?; mv build/twotone.txt docs/runs/twotone.txt; cat docs/runs/twotone.txt; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
