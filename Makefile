@@ -3,7 +3,7 @@
 #   make test      the Python tests, then signoff run on each configuration in
 #                  signoff/, then the list of what is still open
 #   make twotone   transistor two-tone runs (IIP3) at tt and ss_hot, recorded
-#                  in docs/runs/twotone.txt (too long for CI)
+#                  in doc/runs/twotone.txt (too long for CI)
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -26,11 +26,11 @@ signoff:
 	done
 
 twotone:
-	@mkdir -p build docs/runs
+	@mkdir -p build doc/runs
 	@{ echo "# make twotone: $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot"; \
 	   echo "# tree: $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
 	   $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot 2>&1; } > build/twotone.txt; \
-	 status=$$?; mv build/twotone.txt docs/runs/twotone.txt; cat docs/runs/twotone.txt; exit $$status
+	 status=$$?; mv build/twotone.txt doc/runs/twotone.txt; cat doc/runs/twotone.txt; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -10,26 +10,8 @@
 * the DC loop gain fell to 36 dB (ss_hot). Here the pair's drains sit a PMOS
 * V_SG below VDD and PCM only needs one NMOS V_DSsat.
 *
-* Loop (T broken at PCM; gm1 pair, gm_st both steered PMOS, C_PCM their
-* gates, C_out the output common mode, 1 pF per side in the bench):
-*   T(s) = (gm1 + s Cc)(gm_st - s Cc) / ((G_PCM + s(C_PCM + Cc)) (G_out + s(C_out + Cc)))
-* Cc sits between PCM and VOCM, which is both the amplifier's input and the
-* steered stage's output. Closed, the loop has its dominant pole at
-*   f_u = gm1 / (2 pi Cc)  ~ 0.25 mS / (2 pi 1.73 pF) ~ 23 MHz at tt,
-* and the second at
-*   f_2 = gm_st Cc / (2 pi (C_PCM C_out + Cc (C_PCM + C_out)))
-*      -> gm_st / (2 pi (C_PCM + C_out)) for Cc >> C_PCM
-*      ~ 3.2 mS * 1.73 pF / (2 pi * 9 pF^2) ~ 97 MHz at tt,
-* by hand a real pair (f_2 > 4 f_u). Simulated at tt, a 40 uA common-mode
-* current step into the outputs moves VOCM by 14 mV; it is back within
-* 0.5 mV after 47 ns, with a 1.9 mV undershoot. Broken at PCM, T has its
-* dominant pole at PCM, the output pole, the zero at f_u where Cc takes over
-* from gm1, and crosses 0 dB near gm_st Cc / (2 pi (C_PCM+Cc)(C_out+Cc))
-* ~ 70 MHz with about -90 deg of phase. Above it: NA, NB ~ 120 MHz; NC
-* (0.46 pF of long NMOS gates on 0.11 mS) ~ 40 MHz, which is a pole-zero
-* pair an octave apart in half of the signal, about 20 deg by hand; the
-* right-half-plane zero gm_st/(2 pi Cc) ~ 300 MHz.
-* DC loop gain (gm1 r_PCM)(gm_st R_out,cm) ~ 38 dB + 20 dB at tt.
+* The loop's derivation (poles, zero, DC gain) is in the design note
+* "The common-mode feedback loop" (doc/cmfb-loop.md).
 * Current: 20 uA tail + 2 x 10 uA output branches = 40 uA.
 .subckt cmfb VDD VSS VOCM VOCMREF VBN PCM
 * Pair: W = 24u, L = 1u, 10 uA each: IC ~ 0.6 (708 nA/sq), so V_GS is low

@@ -46,7 +46,7 @@ estimated wire loads (no block is drawn yet); *estimate* is the quasi-static
 frozen-LO-phase noise estimate on that netlist (ngspice has no periodic
 noise analysis). Run A is `signoff run signoff/mixer.toml` at commit
 ee151aa (rows, spec/table.md); run B is `make twotone` at the same circuit
-(docs/runs/twotone.txt); run C is `signoff sim signoff/mixer.toml
+(doc/runs/twotone.txt); run C is `signoff sim signoff/mixer.toml
 conversion --corner ff_cold --at vdd=1.08 --at temp=85` at the same circuit.
 
 | figure | row | limit | value | corner | source | run |
@@ -80,7 +80,7 @@ planted faults and the findings of the reviews) is listed in
     make test    # Python tests, signoff run on each configuration, signoff/pending
 
 `make twotone` runs the transistor two-tone (IIP3) at tt and ss_hot and
-records it in docs/runs/twotone.txt; it is too long for CI.
+records it in doc/runs/twotone.txt; it is too long for CI.
 
 The project needs the sign-off command `signoff`, installed on the machine:
 it runs the benches at every corner and holds each figure to the
@@ -104,8 +104,8 @@ Python 3 with NumPy; `.ci/run` installs what a registry gives and calls
   unchanged copy), `pending` (what is open).
 - `tests/`: unit tests, their inputs in `tests/cases/`, planted faults in
   `tests/faults/`.
-- `docs/review.md`: the review table; `docs/notes/`: one note per design
-  failure met, with its cause and fix; `docs/runs/`: recorded runs too long
+- `doc/design_review.rst`: the review table; `doc/notes/`: one note per design
+  failure met, with its cause and fix; `doc/runs/`: recorded runs too long
   for CI.
 
 ## References

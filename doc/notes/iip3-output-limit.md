@@ -15,6 +15,6 @@ linear-load model would not have seen it.
 
 **Fix:** R_D = 2.9 kOhm, which keeps about 1 dB on both rows: gain 13.2 dB at
 tt (row 12 dB; the 14 dB aim is missed) and IIP3 as recorded by
-`make twotone` in docs/runs/twotone.txt. The model's loads must carry this
+`make twotone` in doc/runs/twotone.txt. The model's loads must carry this
 distortion (current against V_SD at the real output common mode), and the
 model bench must fail where its IM3 disagrees with the transistor two-tone.
