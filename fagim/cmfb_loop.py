@@ -40,7 +40,7 @@ import sys
 
 import numpy as np
 
-from fagim import netlist, tones
+from fagim import devices, flatten, netlist, tones
 
 TOP = "cells/fagim.spice"
 LO_SWITCHED_V = 0.3        # V: pair-gate difference of the switched case
@@ -49,7 +49,7 @@ STEERING_MIN = 0.9         # switched case: least share in the on device
 F_START, F_STOP, PER_DECADE = 1.0, 10e9, 50
 CASES = {"balanced": 0.0, "switched": LO_SWITCHED_V}
 AC_NAMES = ["va", "vb", "ib"]
-QUAD = ["xm3", "xm4", "xm5", "xm6"]
+TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref"]
 
 
 class LoopError(Exception):
@@ -155,8 +155,25 @@ def top(root):
     return netlist.expose(text, "fagim", "fagim_loop", ["LPG", "LNG", "VLOCM", "PCM_AMP", "PCM"])
 
 
-def deck(case, lo_diff, header, cells, top_path):
-    ids = {d: f"@n.xdut.xcore.xquad.{d}.nsg13_lv_nmos[ids]" for d in QUAD}
+def steering_lines(cells, root):
+    """Control lines that set steer_p and steer_n, the larger share of each
+    quad pair's current in one switch. The switches are found by their
+    terminal nets and their fingers summed (fagim.devices), so that this
+    holds on the schematic and on the extracted core alike."""
+    try:
+        _, nets, found = devices.read([cells, os.path.join(root, TOP)], "fagim", "xdut", TOP_NODES)
+        pairs = devices.check_core(found)
+    except (devices.DeviceError, flatten.NetlistError) as err:
+        raise LoopError(str(err)) from None
+    lines = []
+    for side, cs in (("p", nets["csp"]), ("n", nets["csn"])):
+        a, b = pairs[cs]
+        lines += devices.let_sum(f"ia_{side}", a, "ids") + devices.let_sum(f"ib_{side}", b, "ids")
+        lines.append(f"let steer_{side} = max(ia_{side}, ib_{side}) / (ia_{side} + ib_{side})")
+    return "\n".join(lines)
+
+
+def deck(case, lo_diff, header, cells, top_path, steering):
     return f"""cmfb_loop {case}: common-mode loop gain of fagim, broken at PCM (Tian's probe)
 .include {header}
 .include {cells}
@@ -183,12 +200,7 @@ IPRB 0 pcm dc 0 ac 0
 .control
 op
 let residual_mv = 1000 * (v(xdut.lop) - v(xdut.lon))
-let i3 = {ids['xm3']}
-let i4 = {ids['xm4']}
-let i5 = {ids['xm5']}
-let i6 = {ids['xm6']}
-let steer_p = max(i3, i4) / (i3 + i4)
-let steer_n = max(i5, i6) / (i5 + i6)
+{steering}
 let vocm_err_mv = 1000 * (v(xdut.vocm) - v(xdut.vocmref))
 let pcm_v = v(pcm)
 echo "loop: residual_mv $&residual_mv steer_p $&steer_p steer_n $&steer_n vocm_err_mv $&vocm_err_mv pcm_v $&pcm_v"
@@ -213,7 +225,7 @@ def check_log(log):
         raise LoopError("the deck's log shows no analysis")
 
 
-def run_case(folder, case, lo_diff, header, cells):
+def run_case(folder, case, lo_diff, header, cells, steering):
     """Write and run one case's deck in its own folder; its figures."""
     sub = os.path.join(folder, case)
     os.makedirs(sub, exist_ok=True)
@@ -221,7 +233,7 @@ def run_case(folder, case, lo_diff, header, cells):
         if os.path.exists(os.path.join(sub, stale)):
             os.remove(os.path.join(sub, stale))
     with open(os.path.join(sub, "loop.sp"), "w") as handle:
-        handle.write(deck(case, lo_diff, header, cells, os.path.join(folder, "top_loop.spice")))
+        handle.write(deck(case, lo_diff, header, cells, os.path.join(folder, "top_loop.spice"), steering))
     proc = subprocess.run(["ngspice", "-b", "loop.sp", "-o", "loop.log"], cwd=sub,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     try:
@@ -296,7 +308,8 @@ def main():
                 raise LoopError(f"{path} is missing")
         with open(os.path.join(folder, "top_loop.spice"), "w") as handle:
             handle.write(top(os.getcwd()))
-        results = {case: run_case(folder, case, diff, header, cells) for case, diff in CASES.items()}
+        steering = steering_lines(cells, os.getcwd())
+        results = {case: run_case(folder, case, diff, header, cells, steering) for case, diff in CASES.items()}
         for name, value in figures(results).items():
             print(f"{name} = {value:.6g}")
     except (LoopError, netlist.NetlistError) as err:

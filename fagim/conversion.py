@@ -1,20 +1,90 @@
-"""Figures of the conversion bench: gain, power, LO swing, common mode and
-headroom of the whole mixer, from its transient (python3 -m fagim.conversion
-runs after benches/conversion.sp)."""
+"""Command bench `conversion` (python3 -m fagim.conversion): fagim
+downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz.
+
+The whole mixer as transistors in the test bed of benches/testbed.inc, with
+the RF source at -40 dBm available from 2 x 50 Ohm. The transient starts
+from the converged operating point (LO and RF at zero) and runs 250 ns: the
+common-mode loop settles with the LO running within the first 150 ns; the
+figures come from the last 50 ns (1 IF period, 121 LO and 122 RF periods),
+and the run fails if the cycle-averaged output common mode or PCM still
+drift there, or if the operating point came from ngspice's transient
+fallback.
+
+A command bench and not a plain deck, because some figures need device
+currents: the share of the load current in the steered PMOS, the loads'
+V_SDsat for the headroom margin, and the quad's and M1's currents at the
+operating point. The core reaches the bench as the schematic or as the
+extracted layout, whose devices are renumbered fingers; the deck therefore
+names the devices that fagim.devices finds by their terminal nets in the
+netlist that the sign-off gives, and sums each transistor's fingers.
+
+It runs from the project root with the sign-off's environment
+(SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR), once a corner and mismatch
+sample; the header carries the corner and the sample's seed.
+"""
 import math
 import os
+import subprocess
+import sys
 
 import numpy as np
 
-from fagim import tones
-from fagim.transient import F_IF, F_LO, F_RF, check_settled, main, logged_value, window
+from fagim import devices, flatten, tones
+from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point, check_settled, emit,
+                             logged_value, window)
 
-NAMES = ["vdd", "idd", "ifp", "ifn", "rfp", "rfn", "lop", "lon", "vocm", "vocmref", "pcm", "csp", "csn", "ifix", "isteer"]
+TOP = os.path.join("cells", "fagim.spice")
+TESTBED = os.path.join("benches", "testbed.inc")
+# fagim's instance in the test bed: xdut on these nets.
+TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "iref"]
+RF_EMF = 8.944e-3         # V, differential peak EMF: -40 dBm available from 100 Ohm
+NAMES = ["vdd", "idd", "ifp", "ifn", "rfp", "rfn", "lop", "lon", "vocm", "vocmref", "pcm", "csp", "csn",
+         "ifix", "isteer"]
 QUAD_VDS_MIN = 0.1        # V: least quad V_DS at the LO peak (architecture, operating point)
 PMOS_EXTRA = 0.05         # V: PMOS V_SD above V_SDsat
 # Quad device: W = 75 um, L_eff = 0.2 - 0.059 um; sEKV specific current of
 # SG13G2 nMOS, 708 nA per square (sEKV Design in IHP SG13G2, parameter table).
 QUAD_ISPEC = 708e-9 * 75 / 0.141
+
+
+def deck(root, header, netlist, found, nets):
+    """The bench deck, with the core's devices named as the netlist names them."""
+    fixed, steered = found["fixed"], found["steered"]
+    loads = [leaf for g in fixed + steered for leaf in g.fingers]
+    quad = next(g for g in found["quad"] if g.s == nets["csp"] and g.g == nets["lop"])
+    m1 = next(g for g in found["gm"] if g.g == nets["gp"])
+    csp, csn = nets["csp"], nets["csn"]
+    lines = [
+        "conversion: fagim downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz (written by fagim.conversion)",
+        f".include {header}",
+        f".include {netlist}",
+        f".param rf_emf={RF_EMF:g} rf2_emf=0",
+        f".include {os.path.join(root, TESTBED)}",
+        ".save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm)",
+        f"+ v(xdut.vocmref) v(xdut.pcm) v({csp}) v({csn}) i(vdd)",
+        "* the load transistors' fingers, found by their terminal nets",
+    ]
+    lines += [f".save @{leaf.ngspice_name}[ids]" for leaf in loads]
+    lines += [".control", "op",
+              "* Saturation voltage of the load PMOS at the operating point, for the margin:",
+              "* the largest of their fingers'."]
+    for name, group in (("vsdsat_fixed", fixed), ("vsdsat_steered", steered)):
+        lines.append(f"let {name} = 0")
+        for leaf in (f for g in group for f in g.fingers):
+            lines.append(f"let {name} = max({name}, abs(@{leaf.ngspice_name}[vdss]))")
+    lines += ['echo "op: vsdsat_fixed_v $&vsdsat_fixed vsdsat_steered_v $&vsdsat_steered"',
+              "* One quad switch's current at the balanced LO (the operating point has the",
+              "* LO at zero), for its inversion coefficient, and M1's."]
+    lines += devices.let_sum("iquad", quad, "ids") + devices.let_sum("im1", m1, "ids")
+    lines += ['echo "op: iquad_a $&iquad"', 'echo "op: im1_a $&im1"',
+              "tran 10p 250n 0 10p"]
+    lines += devices.let_sum("ifix_p", fixed[0], "ids") + devices.let_sum("ifix_n", fixed[1], "ids")
+    lines += devices.let_sum("isteer_p", steered[0], "ids") + devices.let_sum("isteer_n", steered[1], "ids")
+    lines += ["let ifix = ifix_p + ifix_n", "let isteer = isteer_p + isteer_n",
+              "wrdata conversion.dat v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) "
+              f"v(xdut.vocm) v(xdut.vocmref) v(xdut.pcm) v({csp}) v({csn}) ifix isteer",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def measure(folder, log):
@@ -33,6 +103,8 @@ def measure(folder, log):
     vsdsat = max(logged_value(log, "vsdsat_fixed_v"), logged_value(log, "vsdsat_steered_v"))
     i_fix = tones.mean(t, w["ifix"], t0, t1)
     i_steer = tones.mean(t, w["isteer"], t0, t1)
+    if not (i_fix > 0 and i_steer >= 0):
+        raise BenchError(f"the load currents read {i_fix:g} A fixed and {i_steer:g} A steered")
     return {
         "gain_db": 20 * math.log10(abs(v_if) / abs(v_rf)),
         "if_mv": abs(v_if) * 1e3,
@@ -50,5 +122,49 @@ def measure(folder, log):
     }
 
 
+def environment():
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"not run by the sign-off: {', '.join(missing)} not set")
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[k]):
+            raise BenchError(f"{k} names no file: {os.environ[k]}")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+
+
+def run(folder, text):
+    """Write the deck in the run folder, run ngspice on it; its log."""
+    for stale in ("conversion.dat", "conversion.log"):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
+    with open(os.path.join(folder, "conversion.sp"), "w") as handle:
+        handle.write(text)
+    proc = subprocess.run(["ngspice", "-b", "conversion.sp", "-o", "conversion.log"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        with open(os.path.join(folder, "conversion.log")) as handle:
+            log = handle.read()
+    except OSError:
+        raise BenchError(f"ngspice wrote no log (exit {proc.returncode}): {proc.stdout.strip()[-300:]}") from None
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited with {proc.returncode}; see {folder}/conversion.log")
+    return log
+
+
+def main():
+    try:
+        header, netlist, folder = environment()
+        root = os.getcwd()
+        _, nets, found = devices.read([netlist, os.path.join(root, TOP)], "fagim", "xdut", TOP_NODES)
+        devices.check_core(found)
+        log = run(folder, deck(root, header, netlist, found, nets))
+        check_operating_point(log)
+        emit(measure(folder, log))
+    except (BenchError, tones.WaveformError, devices.DeviceError, flatten.NetlistError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        sys.exit(1)
+
+
 if __name__ == "__main__":
-    main(measure)
+    main()

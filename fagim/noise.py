@@ -48,7 +48,7 @@ import sys
 
 import numpy as np
 
-from fagim import flatten, frozen, ngspice, tones
+from fagim import devices, flatten, frozen, ngspice, tones
 
 F_LO = 2.42e9            # Hz, LO
 F_RF = 2.44e9            # Hz, RF tone of the conversion gain
@@ -155,8 +155,21 @@ class Design:
         if "fagim" not in subckts:
             raise BenchError(f"{self.top_file} defines no subcircuit fagim")
         self.leaves = flatten.flatten(subckts, "fagim", "xdut", self.TOP_NODES)
+        # The core's devices by their terminal nets, fingers merged into
+        # transistors (fagim.devices): the same on the schematic and on the
+        # extracted layout, where the core is one flat subcircuit.
+        _, self.core_nets = devices.core_nets(subckts, "fagim", "xdut", self.TOP_NODES)
+        self.groups = devices.groups(self.leaves, self.core_nets)
+        role_block = {"gm": "gm", "quad": "quad", "fixed": "load", "steered": "load", "rd": "rd",
+                      "dummy": "core_other"}
+        in_group = {leaf.path: role_block[g.role] for gs in self.groups.values() for g in gs for leaf in g.fingers}
         for leaf in self.leaves:
-            leaf.block = flatten.block_of(leaf, BLOCKS)
+            if leaf.path in in_group:
+                leaf.block = in_group[leaf.path]
+            elif devices.in_core(leaf):
+                leaf.block = "core_other"
+            else:
+                leaf.block = flatten.block_of(leaf, BLOCKS)
         top = subckts["fagim"]
         port = dict(zip(top.ports, self.TOP_NODES))
 
@@ -170,34 +183,26 @@ class Design:
             return mapped
 
         named = {}
-        for child, wanted in (("lo_input", ("lpg", "lng")), ("mixer_core", ("lop", "lon", "outp", "outn")),
-                              ("cmfb", ("pcm",))):
+        for child, wanted in (("lo_input", ("lpg", "lng")), ("cmfb", ("pcm",))):
             mapped = ports_of(child)
             for p in wanted:
                 if p not in mapped:
                     raise BenchError(f"{child} has no port {p.upper()}")
                 named[p] = mapped[p]
         self.lpg, self.lng = named["lpg"], named["lng"]
-        self.lop, self.lon = named["lop"], named["lon"]
+        self.lop, self.lon = self.core_nets["lop"], self.core_nets["lon"]
         self.pcm = named["pcm"]
-        if (named["outp"], named["outn"]) != ("ifp", "ifn"):
+        if (self.core_nets["outp"], self.core_nets["outn"]) != ("ifp", "ifn"):
             raise BenchError("mixer_core's OUTP/OUTN are not fagim's IF pins IFP/IFN")
 
         self.mos = [leaf for leaf in self.leaves if leaf.kind == "mos"]
-        self.quad = [leaf for leaf in self.mos if leaf.block == "quad"]
-        self.gm = [leaf for leaf in self.mos if leaf.block == "gm"]
-        if len(self.quad) != 4 or len(self.gm) != 2:
-            raise BenchError(f"expected 4 quad and 2 gm transistors, found {len(self.quad)} and {len(self.gm)}")
-        pairs = {}
-        for leaf in self.quad:
-            pairs.setdefault(leaf.nodes["s"], []).append(leaf)
-        if len(pairs) != 2 or any(len(v) != 2 for v in pairs.values()):
-            raise BenchError("the quad's transistors do not form two pairs on two common-source nodes")
-        self.cs_nodes = sorted(pairs)
-        self.pairs = {cs: pairs[cs] for cs in self.cs_nodes}
-        if sorted(leaf.nodes["d"] for leaf in self.gm) != self.cs_nodes:
-            raise BenchError("the gm transistors' drains are not the quad's common-source nodes")
-        if {leaf.nodes["g"] for leaf in self.quad} != {self.lop, self.lon}:
+        # Whole transistors, not fingers: the steering and the common-source
+        # term are formulas for a whole switch.
+        self.quad = self.groups["quad"]
+        self.gm = self.groups["gm"]
+        self.pairs = devices.check_core(self.groups)
+        self.cs_nodes = sorted(self.pairs)
+        if {g.g for g in self.quad} != {self.lop, self.lon}:
             raise BenchError("the quad's gates are not mixer_core's LOP and LON")
         buffer_pair = [leaf for leaf in self.mos if leaf.block == "lo" and leaf.nodes["g"] in (self.lpg, self.lng)]
         tails = {leaf.nodes["s"] for leaf in buffer_pair}
@@ -831,6 +836,40 @@ class Phases:
         return np.array([source_transfer(self.ac[j], src, kind, output) for j in range(self.n)])
 
 
+def group_op(ph, group, param):
+    """An operating-point quantity of a whole transistor over the phases:
+    the magnitudes of its fingers' values, added (currents and
+    transconductances of fingers in parallel)."""
+    return sum(np.abs(ph.op(leaf, param)) for leaf in group.fingers)
+
+
+def merged_weight(finger_weights):
+    """The weight of fingers in parallel, over the phases, from theirs (all
+    facing one way): their noise is independent and their transfer is one,
+    so the magnitudes add in power and the phase is their common one."""
+    w = np.array(finger_weights, complex)
+    if w.ndim != 2 or len(w) == 0:
+        raise BenchError("a transistor needs at least one finger's weight over the phases")
+    mag = np.sqrt(np.sum(np.abs(w) ** 2, axis=0))
+    total = np.sum(w, axis=0)
+    unit = np.where(np.abs(total) > 0, total / np.where(np.abs(total) > 0, np.abs(total), 1), 0)
+    return mag * unit
+
+
+def switch_common_source(finger_weights, finger_flicker, finger_gm, mid, c_cs, z_if):
+    """The common-source-capacitance flicker term of one whole switch
+    (frozen.common_source_flicker), from its fingers over the phases: their
+    flicker weights (facing one way), flicker drain-current densities and
+    transconductances. The fingers are merged first: densities and gm add,
+    weights add in power. Applied finger by finger the term would grow with
+    the number of fingers (each finger's v_n = sqrt(S/N)/(gm/N) is sqrt(N)
+    times the switch's)."""
+    s_cross = float(np.mean(np.sum(finger_flicker, axis=0)[mid]))
+    gm = float(np.mean(np.sum(finger_gm, axis=0)[mid]))
+    direct = abs(frozen.coefficient(merged_weight(finger_weights), 0))
+    return frozen.common_source_flicker(direct, F_LO, c_cs, s_cross, gm, z_if)
+
+
 def weights(src, ph, dens, s_w, s_f, z, floor):
     """The white and flicker weights p = H*sqrt(S) of one source over the
     phases, taken to the IF output (frozen.to_if_output): at f_IF, and for
@@ -859,7 +898,8 @@ def estimate(design, ph, targets, temp_k):
     # Steering at the two extreme phases, worst pair.
     worst = (2.0, None)
     for j in frozen.extreme_phases(targets["lop"] - targets["lon"]):
-        pairs = {f"{cs} at phase {j}": tuple(ph.op(d, "ids")[j] for d in devs) for cs, devs in design.pairs.items()}
+        pairs = {f"{cs} at phase {j}": tuple(group_op(ph, g, "ids")[j] for g in groups)
+                 for cs, groups in design.pairs.items()}
         s = frozen.steering(pairs)
         if s[0] < worst[0]:
             worst = s
@@ -948,11 +988,11 @@ def estimate(design, ph, targets, temp_k):
                 c = c + sum(ph.op(leaf, p) for p in ("cdd", "cgdol", "cjd"))
         c_cs[cs] = float(np.mean(c[mid]))
     ccs = 0.0
-    for leaf in design.quad:
-        s_cross = float(np.mean(densities[leaf.path][1][mid]))
-        gm = float(np.mean(ph.op(leaf, "gm")[mid]))
-        direct = abs(frozen.coefficient(flicker_weight[leaf.path], 0))
-        ccs += frozen.common_source_flicker(direct, F_LO, c_cs[leaf.nodes["s"]], s_cross, gm, abs(z_avg))
+    for switch in design.quad:
+        ccs += switch_common_source([switch.sign(f) * flicker_weight[f.path] for f in switch.fingers],
+                                    [densities[f.path][1] for f in switch.fingers],
+                                    [np.abs(ph.op(f, "gm")) for f in switch.fingers],
+                                    mid, c_cs[switch.s], abs(z_avg))
     result["c_cs"] = c_cs
     result["qs"] = frozen.noise_factor(by_block, source, extra=other, t_sim=temp_k)
     result["full"] = frozen.noise_factor(by_block, source, extra=dict(other, ccs=ccs), t_sim=temp_k)

@@ -307,12 +307,26 @@ class Bench(unittest.TestCase):
         self.assertIn("PCM", core[0].split())
 
     def test_deck_has_both_probes_and_cases(self):
-        deck = cmfb_loop.deck("switched", 0.3, "/h.spice", "/c.spice", "/t.spice")
+        deck = cmfb_loop.deck("switched", 0.3, "/h.spice", "/c.spice", "/t.spice", "let steer_p = 1")
         self.assertIn("VPRB pcm_amp pcm dc 0 ac 1", deck)
         self.assertIn("IPRB 0 pcm dc 0 ac 0", deck)
         self.assertIn("VLPD lpd 0 dc 0.15", deck)
         self.assertIn("VLND lnd 0 dc -0.15", deck)
         self.assertIn("alter @iprb[acmag]=1", deck)
+
+    def test_steering_read_from_the_switches_fingers(self):
+        cells = os.path.join(ROOT, "tests", "cases", "noise", "cells_fingers.spice")
+        lines = cmfb_loop.steering_lines(cells, ROOT).splitlines()
+        switch_lines = [line for line in lines if line.startswith("let ib_p = ib_p +")]
+        self.assertEqual(sum(line.count("abs(@") for line in switch_lines), 10)   # the 10-finger switch on CSP
+        self.assertIn("@n.xdut.xcore.x13.nsg13_lv_nmos[ids]", " ".join(switch_lines))
+        self.assertIn("let steer_n = max(ia_n, ib_n) / (ia_n + ib_n)", lines)
+        schematic = cmfb_loop.steering_lines(os.path.join(ROOT, "tests", "cases", "noise", "cells_all.spice"), ROOT)
+        self.assertIn("abs(@n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids])", schematic)
+
+    def test_steering_fails_without_a_core(self):
+        with self.assertRaisesRegex(cmfb_loop.LoopError, "mixer_core"):
+            cmfb_loop.steering_lines(os.path.join(ROOT, "tests", "cases", "noise", "small.spice"), ROOT)
 
     def run_main(self, env):
         return subprocess.run([sys.executable, "-m", "fagim.cmfb_loop"], cwd=ROOT, env=env,

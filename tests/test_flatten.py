@@ -96,9 +96,9 @@ class MixerDesign(unittest.TestCase):
 
     def test_pairs_and_blocks(self):
         d = self.design
-        for cs, devs in d.pairs.items():
-            self.assertEqual({leaf.nodes["s"] for leaf in devs}, {cs})
-            self.assertEqual({leaf.nodes["g"] for leaf in devs}, {d.lop, d.lon})
+        for cs, switches in d.pairs.items():
+            self.assertEqual({g.s for g in switches}, {cs})
+            self.assertEqual({g.g for g in switches}, {d.lop, d.lon})
         blocks = {s.key: s.block for s in d.sources}
         self.assertEqual(blocks["xdut.xcore.xgm.xm1"], "gm")
         self.assertEqual(blocks["xdut.xcore.xload.xm7"], "load")

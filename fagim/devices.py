@@ -1,0 +1,205 @@
+"""The core's devices, found by their terminal nets, with fingers merged.
+
+mixer_core reaches the benches in two forms: the schematic (subcircuits gm,
+quad and load, one instance a transistor with ng fingers) and the extracted
+layout (one flat subcircuit in which every finger is a device of its own,
+renumbered). A bench that needs a device's current, its operating point or
+its noise cannot use instance names, which exist in one form only. Here a
+device of the core is named by what it does, read from the nets on its
+terminals (mixer_core's own net names):
+
+    gm        NMOS, gate GP or GN, drain CSP or CSN, source VSS
+    quad      NMOS, gate LOP or LON, source CSP or CSN, drain OUTP or OUTN
+    fixed     PMOS load, gate VBP, source VDD, drain OUTP or OUTN
+    steered   PMOS load, gate PCM, source VDD, drain OUTP or OUTN
+    rd        resistor between OUTP or OUTN and VOCM
+    dummy     a transistor whose drain, gate and source share one net
+
+and fingers with the same gate and the same pair of drain and source nets
+are one transistor (a Group): their currents, transconductances and noise
+densities add, and a formula for a whole transistor is applied to the
+group, never finger by finger. A MOS is symmetric and an extraction may
+list its source first: a device is turned round where its drain sits on a
+net that the role gives the source (`flipped`), so that a group's fingers
+all face the same way.
+
+Nothing here runs a simulator.
+"""
+from fagim import flatten
+
+CORE = "mixer_core"
+# The nets of mixer_core that the roles read: its ports, and the two
+# common-source nets, which the layout labels.
+NETS = ("vdd", "vss", "gp", "gn", "lop", "lon", "outp", "outn", "vbp", "pcm", "vocm", "csp", "csn")
+
+# role: (kit device kind, model prefix, gate nets, source nets, drain nets)
+MOS_ROLES = {
+    "gm": ("nmos", ("gp", "gn"), ("vss",), ("csp", "csn")),
+    "quad": ("nmos", ("lop", "lon"), ("csp", "csn"), ("outp", "outn")),
+    "fixed": ("pmos", ("vbp",), ("vdd",), ("outp", "outn")),
+    "steered": ("pmos", ("pcm",), ("vdd",), ("outp", "outn")),
+}
+ROLE_ORDER = ("gm", "quad", "fixed", "steered", "rd", "dummy")
+
+
+class DeviceError(Exception):
+    """A core device that fits no role, or a core that lacks one."""
+
+
+class Group:
+    """One transistor (or resistor) of the core: its fingers, facing one way.
+
+    role: one of ROLE_ORDER; d, g, s: flattened nets of drain, gate and
+    source as the role faces them (a resistor: d and s are its ends, g is
+    None); fingers: the leaves; flipped: the paths of fingers whose drain
+    and source the netlist lists the other way round.
+    """
+
+    def __init__(self, role, model, d, g, s):
+        self.role = role
+        self.model = model
+        self.d, self.g, self.s = d, g, s
+        self.fingers = []
+        self.flipped = set()
+
+    @property
+    def key(self):
+        return (self.role, self.model, self.d, self.g, self.s)
+
+    def sign(self, leaf):
+        """+1 for a finger as the group faces, -1 for one turned round."""
+        return -1 if leaf.path in self.flipped else 1
+
+    def __repr__(self):
+        return f"Group({self.role}, d={self.d}, g={self.g}, s={self.s}, {len(self.fingers)} fingers)"
+
+
+def core_nets(subckts, top, path, top_nodes):
+    """mixer_core's instance path inside `top` (instantiated as `path` on
+    `top_nodes`) and its nets by their own names, flattened as
+    flatten.flatten names them."""
+    if top not in subckts:
+        raise DeviceError(f"the netlist defines no subcircuit {top}")
+    if CORE not in subckts:
+        raise DeviceError(f"the netlist defines no subcircuit {CORE}")
+    sub = subckts[top]
+    here = dict(zip(sub.ports, top_nodes))
+    found = [e for e in sub.elements if e[0] == "x" and e[3] == CORE]
+    if len(found) != 1:
+        raise DeviceError(f"expected one instance of {CORE} in {top}, found {len(found)}")
+    _, name, nodes, _, _ = found[0]
+    core_path = f"{path}.{name}"
+    ports = subckts[CORE].ports
+    if len(nodes) != len(ports):
+        raise DeviceError(f"{CORE} has {len(ports)} ports, its instance {len(nodes)} nodes")
+
+    def flat(n):
+        return "0" if n == "0" else here.get(n, f"{path}.{n}")
+
+    nets = {p: flat(n) for p, n in zip(ports, nodes)}
+    for net in NETS:
+        nets.setdefault(net, f"{core_path}.{net}")
+    missing = [n for n in NETS if n not in nets]
+    if missing:
+        raise DeviceError(f"{CORE} lacks the nets {', '.join(missing)}")
+    return core_path, nets
+
+
+def in_core(leaf):
+    return CORE in leaf.cells
+
+
+def role_of(leaf, nets):
+    """The role of one leaf of the core and whether it is turned round
+    (drain and source listed the other way): (role, flipped)."""
+    name = {v: k for k, v in nets.items() if k in NETS}
+    if leaf.kind == "mos":
+        d, g, s = (leaf.nodes[p] for p in ("d", "g", "s"))
+        if d == g == s:
+            return "dummy", False
+        kind = "pmos" if "pmos" in leaf.model else "nmos"
+        for role, (want, gates, sources, drains) in MOS_ROLES.items():
+            if want != kind or name.get(g) not in gates:
+                continue
+            if name.get(s) in sources and name.get(d) in drains:
+                return role, False
+            if name.get(d) in sources and name.get(s) in drains:
+                return role, True
+        raise DeviceError(f"{leaf.path} ({leaf.model}, d={d}, g={g}, s={s}) fits no role of the core")
+    if leaf.kind in ("res", "r"):
+        a, b = (leaf.nodes["1"], leaf.nodes["2"]) if leaf.kind == "res" else (leaf.nodes["p"], leaf.nodes["n"])
+        ends = {name.get(a), name.get(b)}
+        if ends in ({"outp", "vocm"}, {"outn", "vocm"}):
+            return "rd", name.get(a) == "vocm"
+        raise DeviceError(f"{leaf.path} (resistor {a} to {b}) fits no role of the core")
+    return None, False
+
+
+def groups(leaves, nets):
+    """The core's transistors and resistors as groups of fingers, by role:
+    {role: [Group, ...]} in a fixed order (by drain, gate and source)."""
+    found = {}
+    for leaf in leaves:
+        if not in_core(leaf):
+            continue
+        role, flipped = role_of(leaf, nets)
+        if role is None:
+            continue
+        if leaf.kind == "mos":
+            d, g, s = (leaf.nodes[p] for p in ("d", "g", "s"))
+            if flipped:
+                d, s = s, d
+        else:
+            a, b = (leaf.nodes["1"], leaf.nodes["2"]) if leaf.kind == "res" else (leaf.nodes["p"], leaf.nodes["n"])
+            d, g, s = (b, None, a) if flipped else (a, None, b)
+        group = Group(role, leaf.model, d, g, s)
+        group = found.setdefault(group.key, group)
+        group.fingers.append(leaf)
+        if flipped:
+            group.flipped.add(leaf.path)
+    out = {role: [] for role in ROLE_ORDER}
+    for key in sorted(found, key=lambda k: (ROLE_ORDER.index(k[0]), str(k[2]), str(k[3]), str(k[4]))):
+        out[key[0]].append(found[key])
+    return out
+
+
+def check_core(found):
+    """Fail unless the core has the transistors that the benches rely on:
+    two gm devices, four quad switches in two pairs on the gm drains, and
+    fixed and steered loads on both outputs."""
+    counts = {role: len(found[role]) for role in ("gm", "quad", "fixed", "steered")}
+    if counts != {"gm": 2, "quad": 4, "fixed": 2, "steered": 2}:
+        raise DeviceError("the core does not have 2 gm, 4 quad, 2 fixed and 2 steered transistors: "
+                          + ", ".join(f"{n} {r}" for r, n in counts.items()))
+    pairs = {}
+    for q in found["quad"]:
+        pairs.setdefault(q.s, []).append(q)
+    if len(pairs) != 2 or any(len(v) != 2 for v in pairs.values()):
+        raise DeviceError("the quad's switches do not form two pairs on two common-source nets")
+    if sorted(g.d for g in found["gm"]) != sorted(pairs):
+        raise DeviceError("the gm transistors' drains are not the quad's common-source nets")
+    for role in ("fixed", "steered"):
+        if len({g.d for g in found[role]}) != 2:
+            raise DeviceError(f"the {role} loads do not reach both outputs")
+    return pairs
+
+
+def read(netlist_paths, top, path, top_nodes):
+    """Flatten `top` from the files and return (leaves, nets, groups)."""
+    subckts = flatten.read_subckts(netlist_paths)
+    _, nets = core_nets(subckts, top, path, top_nodes)
+    leaves = flatten.flatten(subckts, top, path, top_nodes)
+    return leaves, nets, groups(leaves, nets)
+
+
+def let_sum(name, group, param):
+    """ngspice control lines that set vector `name` to the sum over a
+    group's fingers of |@finger[param]| (a transistor's current or gm), a
+    few fingers a line."""
+    terms = [f"abs(@{leaf.ngspice_name}[{param}])" for leaf in group.fingers]
+    if not terms:
+        raise DeviceError(f"{group!r} has no fingers")
+    lines = [f"let {name} = 0"]
+    for k in range(0, len(terms), 6):
+        lines.append(f"let {name} = {name} + " + " + ".join(terms[k:k + 6]))
+    return lines

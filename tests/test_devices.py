@@ -1,0 +1,154 @@
+"""Tests of fagim.devices: the core's transistors found by their terminal
+nets, fingers merged, on the schematic and on a netlist in the form of the
+extracted layout (tests/cases/noise/core_fingers.spice), and the
+common-source term of a switch split into fingers."""
+import os
+import unittest
+
+import numpy as np
+
+from fagim import devices, flatten, frozen, noise
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
+TOP = os.path.join(ROOT, "cells", "fagim.spice")
+NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref"]
+
+
+def read(cells):
+    return devices.read([os.path.join(CASES, cells), TOP], "fagim", "xdut", NODES)
+
+
+class Roles(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.sch = read("cells_all.spice")
+        cls.ext = read("cells_fingers.spice")
+
+    def test_core_nets(self):
+        _, nets, _ = self.ext
+        self.assertEqual(nets["outp"], "ifp")
+        self.assertEqual(nets["vss"], "0")
+        self.assertEqual(nets["csp"], "xdut.xcore.csp")
+        self.assertEqual(nets["lop"], "xdut.lop")
+
+    def test_both_forms_give_the_same_transistors(self):
+        shape = {}
+        for form, (_, _, found) in (("schematic", self.sch), ("extracted", self.ext)):
+            shape[form] = {role: sorted((g.d, g.g, g.s) for g in found[role]) for role in devices.ROLE_ORDER
+                           if role != "dummy"}
+        self.assertEqual(shape["schematic"], shape["extracted"])
+        pairs = devices.check_core(self.ext[2])
+        self.assertEqual(sorted(pairs), ["xdut.xcore.csn", "xdut.xcore.csp"])
+
+    def test_fingers_merged_and_faced_one_way(self):
+        _, _, found = self.ext
+        switch = next(g for g in found["quad"] if (g.d, g.g, g.s) == ("ifp", "xdut.lop", "xdut.xcore.csp"))
+        self.assertEqual(len(switch.fingers), 10)
+        self.assertEqual(len(switch.flipped), 5)
+        signs = [switch.sign(f) for f in switch.fingers]
+        self.assertEqual(signs.count(-1), 5)
+        m1 = next(g for g in found["gm"] if g.g == "xdut.gp")
+        self.assertEqual((m1.d, m1.s, len(m1.fingers)), ("xdut.xcore.csp", "0", 2))
+        fixed = found["fixed"]
+        self.assertEqual([(g.d, g.s) for g in fixed], [("ifn", "vdd"), ("ifp", "vdd")])
+        rd = found["rd"]
+        self.assertEqual(sorted((g.d, g.s) for g in rd), [("ifn", "xdut.vocm"), ("ifp", "xdut.vocm")])
+
+    def test_dummies(self):
+        _, _, found = self.ext
+        self.assertEqual(len(found["dummy"]), 3)
+        _, _, sch = self.sch
+        self.assertEqual(sum(len(g.fingers) for g in sch["dummy"]), 6)
+
+    def test_a_device_with_no_role_fails(self):
+        _, nets, _ = self.ext
+        stray = flatten.Leaf("mos", "xdut.xcore.x99", {"d": "ifp", "g": "xdut.xcore.csp", "s": "0", "b": "0"},
+                             ["fagim", "mixer_core"], "sg13_lv_nmos")
+        with self.assertRaisesRegex(devices.DeviceError, "x99 .* fits no role"):
+            devices.groups([stray], nets)
+
+    def test_a_core_short_of_a_switch_fails(self):
+        _, _, found = self.ext
+        short = dict(found, quad=found["quad"][:3])
+        with self.assertRaisesRegex(devices.DeviceError, "3 quad"):
+            devices.check_core(short)
+
+    def test_no_core_fails(self):
+        with self.assertRaisesRegex(devices.DeviceError, "no subcircuit mixer_core"):
+            devices.core_nets({"fagim": flatten.Subckt("fagim", [], "x")}, "fagim", "xdut", [])
+
+
+class Design(unittest.TestCase):
+    """The noise bench reads the same design from both forms."""
+
+    def test_blocks_and_pairs(self):
+        sch = noise.Design(ROOT, os.path.join(CASES, "cells_all.spice"))
+        ext = noise.Design(ROOT, os.path.join(CASES, "cells_fingers.spice"))
+        self.assertEqual(sch.cs_nodes, ext.cs_nodes)
+        self.assertEqual(sorted((g.d, g.g, g.s) for g in sch.quad), sorted((g.d, g.g, g.s) for g in ext.quad))
+        blocks = {s.key: s.block for s in ext.sources}
+        self.assertEqual(blocks["xdut.xcore.x0"], "gm")
+        self.assertEqual(blocks["xdut.xcore.x13"], "quad")
+        self.assertEqual(blocks["xdut.xcore.x21"], "load")
+        self.assertEqual(blocks["xdut.xcore.x24"], "load")
+        self.assertEqual(blocks["xdut.xcore.x30"], "rd")
+        self.assertEqual(blocks["xdut.xcore.x27"], "core_other")
+        self.assertAlmostEqual(ext.caps_on_cs["xdut.xcore.csp"], 8.6e-15, delta=1e-21)
+
+
+class SwitchInFingers(unittest.TestCase):
+    """Known answer: a switch split into 10 equal fingers gives the same
+    common-source term and the same shares as one device."""
+
+    N = 10
+    PHASES = 32
+
+    def switch(self):
+        theta = frozen.phases(self.PHASES)
+        on = 0.5 * (1 + np.tanh(4 * np.cos(theta)))     # share of the pair's current
+        gm = 8e-3 * on + 1e-5                             # S, whole switch
+        s_f = 4e-20 * on ** 2 + 1e-26                     # A^2/Hz, flicker drain current at 1 MHz
+        h = 700.0 * np.exp(0.2j) * (on - 0.5)             # V/A, drain-source current to the output
+        return gm, s_f, h * np.sqrt(s_f)
+
+    def test_same_term_split_or_whole(self):
+        gm, s_f, w = self.switch()
+        mid = [8, 24]
+        whole = noise.switch_common_source([w], [s_f], [gm], mid, 200e-15, 1500.0)
+        n = self.N
+        # fingers listed alternately the other way round carry weights of the other sign
+        signs = [(-1) ** k for k in range(n)]
+        fingers = noise.switch_common_source([sg * sg * w / np.sqrt(n) for sg in signs], [s_f / n] * n,
+                                             [gm / n] * n, mid, 200e-15, 1500.0)
+        self.assertGreater(whole, 0)
+        self.assertAlmostEqual(fingers / whole, 1.0, delta=1e-9)
+        # the error that merging prevents: the formula finger by finger, added
+        per_finger = sum(noise.switch_common_source([w / np.sqrt(n)], [s_f / n], [gm / n], mid, 200e-15, 1500.0)
+                         for _ in range(n))
+        self.assertGreater(per_finger / whole, 3.0)
+
+    def test_weights_of_fingers_facing_apart_do_not_cancel(self):
+        _, _, w = self.switch()
+        n = self.N
+        merged = noise.merged_weight([w / np.sqrt(n)] * n)
+        np.testing.assert_allclose(merged, w, rtol=1e-12, atol=0)
+        with self.assertRaisesRegex(noise.BenchError, "at least one finger"):
+            noise.merged_weight([])
+
+    def test_same_shares_split_or_whole(self):
+        theta = frozen.phases(self.PHASES)
+        src = frozen.source_noise(np.full(self.PHASES, 1e-9), [np.full(self.PHASES, 2e-9)] * 7,
+                                  [np.full(self.PHASES, 2e-9)] * 7, np.zeros(self.PHASES), 7)
+        w = 3e-9 * np.cos(theta)
+        whole = frozen.source_noise(w, [w] * 7, [w] * 7, w, 7)
+        part = frozen.source_noise(w / np.sqrt(self.N), [w / np.sqrt(self.N)] * 7, [w / np.sqrt(self.N)] * 7,
+                                   w / np.sqrt(self.N), 7)
+        one = frozen.noise_factor({"quad": [whole]}, [src], t_sim=300.15)
+        split = frozen.noise_factor({"quad": [part] * self.N}, [src], t_sim=300.15)
+        self.assertAlmostEqual(split.factor / one.factor, 1.0, delta=1e-12)
+        self.assertAlmostEqual(split.shares["quad"] / one.shares["quad"], 1.0, delta=1e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()
