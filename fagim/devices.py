@@ -203,3 +203,13 @@ def let_sum(name, group, param):
     for k in range(0, len(terms), 6):
         lines.append(f"let {name} = {name} + " + " + ".join(terms[k:k + 6]))
     return lines
+
+
+def core_form(subckts):
+    """'schematic' where mixer_core is built of subcircuits of the project
+    (gm, quad, load), 'extracted layout' where it is one flat subcircuit of
+    kit devices and plain elements, as the extraction writes it."""
+    if CORE not in subckts:
+        raise DeviceError(f"the netlist defines no subcircuit {CORE}")
+    inner = [e for e in subckts[CORE].elements if e[0] == "x" and e[3] not in flatten.KIT_DEVICES]
+    return "schematic" if inner else "extracted layout"

@@ -159,6 +159,7 @@ class Design:
         # transistors (fagim.devices): the same on the schematic and on the
         # extracted layout, where the core is one flat subcircuit.
         _, self.core_nets = devices.core_nets(subckts, "fagim", "xdut", self.TOP_NODES)
+        self.form = devices.core_form(subckts)
         self.groups = devices.groups(self.leaves, self.core_nets)
         role_block = {"gm": "gm", "quad": "quad", "fixed": "load", "steered": "load", "rd": "rd",
                       "dummy": "core_other"}
@@ -1002,14 +1003,49 @@ def estimate(design, ph, targets, temp_k):
     result["qs_gain"] = frozen.conversion_gain(np.array([e["diff"][0] for e in emf]), ph.z_diff("gain_if")[:, 0],
                                                ph.z_diff("gain_rf")[:, 0], np.array([e["pins"][0] for e in emf]))
     result["z_avg"] = abs(z_avg)
+    result["probes"] = probe_transfers(design, ph, z, c_cs)
     result["misses"] = misses
     return result
 
 
-def report(result, tr, kit, drives):
+def probe_transfers(design, ph, z, c_cs):
+    """The frozen-phase transfers to the IF output that the estimate uses
+    for one source of each dominant class, for comparison with transient
+    injections with the LO running (make injection):
+
+    gate: a voltage in series with the gate of the switch on CSP driven by
+      LOP, at f_IF (V/V): the direct path |c_0(gm H)|, the common-source-
+      capacitance path f_LO C_CS |Z_out| (frozen.common_source_flicker) and
+      their amplitude sum, which the estimate uses;
+    load: a current across the fixed load on IFP at f_IF (Ohm), |c_0(H)|;
+    gm: a current across M1 at f_LO + f_IF (Ohm), |c_-1(H)|.
+    Every transfer is taken to the IF output as the estimate takes it."""
+    z_if, z_low, z_up, z_avg = z
+    by_path = {src.key: src for src in design.sources}
+
+    def h(group, kind):
+        finger = group.fingers[0]
+        return group.sign(finger) * ph.h(by_path[finger.path], kind, "diff")[:, 0]
+
+    nets = design.core_nets
+    switch = next(g for g in design.quad if g.s == nets["csp"] and g.g == nets["lop"])
+    load = next(g for g in design.groups["fixed"] if g.d == nets["outp"])
+    m1 = next(g for g in design.gm if g.g == nets["gp"])
+    direct = abs(frozen.coefficient(frozen.to_if_output(group_op(ph, switch, "gm") * h(switch, "if"), z_if, z_avg), 0))
+    indirect = F_LO * c_cs[switch.s] * abs(z_avg)
+    return {
+        "gate_direct_vv": direct,
+        "gate_ccs_vv": indirect,
+        "gate_estimate_vv": direct + indirect,
+        "load_ohm": abs(frozen.coefficient(frozen.to_if_output(h(load, "if"), z_if, z_avg), 0)),
+        "gm_usb_ohm": abs(frozen.coefficient(frozen.to_if_output(h(m1, "upper"), z_up[:, 0], z_avg), -1)),
+    }
+
+
+def report(result, tr, kit, drives, form):
     full, qs = result["full"], result["qs"]
     print("nf_dsb_db is an estimate, quasi-static: frozen LO phases (32 phases, LO harmonics to k = 7) of the "
-          "schematic netlist; ngspice has no periodic noise analysis")
+          f"netlist with the core as its {form}; ngspice has no periodic noise analysis")
     print(f"nf_dsb_db = {full.figure_db:.3f}")
     print(f"nf_dsb_qs_db = {qs.figure_db:.3f}")
     print(f"qs_gain_db = {20 * math.log10(result['qs_gain']):.3f}")
@@ -1026,6 +1062,12 @@ def report(result, tr, kit, drives):
     print(f"injection_mismatch_pct = {result['mismatch'] * 100:.3f}")
     for name in SHARE_ORDER + sorted(set(full.shares) - set(SHARE_ORDER)):
         print(f"share_{name} = {full.shares.get(name, 0.0):.4f}")
+    for name, value in result["probes"].items():
+        print(f"h_{name} = {value:.6g}")
+    print("paths: every share but ccs is quasi-static, frozen LO phases: white noise through c_0 and, for gm, "
+          "rf_input and the source, the sidebands k*f_LO -+ f_IF (k <= 7); flicker through c_0 alone. share_ccs "
+          "is the quad's flicker through the common-source capacitance (an analytic term per whole switch, "
+          "added to its direct path in amplitude). h_*: the transfers used, for the transient injections.")
 
 
 def main():
@@ -1056,7 +1098,7 @@ def main():
     for log in ngspice.run_pair(decks, folder, MARKER):
         prints.update(ngspice.read_prints(log, "fagim-phase"))
     result = estimate(design, Phases(folder, design, prints, PHASES), targets, temp_k)
-    report(result, tr, (ratio, gamma), drives)
+    report(result, tr, (ratio, gamma), drives, design.form)
 
     # 4. The checks.
     r, node, j = result["residual"]

@@ -74,6 +74,11 @@ class Roles(unittest.TestCase):
         with self.assertRaisesRegex(devices.DeviceError, "3 quad"):
             devices.check_core(short)
 
+    def test_form(self):
+        for cells, form in (("cells_all.spice", "schematic"), ("cells_fingers.spice", "extracted layout")):
+            subckts = flatten.read_subckts([os.path.join(CASES, cells), TOP])
+            self.assertEqual(devices.core_form(subckts), form)
+
     def test_no_core_fails(self):
         with self.assertRaisesRegex(devices.DeviceError, "no subcircuit mixer_core"):
             devices.core_nets({"fagim": flatten.Subckt("fagim", [], "x")}, "fagim", "xdut", [])
