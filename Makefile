@@ -35,3 +35,17 @@ twotone:
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# The drawn core: make gds writes build/gds/mixer_core.gds (built, never
+# committed); make png draws it into doc/img/mixer_core.png for the datasheet.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r
+
+.PHONY: gds png
+
+gds:
+	$(KLAYOUT_RUN) layout/mixer_core.py
+
+png: gds
+	$(KLAYOUT_RUN) layout/png.py

@@ -1,6 +1,5 @@
-* mixer_core: the array that is drawn: gm + quad + load, with the dummies
-* that terminate each row of unit fingers (gates, drains and sources tied to
-* the row's rail, so they carry no current).
+* mixer_core: the array that is drawn (layout/mixer_core.py): gm + quad +
+* load, with the dummies that terminate each row of unit fingers.
 .include gm.spice
 .include quad.spice
 .include load.spice
@@ -8,21 +7,23 @@
 xgm VSS GP GN CSP CSN gm
 xquad CSP CSN LOP LON OUTP OUTN VSS quad
 xload VDD OUTP OUTN VBP PCM VOCM load
-* Row-end dummies: one unit finger at each end of each row.
-* gm row (7.5 um x 0.2 um fingers)
+* Row-end dummies: one unit finger at each end of each row, tied as drawn
+* (layout/mixer_core.py): each wholly to the net of the column it abuts, so
+* they carry no current and LVS drops them as shorted.
+* gm row (7.5 um x 0.2 um fingers): the row ends are VSS sources.
 XD1 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
 XD2 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
-* quad row (7.5 um x 0.2 um fingers)
-XD3 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
-XD4 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
-* load row (8 um x 1 um fingers)
-XD5 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-XD6 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-* Estimated wire loads until the array is drawn (then dropped):
-* common-source nodes: ~40 um of Metal1/2 strap across the quad row.
-CWCSP CSP VSS 10f
-CWCSN CSN VSS 10f
-* outputs: ~80 um strap from the quad drains to the load row and R_D.
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
+* quad rows (7.5 um x 0.2 um fingers): the lower row ends on OUTP drains,
+* the upper (OUTP and OUTN exchanged) on OUTN drains.
+XD3 OUTP OUTP OUTP VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+XD4 OUTP OUTP OUTP VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+XD5 OUTN OUTN OUTN VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+XD6 OUTN OUTN OUTN VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+* load rows (8 um x 1 um fingers, two rows): the row ends are VDD sources.
+XD7 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD8 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD9 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD10 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+* No estimated wire loads: the array is drawn, and the extraction gives the
+* wiring capacitance (LVS refuses ideal elements).
 .ends mixer_core
