@@ -299,7 +299,7 @@ yr1, yr2 = extend_bus(q1, "LON", 8.0), extend_bus(q2, "LON", 8.0)
 strap(8.0, yr1, yr2)
 
 # Loads in one n-well with an n-well tie ring to VDD (LU.a: every P+ area
-# within 20 um of it), R_D above the rows inside the same ring.
+# within 20 um of it); R_D above the ring, in the same n-well.
 # The upper row is the lower mirrored in y (VBP buses inside, PCM buses
 # outside) with OUTP and OUTN bands exchanged, and the tie ring runs as
 # close above it as below the lower row: each output has one band beside a
