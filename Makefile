@@ -4,12 +4,14 @@
 #                  signoff/, then the list of what is still open
 #   make twotone   transistor two-tone runs (IIP3) at tt and ss_hot, recorded
 #                  in doc/runs/twotone.txt (too long for CI)
+#   make injection the noise estimate's transfers beside transient injections
+#                  with the LO running, recorded in doc/runs/injection.txt
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff pending twotone
+.PHONY: run test unit signoff pending twotone injection
 
 run:
 	$(SIGNOFF) sim signoff/mixer.toml conversion --corner tt
@@ -19,7 +21,7 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff:
+signoff: gds
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
@@ -31,6 +33,17 @@ twotone:
 	   echo "# tree: $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
 	   $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot 2>&1; } > build/twotone.txt; \
 	 status=$$?; mv build/twotone.txt doc/runs/twotone.txt; cat doc/runs/twotone.txt; exit $$status
+
+# The noise estimate's frozen-phase transfers (noise bench, h_*) beside
+# transient injections with the LO running (injection bench), at tt.
+injection: gds
+	@mkdir -p build doc/runs
+	@{ echo "# make injection: $(SIGNOFF) sim signoff/mixer.toml noise --corner tt, then injection --corner tt"; \
+	   echo "# tree: $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
+	   $(SIGNOFF) sim signoff/mixer.toml noise --corner tt 2>&1; s1=$$?; \
+	   $(SIGNOFF) sim signoff/mixer.toml injection --corner tt 2>&1; s2=$$?; \
+	   echo "# exit: noise $$s1, injection $$s2"; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]; } > build/injection.txt; \
+	 status=$$?; mv build/injection.txt doc/runs/injection.txt; cat doc/runs/injection.txt; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -109,6 +109,18 @@ def in_core(leaf):
     return CORE in leaf.cells
 
 
+OPEN_OHM = 1e12   # a plain resistor this large stands for no connection
+
+
+def is_open(leaf):
+    """A plain resistor of a teraohm or more: what the extraction puts from a
+    floating conductor (a resistor's body) to ground so that the matrix is
+    not singular; no device, and no noise source worth a transfer."""
+    if leaf.kind != "r" or leaf.value is None:
+        return False
+    return flatten.spice_value(leaf.value) >= OPEN_OHM
+
+
 def role_of(leaf, nets):
     """The role of one leaf of the core and whether it is turned round
     (drain and source listed the other way): (role, flipped)."""
@@ -126,6 +138,8 @@ def role_of(leaf, nets):
             if name.get(d) in sources and name.get(s) in drains:
                 return role, True
         raise DeviceError(f"{leaf.path} ({leaf.model}, d={d}, g={g}, s={s}) fits no role of the core")
+    if is_open(leaf):
+        return None, False
     if leaf.kind in ("res", "r"):
         a, b = (leaf.nodes["1"], leaf.nodes["2"]) if leaf.kind == "res" else (leaf.nodes["p"], leaf.nodes["n"])
         ends = {name.get(a), name.get(b)}

@@ -76,6 +76,17 @@ class Leaf:
         return f"Leaf({self.kind}, {self.path}, {self.nodes})"
 
 
+def spice_value(text):
+    """A SPICE value such as 10f, 1.5p, 2meg, 3e-15 (units after the scale are ignored)."""
+    scale = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}
+    t = (text or "").lower()
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", t)
+    if not m:
+        raise NetlistError(f"cannot read the value {text!r}")
+    return float(m.group(1)) * (scale[m.group(2)] if m.group(2) else 1.0)
+
+
 def _logical_lines(path, seen=None):
     """Lines of a SPICE file with comments dropped and '+' continuations
     joined, following .include lines relative to the including file."""

@@ -174,35 +174,47 @@ def to_if_output(h, z_f, z_if_avg):
     return np.asarray(h, complex) / z_f * z_if_avg
 
 
-def common_source_flicker(direct_c0, f_lo, c_cs, s_flicker, gm, z_if):
-    """Output density of a switch's flicker through the common-source
-    capacitance, added to its quasi-static (direct) path.
+def phase_derivative(p):
+    """d p / d theta of samples p(theta_j), theta_j = 2*pi*j/N, taken
+    spectrally (exact for harmonics below N/2; the N/2 term is dropped)."""
+    p = np.asarray(p, complex)
+    n = len(p)
+    if p.ndim != 1 or n < 4:
+        raise EstimateError("a phase derivative needs at least four samples")
+    if not np.all(np.isfinite(p)):
+        raise EstimateError("a phase function holds a value that is not finite")
+    k = np.fft.fftfreq(n, 1.0 / n)
+    if n % 2 == 0:
+        k[n // 2] = 0
+    return np.fft.ifft(1j * k * np.fft.fft(p))
 
-    The flicker voltage v_n at a switch's gate moves the common-source node
-    by v_n while that switch conducts; at each LO crossing C_CS takes or
-    gives C_CS*v_n, through the switch that takes over, so the pair's drain
-    currents differ by a mean I_a - I_b = 2*f_LO*C_CS*v_n (H. Darabi and
-    A. A. Abidi, "Noise in RF-CMOS mixers: a simple physical model", the
-    indirect mechanism). Into the differential output port (a current into
-    one output and out of the other, the convention of z_if) that is
-    f_LO*C_CS*v_n. A positive v_n raises that switch's share both ways, so
-    the two paths add in amplitude; the quasi-static estimate holds only the
-    direct one.
 
-    direct_c0: |c_0| of the switch's flicker weight (V/sqrt(Hz) at the
-    output); s_flicker, gm: the switch's flicker drain-current density
-    (A^2/Hz at f_IF) and transconductance at the LO crossing, which give
-    v_n = sqrt(s_flicker)/gm; z_if: |Z_out| at f_IF (V/A), averaged over
-    the phases as averaged_impedance gives it.
-    Returns (direct + indirect)^2 - direct^2, the output density added.
-    """
-    for name, value in (("f_LO", f_lo), ("C_CS", c_cs), ("gm", gm), ("Z_out", z_if)):
-        if not value > 0 or not math.isfinite(value):
-            raise EstimateError(f"the common-source term needs a positive {name}, not {value!r}")
-    if not s_flicker >= 0:
-        raise EstimateError(f"a flicker density must not be negative: {s_flicker!r}")
-    indirect = f_lo * c_cs * math.sqrt(s_flicker) / gm * z_if
-    return (abs(direct_c0) + indirect) ** 2 - abs(direct_c0) ** 2
+def common_source_weight(u, h_cs_out, f_lo):
+    """The weight of a switch's gate noise through the common-source
+    capacitance, over the LO phases.
+
+    The gate noise moves the common-source node by s(theta)*v_n (the frozen
+    phases' transfer to that node), so the capacitance C(theta) there holds
+    an extra charge C*s*v_n, which the running LO changes at the rate
+    2*pi*f_LO * d(C s v_n)/d theta. That current leaves the node into the
+    capacitance; the switches supply it as they supply a current drawn from
+    the node at that phase, in proportion to their transconductances, and
+    h_cs_out (the output per unit current into the node, at f_IF) carries
+    it to the output. u = C*s*sqrt(S) is the charge's weight (sqrt(S) the
+    noise's density as a drain current through s = H_cs*g); the result adds
+    to the direct weight before the Fourier coefficients are taken, so that
+    the two paths add with their real phases. Where the switches share the
+    current smoothly and the node follows them, the charge given at one
+    crossing is taken back at the next and c_0 of the result vanishes; only
+    abrupt switching (H. Darabi and A. A. Abidi, "Noise in RF-CMOS mixers: a
+    simple physical model", the indirect mechanism) leaves 2 f_LO C v_n."""
+    u = np.asarray(u, complex)
+    h = np.asarray(h_cs_out, complex)
+    if not f_lo > 0:
+        raise EstimateError(f"the LO frequency must be positive, not {f_lo!r}")
+    if u.shape != h.shape:
+        raise EstimateError("the charge weight and the node's transfer must have the same phases")
+    return -h * 2 * math.pi * f_lo * phase_derivative(u)
 
 
 class NoiseFactor:
@@ -218,7 +230,7 @@ class NoiseFactor:
         return 10 * math.log10(self.factor)
 
 
-def noise_factor(by_block, source, extra=None, t_sim=None):
+def noise_factor(by_block, source, extra=None, t_sim=None, signed=None):
     """DSB noise factor.
 
     by_block: {block: [SourceNoise, ...]} for every noise source but the
@@ -226,6 +238,9 @@ def noise_factor(by_block, source, extra=None, t_sim=None):
     source's resistance, simulated at t_sim (K); it is taken at T0 = 290 K.
     extra: {share name: output density} for paths outside the sources'
     weights (the common-source flicker term, noise left to a time average).
+    signed: names in extra that may be negative: a change that a coherent
+    sum makes to sources already counted (the common-source path, which can
+    oppose a switch's direct path); the factor must still exceed 1.
 
     The decks simulate the source resistance at the circuit's temperature
     (ngspice 45 reads a resistor's temp= instance parameter as an offset
@@ -248,10 +263,12 @@ def noise_factor(by_block, source, extra=None, t_sim=None):
         shares[block] = sum(s.total for s in items) / reference
     shares["source_harmonics"] = scale * sum(s.total - s.sidebands_1 for s in source) / reference
     for name, value in (extra or {}).items():
-        if value < 0:
+        if value < 0 and name not in (signed or ()):
             raise EstimateError(f"the extra output density {name} is negative")
         shares[name] = shares.get(name, 0.0) + value / reference
     factor = 1 + sum(shares.values())
+    if not factor > 1:
+        raise EstimateError(f"the noise factor comes out at {factor:g}, not above 1")
     return NoiseFactor(factor, reference, shares)
 
 

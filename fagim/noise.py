@@ -114,13 +114,10 @@ def is_flicker(component):
 
 def spice_number(text):
     """A SPICE value such as 10f, 1.5p, 2meg, 3e-15."""
-    scale = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-             "f": 1e-15, "a": 1e-18}
-    t = (text or "").lower()
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", t)
-    if not m:
-        raise BenchError(f"cannot read the value {text!r}")
-    return float(m.group(1)) * (scale[m.group(2)] if m.group(2) else 1.0)
+    try:
+        return flatten.spice_value(text)
+    except flatten.NetlistError as err:
+        raise BenchError(str(err)) from None
 
 
 # ---------------------------------------------------------------- the circuit
@@ -219,7 +216,7 @@ class Design:
             elif leaf.kind == "res":
                 self.sources.append(Source(leaf.path, leaf.block, "res", leaf.nodes["1"], leaf.nodes["2"],
                                            flatten.KIT_DEVICES[leaf.model][2]))
-            elif leaf.kind == "r":
+            elif leaf.kind == "r" and not devices.is_open(leaf):
                 self.sources.append(Source(leaf.path, leaf.block, "r", leaf.nodes["p"], leaf.nodes["n"], None))
         for name, a, b, block in (("rrp", "rfp_s", "rfp", "source"), ("rrn", "rfn_s", "rfn", "source"),
                                   ("rlp", "lop_s", "lop_in", "lo"), ("rln", "lon_s", "lon_in", "lo")):
@@ -566,8 +563,14 @@ def make_owners(design):
     kit_paths = sorted((leaf.path for leaf in design.leaves if leaf.kind in ("mos", "res", "cap")),
                        key=len, reverse=True)
     block_of_path = {leaf.path: leaf.block for leaf in design.leaves}
+    # The extraction's opens on floating conductors: no source of the design,
+    # their noise (4kT/R at a teraohm) counted with the block's other noise.
+    opens = {leaf.path: leaf.block for leaf in design.leaves if devices.is_open(leaf)}
 
     def owners(rest):
+        for key, block in opens.items():
+            if rest == key or rest.startswith(key + "_"):
+                return "other:" + block, None
         for key in plain:
             if rest == key:
                 return key, ""
@@ -857,18 +860,25 @@ def merged_weight(finger_weights):
     return mag * unit
 
 
-def switch_common_source(finger_weights, finger_flicker, finger_gm, mid, c_cs, z_if):
-    """The common-source-capacitance flicker term of one whole switch
-    (frozen.common_source_flicker), from its fingers over the phases: their
-    flicker weights (facing one way), flicker drain-current densities and
-    transconductances. The fingers are merged first: densities and gm add,
-    weights add in power. Applied finger by finger the term would grow with
-    the number of fingers (each finger's v_n = sqrt(S/N)/(gm/N) is sqrt(N)
-    times the switch's)."""
-    s_cross = float(np.mean(np.sum(finger_flicker, axis=0)[mid]))
-    gm = float(np.mean(np.sum(finger_gm, axis=0)[mid]))
-    direct = abs(frozen.coefficient(merged_weight(finger_weights), 0))
-    return frozen.common_source_flicker(direct, F_LO, c_cs, s_cross, gm, z_if)
+def switch_common_source(finger_weights, finger_flicker, h_cs, c_cs, h_cs_out):
+    """The common-source-capacitance flicker path of one whole switch, over
+    the phases (frozen.common_source_weight), and the output density that
+    it adds to the switch's direct path: |c_0(direct + path)|^2 -
+    |c_0(direct)|^2, which is negative where the two paths oppose.
+
+    finger_weights: the fingers' direct flicker weights at the IF output
+    (all facing one way); finger_flicker: their flicker drain-current
+    densities (A^2/Hz); h_cs: the transfer of the switch's drain current to
+    its common-source node (V/A); c_cs: the capacitance at that node (F);
+    h_cs_out: the IF output per unit current into the node, taken to the IF
+    output. All over the phases. The fingers' densities add and their
+    weights add in power: a whole switch, whose charge weight is
+    C * h_cs * sqrt(S)."""
+    direct = merged_weight(finger_weights)
+    u = np.asarray(c_cs) * np.asarray(h_cs) * np.sqrt(np.sum(finger_flicker, axis=0))
+    path = frozen.common_source_weight(u, h_cs_out, F_LO)
+    added = abs(frozen.coefficient(direct + path, 0)) ** 2 - abs(frozen.coefficient(direct, 0)) ** 2
+    return added, path
 
 
 def weights(src, ph, dens, s_w, s_f, z, floor):
@@ -979,7 +989,7 @@ def estimate(design, ph, targets, temp_k):
 
     # The common-source-capacitance flicker path of each switch, at the LO crossings.
     mid = crossings(targets["lop"] - targets["lon"])
-    c_cs = {}
+    c_phase, c_cs = {}, {}
     for cs in design.cs_nodes:
         c = np.full(n, design.caps_on_cs[cs])
         for leaf in design.mos:
@@ -987,56 +997,65 @@ def estimate(design, ph, targets, temp_k):
                 c = c + sum(ph.op(leaf, p) for p in ("css", "cgsol", "cjs"))
             if leaf.nodes["d"] == cs:
                 c = c + sum(ph.op(leaf, p) for p in ("cdd", "cgdol", "cjd"))
+        c_phase[cs] = c
         c_cs[cs] = float(np.mean(c[mid]))
+    by_path = {src.key: src for src in design.sources}
     ccs = 0.0
     for switch in design.quad:
-        ccs += switch_common_source([switch.sign(f) * flicker_weight[f.path] for f in switch.fingers],
-                                    [densities[f.path][1] for f in switch.fingers],
-                                    [np.abs(ph.op(f, "gm")) for f in switch.fingers],
-                                    mid, c_cs[switch.s], abs(z_avg))
+        first = switch.fingers[0]
+        h_cs = switch.sign(first) * ph.h(by_path[first.path], "if", switch.s)[:, 0]
+        h_cs_out = frozen.to_if_output(np.array([transfer(ph.ac[j], switch.s, "if", "diff")[0] for j in range(n)]),
+                                       z_if, z_avg)
+        added, _ = switch_common_source([switch.sign(f) * flicker_weight[f.path] for f in switch.fingers],
+                                        [densities[f.path][1] for f in switch.fingers], h_cs, c_phase[switch.s],
+                                        h_cs_out)
+        ccs += added
     result["c_cs"] = c_cs
     result["qs"] = frozen.noise_factor(by_block, source, extra=other, t_sim=temp_k)
-    result["full"] = frozen.noise_factor(by_block, source, extra=dict(other, ccs=ccs), t_sim=temp_k)
+    result["full"] = frozen.noise_factor(by_block, source, extra=dict(other, ccs=ccs), t_sim=temp_k, signed={"ccs"})
 
     # Quasi-static conversion gain, RF at f_LO + 20 MHz, IF at 20 MHz.
     emf = [ph.ac[j][("emf", "rf")] for j in range(n)]
     result["qs_gain"] = frozen.conversion_gain(np.array([e["diff"][0] for e in emf]), ph.z_diff("gain_if")[:, 0],
                                                ph.z_diff("gain_rf")[:, 0], np.array([e["pins"][0] for e in emf]))
     result["z_avg"] = abs(z_avg)
-    result["probes"] = probe_transfers(design, ph, z, c_cs)
+    result["probes"] = probe_transfers(design, ph, z, c_phase)
     result["misses"] = misses
     return result
 
 
-def probe_transfers(design, ph, z, c_cs):
+def probe_transfers(design, ph, z, c_phase):
     """The frozen-phase transfers to the IF output that the estimate uses
     for one source of each dominant class, for comparison with transient
     injections with the LO running (make injection):
 
     gate: a voltage in series with the gate of the switch on CSP driven by
-      LOP, at f_IF (V/V): the direct path |c_0(gm H)|, the common-source-
-      capacitance path f_LO C_CS |Z_out| (frozen.common_source_flicker) and
-      their amplitude sum, which the estimate uses;
+      LOP, at f_IF (V/V): the direct path |c_0(gm H)|, the
+      common-source-capacitance path |c_0| of frozen.common_source_weight
+      for a gate voltage, and |c_0| of their sum, which the estimate uses;
     load: a current across the fixed load on IFP at f_IF (Ohm), |c_0(H)|;
     gm: a current across M1 at f_LO + f_IF (Ohm), |c_-1(H)|.
     Every transfer is taken to the IF output as the estimate takes it."""
     z_if, z_low, z_up, z_avg = z
     by_path = {src.key: src for src in design.sources}
 
-    def h(group, kind):
+    def h(group, kind, output="diff"):
         finger = group.fingers[0]
-        return group.sign(finger) * ph.h(by_path[finger.path], kind, "diff")[:, 0]
+        return group.sign(finger) * ph.h(by_path[finger.path], kind, output)[:, 0]
 
     nets = design.core_nets
     switch = next(g for g in design.quad if g.s == nets["csp"] and g.g == nets["lop"])
     load = next(g for g in design.groups["fixed"] if g.d == nets["outp"])
     m1 = next(g for g in design.gm if g.g == nets["gp"])
-    direct = abs(frozen.coefficient(frozen.to_if_output(group_op(ph, switch, "gm") * h(switch, "if"), z_if, z_avg), 0))
-    indirect = F_LO * c_cs[switch.s] * abs(z_avg)
+    gm = group_op(ph, switch, "gm")
+    direct = frozen.to_if_output(gm * h(switch, "if"), z_if, z_avg)
+    h_cs_out = frozen.to_if_output(np.array([transfer(ph.ac[j], switch.s, "if", "diff")[0] for j in range(ph.n)]),
+                                   z_if, z_avg)
+    path = frozen.common_source_weight(c_phase[switch.s] * gm * h(switch, "if", switch.s), h_cs_out, F_LO)
     return {
-        "gate_direct_vv": direct,
-        "gate_ccs_vv": indirect,
-        "gate_estimate_vv": direct + indirect,
+        "gate_direct_vv": abs(frozen.coefficient(direct, 0)),
+        "gate_ccs_vv": abs(frozen.coefficient(path, 0)),
+        "gate_estimate_vv": abs(frozen.coefficient(direct + path, 0)),
         "load_ohm": abs(frozen.coefficient(frozen.to_if_output(h(load, "if"), z_if, z_avg), 0)),
         "gm_usb_ohm": abs(frozen.coefficient(frozen.to_if_output(h(m1, "upper"), z_up[:, 0], z_avg), -1)),
     }
@@ -1066,8 +1085,9 @@ def report(result, tr, kit, drives, form):
         print(f"h_{name} = {value:.6g}")
     print("paths: every share but ccs is quasi-static, frozen LO phases: white noise through c_0 and, for gm, "
           "rf_input and the source, the sidebands k*f_LO -+ f_IF (k <= 7); flicker through c_0 alone. share_ccs "
-          "is the quad's flicker through the common-source capacitance (an analytic term per whole switch, "
-          "added to its direct path in amplitude). h_*: the transfers used, for the transient injections.")
+          "is the change that the quad's flicker through the common-source capacitance makes to its direct path, "
+          "both over the frozen phases and summed before c_0 (frozen.common_source_weight). h_*: the transfers "
+          "used, for the transient injections (make injection).")
 
 
 def main():

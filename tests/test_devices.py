@@ -59,7 +59,17 @@ class Roles(unittest.TestCase):
         _, _, found = self.ext
         self.assertEqual(len(found["dummy"]), 3)
         _, _, sch = self.sch
-        self.assertEqual(sum(len(g.fingers) for g in sch["dummy"]), 6)
+        self.assertEqual(sum(len(g.fingers) for g in sch["dummy"]), 10)
+
+    def test_the_open_on_a_floating_conductor_is_no_device(self):
+        _, _, found = self.ext
+        self.assertNotIn("xdut.xcore.rfloat0", [f.path for gs in found.values() for g in gs for f in g.fingers])
+        ext = noise.Design(ROOT, os.path.join(CASES, "cells_fingers.spice"))
+        self.assertNotIn("r.xdut.xcore.rfloat0", [s.key for s in ext.sources])
+        self.assertNotIn("xdut.xcore.body", ext.inject)
+        owners = noise.make_owners(ext)
+        self.assertEqual(owners("r.xdut.xcore.rfloat0_1overf"), ("other:core_other", None))
+        self.assertEqual(owners("r.xdut.xcore.rfloat0"), ("other:core_other", None))
 
     def test_a_device_with_no_role_fails(self):
         _, nets, _ = self.ext
@@ -119,19 +129,29 @@ class SwitchInFingers(unittest.TestCase):
 
     def test_same_term_split_or_whole(self):
         gm, s_f, w = self.switch()
-        mid = [8, 24]
-        whole = noise.switch_common_source([w], [s_f], [gm], mid, 200e-15, 1500.0)
+        theta = frozen.phases(self.PHASES)
+        h_cs = 90.0 * (1 - np.tanh(4 * np.cos(theta))) + 5.0      # drain current to the node, V/A
+        c_cs = 220e-15 * (1 + 0.1 * np.cos(2 * theta))
+        h_out = 1500.0 * np.tanh(4 * np.cos(theta + 0.3))       # node current to the output, V/A
+        whole, path = noise.switch_common_source([w], [s_f], h_cs, c_cs, h_out)
         n = self.N
-        # fingers listed alternately the other way round carry weights of the other sign
+        # fingers listed alternately the other way round: their weights reach
+        # the function already faced one way (Group.sign)
         signs = [(-1) ** k for k in range(n)]
-        fingers = noise.switch_common_source([sg * sg * w / np.sqrt(n) for sg in signs], [s_f / n] * n,
-                                             [gm / n] * n, mid, 200e-15, 1500.0)
-        self.assertGreater(whole, 0)
+        fingers, path_n = noise.switch_common_source([sg * (sg * w / np.sqrt(n)) for sg in signs], [s_f / n] * n,
+                                                     h_cs, c_cs, h_out)
+        self.assertGreater(abs(whole), 0)
         self.assertAlmostEqual(fingers / whole, 1.0, delta=1e-9)
-        # the error that merging prevents: the formula finger by finger, added
-        per_finger = sum(noise.switch_common_source([w / np.sqrt(n)], [s_f / n], [gm / n], mid, 200e-15, 1500.0)
+        np.testing.assert_allclose(path_n, path, rtol=1e-9, atol=1e-9 * np.max(np.abs(path)))
+        # a path linear in each finger's drain current: finger by finger, summed,
+        # it is the same (the formula of gate voltage sqrt(S)/gm was not)
+        per_finger = sum(noise.switch_common_source([w / np.sqrt(n)], [s_f / n], h_cs, c_cs, h_out)[0]
                          for _ in range(n))
-        self.assertGreater(per_finger / whole, 3.0)
+        self.assertAlmostEqual(per_finger / whole, 1.0, delta=1e-9)
+        # a fingers' weight with the wrong face would cancel the direct path: caught by the sum above
+        wrong, _ = noise.switch_common_source([sg * w / np.sqrt(n) for sg in signs], [s_f / n] * n, h_cs, c_cs,
+                                              h_out)
+        self.assertGreater(abs(wrong / whole - 1), 0.1)
 
     def test_weights_of_fingers_facing_apart_do_not_cancel(self):
         _, _, w = self.switch()

@@ -118,9 +118,10 @@ class MixerDesign(unittest.TestCase):
         self.assertEqual(d.inject["xdut.vbp"], {"if"})
         self.assertNotIn("vdd", d.inject)
 
-    def test_wire_load_on_the_common_source_nodes(self):
+    def test_no_wire_load_on_the_drawn_cores_schematic(self):
+        # the extraction gives the wiring capacitance (tests.test_devices reads it)
         for cs in self.design.cs_nodes:
-            self.assertAlmostEqual(self.design.caps_on_cs[cs], 10e-15, delta=1e-21)
+            self.assertEqual(self.design.caps_on_cs[cs], 0.0)
 
 
 class Values(unittest.TestCase):

@@ -210,22 +210,52 @@ class Weights(unittest.TestCase):
 
 
 class CommonSource(unittest.TestCase):
+    N = 32
+
+    def test_derivative_of_a_known_harmonic(self):
+        theta = frozen.phases(self.N)
+        d = frozen.phase_derivative(np.sin(3 * theta) + 0.5 * np.cos(theta))
+        np.testing.assert_allclose(d.real, 3 * np.cos(3 * theta) - 0.5 * np.sin(theta), atol=1e-12)
+        with self.assertRaisesRegex(frozen.EstimateError, "four samples"):
+            frozen.phase_derivative([1.0, 2.0])
+        with self.assertRaisesRegex(frozen.EstimateError, "not finite"):
+            frozen.phase_derivative([1.0, float("nan"), 0.0, 1.0])
+
     def test_known_answer(self):
-        # f_LO = 1 GHz, C_CS = 100 fF, v_n = 10 nV/rtHz (gm 10 mS), |Z| = 1 kOhm:
-        # the port current is f_LO*C*v_n, so 1 nV/rtHz beside a direct 2 nV/rtHz;
-        # in amplitude (3 nV)^2 - (2 nV)^2 = 5e-18 V^2/Hz. (With 2*f_LO*C it would be 1.2e-17.)
-        gm = 1e-2
-        extra = frozen.common_source_flicker(2e-9, 1e9, 100e-15, (1e-8 * gm) ** 2, gm, 1000.0)
-        self.assertAlmostEqual(extra / 5e-18, 1.0, delta=1e-9)
+        # charge weight u = U cos(theta), node-to-output transfer H sin(theta):
+        # path = -H sin * 2 pi f (-U sin) = 2 pi f H U sin^2, c_0 = pi f H U.
+        theta = frozen.phases(self.N)
+        f, h, u = 2e9, 800.0, 3e-22
+        path = frozen.common_source_weight(u * np.cos(theta), h * np.sin(theta), f)
+        self.assertAlmostEqual(frozen.coefficient(path, 0).real / (math.pi * f * h * u), 1.0, delta=1e-9)
+        # the sign follows the node's transfer: the other way round, the other sign
+        opposite = frozen.common_source_weight(u * np.cos(theta), -h * np.sin(theta), f)
+        self.assertAlmostEqual(frozen.coefficient(opposite, 0).real / (math.pi * f * h * u), -1.0, delta=1e-9)
 
-    def test_nothing_to_add_without_flicker(self):
-        self.assertEqual(frozen.common_source_flicker(2e-9, 1e9, 100e-15, 0.0, 1e-2, 1000.0), 0.0)
+    def test_smooth_charge_sharing_leaves_nothing_at_the_if(self):
+        # The node follows the share a(theta) of one switch, and a current into
+        # it leaves through the switches as 2a - 1 at the output: the charge
+        # given at one crossing comes back at the next, c_0 = 0.
+        theta = frozen.phases(self.N)
+        a = 0.5 * (1 + np.tanh(2 * np.cos(theta)))
+        path = frozen.common_source_weight(200e-15 * a, 1000.0 * (2 * a - 1), 2.42e9)
+        self.assertLess(abs(frozen.coefficient(path, 0)), 1e-6 * 2.42e9 * 200e-15 * 1000.0)
 
-    def test_missing_quantities_fail(self):
-        with self.assertRaisesRegex(frozen.EstimateError, "C_CS"):
-            frozen.common_source_flicker(2e-9, 1e9, 0.0, 1e-20, 1e-2, 1000.0)
-        with self.assertRaisesRegex(frozen.EstimateError, "gm"):
-            frozen.common_source_flicker(2e-9, 1e9, 1e-13, 1e-20, float("nan"), 1000.0)
+    def test_bad_inputs_fail(self):
+        with self.assertRaisesRegex(frozen.EstimateError, "same phases"):
+            frozen.common_source_weight(np.ones(8), np.ones(16), 1e9)
+        with self.assertRaisesRegex(frozen.EstimateError, "LO frequency"):
+            frozen.common_source_weight(np.ones(8), np.ones(8), 0.0)
+
+    def test_a_negative_change_only_where_allowed(self):
+        src = frozen.source_noise(np.full(8, 1e-9), [np.full(8, 2e-9)], [np.full(8, 2e-9)], np.zeros(8), 1)
+        quad = frozen.source_noise(np.full(8, 3e-9), [np.zeros(8)], [np.zeros(8)], np.full(8, 2e-9), 1)
+        with self.assertRaisesRegex(frozen.EstimateError, "ccs is negative"):
+            frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": -1e-19}, t_sim=290.0)
+        nf = frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": -1e-19}, t_sim=290.0, signed={"ccs"})
+        self.assertLess(nf.shares["ccs"], 0)
+        with self.assertRaisesRegex(frozen.EstimateError, "not above 1"):
+            frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": -1e-16}, t_sim=290.0, signed={"ccs"})
 
 
 class Worst(unittest.TestCase):

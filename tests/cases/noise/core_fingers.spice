@@ -45,4 +45,7 @@ C0 CSP VSS 7.5f
 C1 CSN VSS 7.4f
 C2 OUTP VSS 21f
 C3 CSP LOP 1.1f
+* a floating conductor (a resistor's body) and the open that keeps it defined
+C4 OUTP body 0.09f
+Rfloat0 body 0 1e15
 .ends mixer_core
