@@ -35,3 +35,10 @@ twotone:
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# make rules: the project's own measure of two of the kit's layout rules on
+# the drawn core, LU.b and the spacing beside wide metal (layout/rules.py);
+# fails on a violation, a missing layer or a file that cannot be read.
+.PHONY: rules
+rules:
+	$(PYTHON) layout/rules.py build/gds/mixer_core.gds
