@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 run:
 	$(SIGNOFF) sim signoff/mixer.toml conversion --corner tt
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -62,3 +62,10 @@ gds:
 
 png: gds
 	$(KLAYOUT_RUN) layout/png.py
+
+# make rules: the project's own measure of two of the kit's layout rules on
+# the drawn core, LU.b and the spacing beside wide metal (layout/rules.py);
+# fails on a violation, a missing layer or a file that cannot be read.
+.PHONY: rules
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/mixer_core.gds
