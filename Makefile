@@ -2,14 +2,16 @@
 #   make run       the conversion bench at the typical corner, with its figures
 #   make test      the Python tests, then signoff run on each configuration in
 #                  signoff/, then the list of what is still open
-#   make twotone   transistor two-tone runs (IIP3) at tt and ss_hot, recorded
-#                  in doc/runs/twotone.txt (too long for CI)
+#   make twotone   transistor two-tone runs (IIP3) at the four corners,
+#                  recorded in doc/runs/twotone.txt (too long for CI)
+#   make crossings each block's shortest bench at the crossings of the
+#                  specification's ranges, recorded in doc/runs/crossings.txt
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff pending twotone
+.PHONY: run test unit signoff pending twotone crossings
 
 run:
 	$(SIGNOFF) sim signoff/mixer.toml conversion --corner tt
@@ -25,12 +27,44 @@ signoff:
 	  $(SIGNOFF) run $$config; \
 	done
 
+# Records too long for CI. Each names the tree it ran on and keeps every
+# figure, failures too; the target fails if any of its runs failed.
+CI_CORNERS := tt,ss_hot,ff_cold,ss_cold
+CROSSINGS  := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs
+TREE = echo "\# tree: $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"
+
 twotone:
 	@mkdir -p build doc/runs
-	@{ echo "# make twotone: $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot"; \
-	   echo "# tree: $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
-	   $(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_hot 2>&1; } > build/twotone.txt; \
+	@{ echo "# make twotone: $(SIGNOFF) sim signoff/mixer.toml twotone --corner $(CI_CORNERS) -j 3"; \
+	   $(TREE); \
+	   $(SIGNOFF) sim signoff/mixer.toml twotone --corner $(CI_CORNERS) -j 3 2>&1; } > build/twotone.txt; \
 	 status=$$?; mv build/twotone.txt doc/runs/twotone.txt; cat doc/runs/twotone.txt; exit $$status
+
+# benches/crossings.toml is signoff/mixer.toml with the crossing corners
+# added (kept out of signoff/, which CI runs whole). The row-judged benches
+# run at every corner of it, so that each row is held at its own corners
+# (conv_gain_tt and power at tt alone); the two-tone, which no row reads,
+# runs at the crossings (make twotone has the four CI corners); IREF at
+# +-20 % runs on the CI corners.
+CROSSING_RUNS = \
+	"$(SIGNOFF) sim benches/crossings.toml conversion cmfb_loop startup -j 3" \
+	"$(SIGNOFF) sim benches/crossings.toml twotone --corner $(CROSSINGS) -j 3" \
+	"$(SIGNOFF) sim signoff/mixer.toml conversion --at iref=16u,24u -j 3" \
+	"$(SIGNOFF) sim signoff/mixer.toml twotone --corner $(CI_CORNERS) --at iref=16u,24u -j 3"
+
+crossings:
+	@mkdir -p build doc/runs
+	@( echo "# make crossings: each command below, in turn"; \
+	   $(TREE); \
+	   status=0; \
+	   for run in $(CROSSING_RUNS); do \
+	     echo; echo "## $$run"; \
+	     $$run 2>&1; rc=$$?; \
+	     echo "## exit status $$rc"; \
+	     [ $$rc -eq 0 ] || status=1; \
+	   done; \
+	   exit $$status ) > build/crossings.txt; \
+	 status=$$?; mv build/crossings.txt doc/runs/crossings.txt; cat doc/runs/crossings.txt; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -3,10 +3,12 @@
 * the differential peak EMFs of the RF tones at 2.44 GHz and 2.445 GHz in
 * series (-40 dBm available from 100 Ohm is 8.944 mV). LO: 300 mV
 * differential peak EMF at 2.42 GHz from 2 x 50 Ohm.
-* 1 pF from each output to ground. IREF: 20 uA from VDD.
+* 1 pF from each output to ground. IREF: 20 uA from VDD, the deck
+* parameter iref (`signoff sim ... --at iref=16u,24u` for +-20 %).
 .include ../cells/fagim.spice
 VDD vdd 0 {vdd}
-IREF vdd iref 20u
+.param iref=20u
+IREF vdd iref {iref}
 xdut vdd 0 rfp rfn lop lon ifp ifn iref fagim
 CLP ifp 0 1p
 CLN ifn 0 1p

@@ -4,9 +4,10 @@ twotone: IIP3 of fagim as transistors, tones at 2.44 and 2.445 GHz
 * third-order products at 15 and 30 MHz; fagim.twotone takes them over the
 * last 200 ns (whole periods of all four and of their 5 MHz beat), after
 * the operating-point check of the conversion bench and a settling check
-* over whole beats (the common mode's averages over the last two 200 ns), gives IIP3 at each level
-* and the slope of IM3 against input power between them. Too long for CI:
-* run by `make twotone` and recorded.
+* over whole beats (the common mode's averages over the last two 200 ns),
+* gives IIP3 at each level and the slope of IM3 against input power between
+* them. Too long for CI: run at the four corners by `make twotone`, and at
+* the crossings and IREF +-20 % by `make crossings`, and recorded.
 .param rf_emf=8.944m rf2_emf=8.944m
 .include testbed.inc
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.pcm)

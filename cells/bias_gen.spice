@@ -1,12 +1,16 @@
 * bias_gen: mirrors the bench reference current IREF (20 uA into IREF) and
 * sets the gate and LO common modes and the load biases through replicas.
 * Every branch is fed by a mirror of IREF: no self-biased loop, so no
-* start-up circuit. The kit's NMOS at L = 1u carry ~10 % more at V_DS 0.7 V
-* than at 0.4 V, so the IREF mirror uses L = 4u (within 2 % from 0.25 to
-* 0.7 V) and the VBN diode sits at the LO tail's V_DS. PMOS fingers are at
+* start-up circuit; the clamp twin (MXB) is a local negative-feedback loop
+* with one operating point (I_C = 0 where the supply leaves no excess).
+* The kit's NMOS at L = 1u carry ~10 % more at V_DS 0.7 V than at 0.4 V,
+* so the IREF mirror uses L = 4u (within 2 % from 0.25 to 0.7 V) and the
+* VBN diode sits at the LO tail's V_DS. PMOS fingers are at
 * most 8u: the kit's model gives one 32u finger about the V_SG of an 8u one.
-* Supply current 147 uA at tt, 141-153 uA over the corners (.op; IREF's own
-* 20 uA not counted).
+* Supply current 173 uA at tt, 159-193 uA over the corners and crossings
+* (.op of the test bed with a 0 V probe in bias_gen's supply; 147 uA at tt
+* before the clamp twin and the VOCMREF string of its own; IREF's own 20 uA
+* not counted).
 .subckt bias_gen VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF
 *
 * Reference. IREF diode W = 4u, L = 4u (V_GS ~ 0.55 V); its copies match it
@@ -29,18 +33,36 @@ XM11 VBN PB VDD VDD sg13_lv_pmos w=60u l=1u ng=8
 XRS VBN D10 VSS rppd w=0.5u l=12u b=0
 XM10 D10 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 *
-* LO common-mode replica VL and VOCMREF: one string at 20 uA.
-* RA = 15.6 kOhm = 36.4 R_L at 1/45 of I_T/2: VL = VDD - 0.81 I_T*R_L/2
-* = VDD - 0.31 V, the quad gate CM plus 0.07 V. The 0.07 V is the rise of
-* the mean common-source voltage that the running LO adds (0.057-0.078 V
-* over the corners in conversion runs), so that the M1 replica below sits
-* at M1's mean V_DS. rppd like R_L, so VL follows R_L over the corners.
+* LO common-mode replica VL: a twin of the LO buffer's replica and clamp
+* (lo_buffer), so that VL and VOCMREF follow the clamped quad gate CM.
+* RA + RC = 19.4 kOhm = 45 R_L at one VBN unit (I_T/90, at V_DS = CSB like
+* the tail's): CMB = VDD - I_T*R_L/2, the quad gate CM; CMB equals the
+* buffer's replica CMR within 1 mV over the corners and crossings
+* (bias_op of make crossings, doc/runs/crossings.txt).
+* VL sits RC*20 uA = 0.07 V above it: the rise of the mean common-source
+* voltage that the running LO adds (0.057-0.078 V over the corners in
+* conversion runs), so that the M1 replica below sits at M1's mean V_DS.
+* rppd like R_L, so VL follows R_L over the corners.
 XRA VDD VL VSS rppd w=0.5u l=30.5u b=0
-* RB = 6.5 kOhm: VOCMREF = VDD - 0.45 V at tt, mid-window. The window's
-* lower edge follows the gate CM (R_L*I_T) and its upper edge VDD: over the
-* corners and ff/85 C/1.08 V, conversion runs put VOCMREF 2-30 mV under the
-* middle of the window (2 mV where the window is narrowest, 87 mV).
-XRB VL VOCMREF VSS rppd w=0.5u l=12.5u b=0
+XRC VL CMB VSS rppd w=0.5u l=6.6u b=0
+* MQS2, MQB2, MXB: the clamp of lo_buffer, device for device (MQS, MQB,
+* MX): CSB = CMB - V_GS,quad, and MXB pulls I_C through RA + RC.
+XMQS2 CMB CMB CSB VSS sg13_lv_nmos w=4u l=0.2u ng=1
+XMQB2 CSB VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMXB CMB CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+*
+* VOCMREF: a string of its own at 20 uA, RO1 + RO2 = 22.4 kOhm (the old
+* RA + RB): VOCMREF = VDD - 0.45 V at tt where the clamp is off,
+* mid-window. MXO copies I_C into the tap between RO1 and RO2; RO1 = R_R/2
+* = 9.7 kOhm, so VOCMREF moves half as far as the quad gate CM: the
+* window's lower edge (the quad at the LO peak) moves with the gate CM and
+* its upper edge (the loads) with VDD. Two-tone runs at ff/85 C/1.08 V
+* with the gate CM moved 80 mV down gave IIP3 -6.0 dBm with VOCMREF
+* unmoved, -5.8 dBm with it moved 40 mV and -6.9 dBm with it moved 80 mV
+* (the runs are listed in doc/notes/iip3-fast-corner-headroom.md).
+XRO1 VDD TAPO VSS rppd w=0.5u l=18.6u b=0
+XRO2 TAPO VOCMREF VSS rppd w=0.5u l=24.4u b=0
+XMXO TAPO CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XM3 VOCMREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 *
 * VGCM: a replica of the M1 + quad stack, at 40 uA (1/18.9 of one side).
@@ -52,7 +74,8 @@ XM5 VGCM PB VDD VDD sg13_lv_pmos w=128u l=1u ng=16
 * MQ: one 7.5u x 0.2u quad finger (5.3 uA/um, the quad's 5 uA/um at the
 * crossing), gate at VL: holds M7's drain at M1's mean V_DS. Where the fast
 * corners leave MQ in triode (VL - V_GS,q above VGCM), M7 sits at
-* V_DS ~ V_GS, where M1 then sits too (0.51 V at ff_cold).
+* V_DS ~ V_GS, where M1 then sits too (0.51 V at ff_cold before the LO
+* clamp; the static common-source voltage there is now 0.39 V, bias_op).
 XMQ VGCM VL CSR VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
 * M7: the M1 replica, one finger W = 4u, L = 0.2u (M1's L). 40 uA / 4u =
 * 10 uA/um against M1's 12.5 uA/um: the narrow finger carries more per um

@@ -43,4 +43,11 @@ XM9 PCM NC VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 * Bottom plate (MINUS) on VOCM, the lower-impedance node, so that its
 * parasitic to the substrate stays off PCM.
 XCC PCM VOCM cap_cmim w=34u l=34u
+* Its bottom plate to the substrate, estimated (the kit's cap_cmim model
+* has none): Metal5 drawn 0.6 um beyond the MIM on each side (the kit's
+* cmim PCell, Mim_c), 35.2u x 35.2u = 1239 um^2 and 140.8 um of edge, at
+* 7.136 aF/um^2 and 27.527 aF/um of fringe (the kit's Magic technology
+* file, extraction section, metal5 -> substrate): 8.8 + 3.9 = 12.7 fF on
+* VOCM.
+CBP VOCM VSS 12.7f
 .ends cmfb

@@ -9,6 +9,14 @@
 * swamps its parasitic; the gate node sees the top plate.
 XC1 LPG LOP_IN cap_cmim w=26u l=26u
 XC2 LNG LON_IN cap_cmim w=26u l=26u
+* Bottom plates to the substrate, estimated (the kit's cap_cmim model has
+* none): the kit's cmim layout draws Metal5 0.6 um beyond the MIM on each
+* side (cmim PCell, Mim_c), 27.2u x 27.2u = 740 um^2 and 108.8 um of edge;
+* Metal5 to substrate 7.136 aF/um^2 and 27.527 aF/um of fringe (the kit's
+* Magic technology file, extraction section, metal5 -> substrate):
+* 5.3 + 3.0 = 8.3 fF per plate, on the pins.
+CBP1 LOP_IN VSS 8.3f
+CBP2 LON_IN VSS 8.3f
 * Bias: rppd 10 kOhm (w = 0.5u, l = 19u; 8.8-10.9 kOhm over the corners):
 * >> the ~0.7 kOhm of the gate node at 2.42 GHz, and with 1.0 pF a corner
 * at 16 MHz, far below the LO. Each side's noise reaches the pair as LO
