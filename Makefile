@@ -42,12 +42,12 @@ twotone:
 
 # benches/crossings.toml is signoff/mixer.toml with the crossing corners
 # added (kept out of signoff/, which CI runs whole). The row-judged benches
-# run at every corner of it, so that each row is held at its own corners
-# (conv_gain_tt and power at tt alone); the two-tone, which no row reads,
-# runs at the crossings (make twotone has the four CI corners); IREF at
-# +-20 % runs on the CI corners.
+# and bias_op run at every corner of it, so that each row is held at its
+# own corners (conv_gain_tt and power at tt alone); the two-tone, which no
+# row reads, runs at the crossings (make twotone has the four CI corners);
+# IREF at +-20 % runs on the CI corners.
 CROSSING_RUNS = \
-	"$(SIGNOFF) sim benches/crossings.toml conversion cmfb_loop startup -j 3" \
+	"$(SIGNOFF) sim benches/crossings.toml conversion cmfb_loop startup bias_op -j 3" \
 	"$(SIGNOFF) sim benches/crossings.toml twotone --corner $(CROSSINGS) -j 3" \
 	"$(SIGNOFF) sim signoff/mixer.toml conversion --at iref=16u,24u -j 3" \
 	"$(SIGNOFF) sim signoff/mixer.toml twotone --corner $(CI_CORNERS) --at iref=16u,24u -j 3"
