@@ -4,7 +4,9 @@ bias_op: operating point of fagim's replicas and LO common-mode clamp
 * its replicas in lo_buffer (CMR) and bias_gen (CMB), the static
 * common-source voltage beside the replicas' CSS and CSB, the clamp currents
 * (lo_buffer's I_C, the sink at one LO output, bias_gen's twin and its copy
-* into the VOCMREF string), VL, VOCMREF, M1's current and the supply current.
+* into the VOCMREF string), VL, VOCMREF and the supply current. (M1's
+* current is in the conversion bench's log: the drawn core's devices are
+* renumbered in its extraction.)
 * Run outside CI by `make crossings` (benches/crossings.toml).
 .param rf_emf=0 rf2_emf=0
 .include testbed.inc
@@ -22,7 +24,6 @@ let twin_ua = 1e6 * @n.xdut.xbias.xmxb.nsg13_lv_nmos[ids]
 let vocm_pull_ua = 1e6 * @n.xdut.xbias.xmxo.nsg13_lv_nmos[ids]
 let vl_v = v(xdut.xbias.vl)
 let vocmref_v = v(xdut.vocmref)
-let im1_ua = 1e6 * @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]
 let idd_ma = -1e3 * i(vdd)
 echo "locm_v = $&locm_v"
 echo "cmr_v = $&cmr_v"
@@ -36,7 +37,6 @@ echo "twin_ua = $&twin_ua"
 echo "vocm_pull_ua = $&vocm_pull_ua"
 echo "vl_v = $&vl_v"
 echo "vocmref_v = $&vocmref_v"
-echo "im1_ua = $&im1_ua"
 echo "idd_ma = $&idd_ma"
 .endc
 .end
