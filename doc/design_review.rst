@@ -1,35 +1,195 @@
-# Review table
+Fagim design review record
+==========================
 
-Each finding of the reviews of the plan, with the bench, test or recorded
-run that shows it closed, or why it is still open. Figures are from the
-schematic netlist; run A is `signoff run signoff/mixer.toml` at commit
-ee151aa, run B `make twotone` (doc/runs/twotone.txt), run C
-`signoff sim signoff/mixer.toml conversion --corner ff_cold --at vdd=1.08
---at temp=85` (the crossing fast, hot, low supply).
+One table of every finding of the reviews of the plan: DR-1 to DR-11 (the
+first review), the three cases of the second reading, and DR-12 to DR-17
+(the review of the layout and model plan). Each row gives the case that
+failed or would have failed, its severity, the fix or the reason for none,
+and the bench, test or recorded run that covers it. The first review gave
+no severities; those of DR-1 to DR-11 and of the three cases are the
+project's, by what the case would have broken (high: a row of the
+specification; medium: a figure that a row rests on; low: a check's
+trustworthiness or CI's time).
 
-## First review (DR-1 … DR-11)
+Runs named below:
 
-| finding | status | shown by |
-|---|---|---|
-| DR-1 LO buffer load against its common mode and swing | closed | `conversion` prints lo_amp_v; the own row lo_swing holds it at ≥ 0.25 V at every corner: 0.408–0.442 V (A), 0.389 V at the crossing (C). R_L is 430 Ω, not 390 Ω: the quad gate common mode is VDD − 0.39 V, 40 mV under the plan, for 0.2 dB more gain and 20 mV more headroom at the crossing (reasons in `cells/lo_buffer.spice`). Tail 1.79 mA at tt. |
-| DR-2 headroom stack at hot and fast corners | closed at the corners and at one crossing; open for the other crossings | own rows quad_headroom and load_headroom on `conversion` (least V_DS and V_SD over the settled window, LO and IF running): ≥ 109 and ≥ 92 mV at the four corners (A), 74 and 69 mV at ff, 85 °C, 1.08 V (C). VOCMREF comes from a string that follows the LO common mode. Open (signoff/pending): the crossings of the other blocks (`crossings`); the plan's CS ≥ 0.25 V missed at the LO crossing at the slow corners (`cs-headroom`); the plan's 0.1 V quad criterion is under the model's V_DSsat (`quad-vdsat`). |
-| DR-3 frozen LO phases blocked by the buffer's input caps | closed | `noise` drives the pair gates at DC behind lo_input, prints phase_residual_mv 0.091 (at most 5) and steering_extreme_pct 100 (at least 90) and fails otherwise; `cmfb_loop` prints residual_balanced_mv (~0) and steering_switched 1.0 and fails otherwise (A). |
-| DR-4 flicker weighted at every LO sideband | closed | `tests/test_noise_frozen.py`: `test_flicker_through_a_balanced_switch_reaches_no_if` and `test_flicker_through_an_unbalanced_switch_reaches_the_if_through_c0_alone` (known answers). |
-| DR-5 CMFB loop unstable or inaccurate | closed | `cmfb_loop`: phase margin 86.4–100.0°, DC loop gain 54.5–58.8 dB (own row cmfb_dc_gain ≥ 40 dB) over the four corners (A); `conversion`: vocm_err_mv −0.1 … 4.5 mV (own row vocm_error, ±10 mV) and steered_share 0.26–0.33 (own row steered_share ≥ 0.10) (A). The share at IREF ±20 % (0.22–0.31) and over 10 mismatch samples a corner (0.167–0.387) was run in scratch copies of the test bed on the LO path's first cut, before M1 and R_D changed (doc/notes/fixed-load-replica.md); it is not rerun on this circuit. |
-| DR-6 start-up bench blind to a latched loop | closed | `startup` measures against VOCMREF and gives the run length when it never settles; the planted fault `tests/faults/cmfb_inputs_swapped.patch` fails the startup row at all four corners with 7 µs (A, faults). |
-| DR-7 IIP3 tones overdrive the output; the model cannot see it | open: the model is not built | transistor two-tone at −40 and −37 dBm per tone, slope checked: −6.7 dBm at tt, −6.4 dBm at ss_hot, slopes 2.95 and 3.03 (B). The output sets the product (doc/notes/iip3-output-limit.md); the rule for the model stands in signoff/pending (`mixer:spec:iip3`). |
-| DR-8 quad sized with drawn L | closed | `cells/quad.spice` sizes with L_eff (W·L_eff = 10.6 µm²); `conversion` prints quad_ic 0.93–1.10 at the balanced LO (A); `noise` prints shares by block, the C_CS term (share_ccs 2.0, C_CS 203 fF from the netlist's operating point) and nf_dsb_qs_db 10.9 dB beside nf_dsb_db 11.6 dB (A). The loads' and the quad's shares exceed the plan's budget (`noise-budget` in signoff/pending). |
-| DR-9 power margin without the real buffer current | closed | power row 4.31 mW at tt (A): core 1.49 mA, buffer 1.79 mA, bias_gen 0.15 mA, cmfb 0.04 mA, IREF 0.02 mA; the 4.3 mW aim is missed by 0.01 mW. |
-| DR-10 model leaves out the RF-side losses | open: the model is not built | signoff/pending (`model`, `mixer:spec:model_gain_error`). |
-| DR-11 CI time and silent transient operating points | closed | `fagim/transient.py` fails a run whose log shows ngspice's transient fallback (`tests/test_transient.py`, `OperatingPoint`); conversion, isolation and two-tone figures come after the settling check (own row cm_settled); the noise and loop benches check the same in their own runs; CI's time is in the README. |
+- **A**: ``bash .ci/run`` on a clean clone (``signoff run`` of
+  ``signoff/core.toml`` and ``signoff/mixer.toml``), on the commit that the
+  README's CI section names; every whole-mixer bench on the extracted core.
+- **B**: ``make twotone`` (doc/runs/twotone.txt), extracted core.
+- **C**: ``make crossings`` (doc/runs/crossings.txt), extracted core.
+- **D**: ``make injection`` (doc/runs/injection.txt), extracted core, tt.
+- **E**: ``signoff sim signoff/mixer.toml conversion --corner
+  tt,ss_hot,ff_cold,ss_cold --samples 0`` on tree 21e339e, extracted core.
 
-## Second review of the plan
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
 
-Cases found by reading the plan and the specification; each was checked
-with the shortest run that shows it.
-
-| case | held for the plan? | status | shown by |
-|---|---|---|---|
-| 1. The IIP3 row passes on a model whose linear loads leave out the output's distortion | held: the output sets IIP3. Raising R_D from 2.7 to 3.6 kΩ moved the transistor IIP3 from −6.3 to −8.2 dBm at tt with the gain up 1.6 dB (doc/notes/iip3-output-limit.md) | not built yet (the model); R_D set at 2.9 kΩ | run B; the rule (loads as current against V_SD at the real output common mode, model bench failing where its IM3 disagrees with the transistor two-tone at tt and ss_hot) stands in the pending row `mixer:spec:iip3` |
-| 2. Gain and isolation measured before the output common mode settles with the LO running | held for the plan (figures after ≈ 20 ns, common mode from .op) | fixed | conversion, isolation and the two-tone bench run 250–600 ns and take figures only after the cycle-averaged output common mode and PCM have settled with the LO running (fail above 1 mV between the last two windows; own row cm_settled); vocm_err_mv and steered_share come from that settled window (`tests/test_transient.py`, `Settling`) |
-| 3. CMFB compensation at PCM needs about a nanofarad and cannot slew | held for the plan | fixed | `cells/cmfb.spice`: a 1.73 pF Miller capacitor from PCM to VOCM; the restated target (closed-loop f_u = gm1/2πC_c ≈ 23 MHz with the second pole ≥ 4 f_u) is in the cell and doc/notes/cmfb-unity-gain-target.md; start-up row 0 µs after the ramp at every corner and phase-margin row 86–100° (A) |
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1 LO buffer load against its common mode and swing
+     - tt, tail 1.5 mA, R_L 190 Ohm: gate CM 1.06 V and 0.26 V of LO
+     - medium
+     - R_L 430 Ohm, tail 1.8 mA (cells/lo_buffer.spice); the gate CM is
+       clamped lower at the fast corners (DR-12)
+     - own row lo_swing (at least 0.25 V) on conversion at every corner,
+       A; 0.375 V least at the crossings, C
+   * - DR-2 headroom of the four-high stack at hot and fast corners
+     - ss_hot and ff/85 C/1.08 V with +-0.1 V of IF: the window closes
+     - high
+     - +-0.05 V of swing; VOCMREF from a string that follows the LO CM;
+       the quad gate CM follows an M1 + quad replica. The plan's CS >= 0.25
+       V is missed at the slow corners (pending cs-headroom) and its 0.1 V
+       quad criterion is under V_DSsat (pending quad-vdsat)
+     - own rows quad_headroom and load_headroom at every corner and over
+       10 mismatch samples, A; at the crossings, C
+   * - DR-3 frozen LO phases blocked by the buffer's input capacitors
+     - noise bench at every phase, cmfb_loop switched: every phase is the
+       balanced one
+     - high
+     - lo_input is a cell of its own; frozen-phase decks drive the pair
+       gates at DC and check the residual and the steering
+     - noise prints phase_residual_mv (at most 5) and
+       steering_extreme_pct (at least 90); cmfb_loop prints
+       residual_balanced_mv and steering_switched, and both fail
+       otherwise, A
+   * - DR-4 flicker density weighted at every LO sideband
+     - the quad's flicker through its pulse-train transfer reads 3x high
+     - medium
+     - densities split into flicker and white; flicker through c_0 alone
+     - tests/test_noise_frozen.py, the balanced- and unbalanced-switch
+       known answers
+   * - DR-5 CMFB loop unstable or inaccurate
+     - a 1 % split error moves VOCM 20-110 mV; a faster loop is unstable
+     - high
+     - symmetrical OTA with a 1.73 pF Miller capacitor; steered share at
+       least 10 % everywhere (doc/cmfb-loop.md)
+     - cmfb_phase_margin and own row cmfb_dc_gain at every corner, A;
+       own rows steered_share and vocm_error at every corner over 10
+       mismatch samples, A; at the crossings and IREF +-20 % with samples,
+       C
+   * - DR-6 start-up bench blind to a latched loop
+     - the swapped-CMFB fault latches at a rail and "settles" at once
+     - high
+     - settle_us measured against VOCMREF; the run length if never in band
+     - startup row at every corner, A; the planted fault
+       cmfb_inputs_swapped fails it at every corner (faults check), A
+   * - DR-7 IIP3 tones overdrive the output; the model cannot see it
+     - -30/-25 dBm tones swing the outputs past their room; a linear-load
+       model reports the transconductor alone
+     - high
+     - tones at -40/-37 dBm with the slope checked; the model is not
+       built (pending mixer:spec:iip3, model)
+     - transistor two-tone at the four corners, B (slopes 3.02-3.04), and
+       at the crossings, C
+   * - DR-8 quad sized with drawn L
+     - W/L 600 at L 0.13 um: IC 0.55, flicker share 4.6
+     - medium
+     - sized with L_eff (W L_eff 10.6 um^2); the common-source term in the
+       noise figure (DR-17)
+     - conversion prints quad_ic (0.91-1.04 at the four corners, E); noise
+       prints the shares and nf_dsb_qs_db beside nf_dsb_db, A
+   * - DR-9 power counted without the real buffer current
+     - 1.8 mA buffer with a 1.7 mA core: 4.6-4.8 mW
+     - medium
+     - core 1.5 mA, buffer 1.8 mA; the LO clamp adds its sinks (0.12 mA a
+       side at tt)
+     - power row at tt, A; 5.30 mW at IREF +20 % (pending iref-high), C
+   * - DR-10 model without the RF-side losses its gain row compares
+     - a DC-fitted model reads 0.7-1.3 dB high
+     - high
+     - the model is not built (pending model, mixer:spec:model_gain_error)
+     - none yet
+   * - DR-11 CI time and silent transient operating points
+     - a transient-fallback .op leaves the CM loop to settle for
+       microseconds
+     - low
+     - benches fail on ngspice's fallback and take figures after a
+       settling check
+     - tests/test_transient.py; own row cm_settled, A; CI's time in the
+       README, A
+   * - Second reading, case 1: an IIP3 row passes on a model with linear
+       loads
+     - R_D 2.7 to 3.6 kOhm moves the transistor IIP3 from -6.3 to -8.2 dBm
+       at tt with 1.6 dB more gain (doc/notes/iip3-output-limit.md)
+     - high
+     - R_D 2.9 kOhm; the model's loads as current against V_SD and its
+       bench failing beyond 1 dB of the transistor two-tone, not built
+       (pending mixer:spec:iip3)
+     - B
+   * - Second reading, case 2: gain and isolation taken before the output
+       CM settles
+     - figures after 20 ns with the CM still moving
+     - medium
+     - figures only after the cycle-averaged CM and PCM settle (at most
+       1 mV between the last two windows)
+     - own row cm_settled, A; tests/test_transient.py
+   * - Second reading, case 3: CMFB compensation at PCM cannot slew
+     - about 1 nF at PCM
+     - medium
+     - 1.73 pF Miller capacitor PCM to VOCM (doc/notes/cmfb-unity-gain-target.md)
+     - startup and cmfb_phase_margin rows, A
+   * - DR-12 IIP3 without margin at ff_cold; the model checked at the easy
+       corners only
+     - two-tone -7.85 dBm at ff_cold and -8.63 dBm at ff/-20 C/1.32 V/wcs
+       (schematic, before the fix)
+     - high
+     - LO common-mode clamp in lo_buffer and its twin in bias_gen:
+       the gate CM falls where the supply leaves M1 more than it needs, and
+       VOCMREF follows half of it (doc/notes/iip3-fast-corner-headroom.md).
+       The model bench's comparison at every corner is not built (pending
+       mixer:spec:iip3)
+     - B: -4.92, -5.77, -3.86 and -6.08 dBm at tt, ss_hot, ff_cold and
+       ss_cold; C at the crossings; gain 12.78 dB at tt and at least 11.43
+       dB at the corners, E (the 1 dB gain aim at tt is missed on the
+       extracted core: pending gain-margin-extracted)
+   * - DR-13 the extracted core breaks the noise and conversion benches
+     - the noise bench stops without 4 quad and 2 gm transistors; the
+       common-source term per finger grows 10 times; device currents by
+       instance name
+     - high
+     - fagim.devices finds the core's transistors by their terminal nets
+       and merges fingers; conversion is a command bench that names the
+       netlist's own devices; cmfb_loop's steering likewise
+     - tests/test_devices.py (a 10-finger switch gives the same
+       common-source term and shares as one device; both forms give the
+       same transistors); every whole-mixer row on the extracted core, A
+   * - DR-14 rail-tied end dummies against shared diffusion fail LVS
+     - single-finger ABBA leaves CSP at both row ends
+     - high
+     - two-finger gm units with VSS sources at the row ends; quad dummies
+       tied wholly to the output they abut (layout/mixer_core.py). The
+       extraction gives those dummies the output's diffusion again, 40 fF
+       a side (pending extraction-dummy-area)
+     - LVS of the core and the layout fault m1_drain_on_csn, A
+       (core.toml); own rows cs_cap_balance and out_cap_balance (CSP/CSN
+       0.12 %, OUTP/OUTN 0.54 %), A
+   * - DR-15 the planned model fault is caught by no model row
+     - an M1 replica slip moves model and transistors together
+     - medium
+     - the fault will be a slip the model carries into a failing row (the
+       VOCMREF string); not planted, the model is not built (pending
+       fault-model)
+     - none yet
+   * - DR-16 nothing holds the core-alone bench's output CM
+     - about 5 kOhm of CM resistance: 2 % of current error moves the
+       outputs 150 mV
+     - medium
+     - benches/core.sp biases the core with the schematic bias_gen, cmfb
+       and rf_input
+     - own row core_gain at tt, ss_hot and ff_cold (signoff/core.toml), A
+   * - DR-17 the noise estimate added the common-source path in amplitude
+     - gate-to-IF transfer: estimate 2.56 V/V, transient with the LO
+       running 1.49 V/V (doc/notes/noise-common-source-amplitude-sum.md)
+     - medium
+     - the path computed over the frozen phases with the node's own
+       transfer, added to the direct path before c_0
+       (frozen.common_source_weight)
+     - D: gate 1.483 against 1.529 V/V, load 1044 against 1006 Ohm, M1 at
+       f_LO + 1 MHz 566 against 536 Ohm (all within 0.5 dB);
+       tests/test_noise_frozen.py (known answer, smooth charge sharing
+       leaves nothing at the IF)

@@ -24,6 +24,7 @@ sample; the header carries the corner and the sample's seed.
 """
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -47,6 +48,17 @@ PMOS_EXTRA = 0.05         # V: PMOS V_SD above V_SDsat
 QUAD_ISPEC = 708e-9 * 75 / 0.141
 
 
+def iref_lines():
+    """The reference current that the sign-off sets (`--at iref=...`, as
+    SIGNOFF_IREF): after the test bed's own default, which it replaces."""
+    value = os.environ.get("SIGNOFF_IREF")
+    if value is None:
+        return ["* the test bed's reference current"]
+    if not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[munp]?", value.strip().lower()):
+        raise BenchError(f"SIGNOFF_IREF is {value!r}, not a current")
+    return [f".param iref={value.strip()}"]
+
+
 def deck(root, header, netlist, found, nets):
     """The bench deck, with the core's devices named as the netlist names them."""
     fixed, steered = found["fixed"], found["steered"]
@@ -60,6 +72,7 @@ def deck(root, header, netlist, found, nets):
         f".include {netlist}",
         f".param rf_emf={RF_EMF:g} rf2_emf=0",
         f".include {os.path.join(root, TESTBED)}",
+        *iref_lines(),
         ".save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm)",
         f"+ v(xdut.vocmref) v(xdut.pcm) v({csp}) v({csn}) i(vdd)",
         "* the load transistors' fingers, found by their terminal nets",
