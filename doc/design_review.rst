@@ -98,7 +98,7 @@ Runs named below:
      - medium
      - core 1.5 mA, buffer 1.8 mA; the LO clamp adds its sinks (0.12 mA a
        side at tt)
-     - power row at tt, A; 5.30 mW at IREF +20 % (pending iref-high), C
+     - power row at tt, A; 5.29 mW at IREF +20 % (pending iref-high), C
    * - DR-10 model without the RF-side losses its gain row compares
      - a DC-fitted model reads 0.7-1.3 dB high
      - high

@@ -34,79 +34,136 @@ code in `fagim/`.
  IREF ─► bias_gen ─► VGCM  VLOCM  VBN  VBP  VOCMREF ─────────┘
 ```
 
-Cells: `gm`, `quad`, `load` (together with their row dummies, `mixer_core`,
-the array that will be drawn), `rf_input`, `cmfb`, `lo_buffer`, `lo_input`,
-`bias_gen`, and the top `fagim` with the estimated wire loads.
+Cells: `gm`, `quad`, `load` (with their row dummies, `mixer_core`, the
+drawn array), `rf_input`, `cmfb`, `lo_buffer` (with the LO common-mode
+clamp that keeps the four-high stack's window open at the fast corners),
+`lo_input`, `bias_gen` (with the clamp's replica twin and the VOCMREF
+string), and the top `fagim` with the estimated wire loads of the blocks
+not drawn.
+
+## The drawn core
+
+`layout/mixer_core.py` draws `mixer_core` with the kit's PCells as a
+common-centroid array of unit fingers: the transconductor in two-finger
+units with VSS sources at the row ends, the quad cross-coupled in two
+mirrored rows, the loads' fixed and steered parts interleaved, the R_D
+halves matched, row-end dummies that LVS drops as shorted, substrate and
+n-well ties. `make gds` writes `build/gds/mixer_core.gds` (never committed);
+`make png` draws `doc/img/mixer_core.png`.
+
+![the drawn core](doc/img/mixer_core.png)
+
+Core area 3251.5 µm² (54.6 × 59.5 µm; signoff's figure
+mixer_core.area_um2), 321 fF of extracted wiring capacitance in all; on
+the balanced pairs CSP/CSN 45.48/45.53 fF and OUTP/OUTN 93.16/92.66 fF
+(balance 0.12 % and 0.54 %, own rows of `signoff/core.toml`, run A).
+`signoff run signoff/core.toml` passes DRC and LVS (132 extracted devices)
+and the core's own gain row on a bench of the core alone, biased by the
+schematic `bias_gen` and `cmfb`: 11.25 dB least (ss_hot) to 13.13 dB, run
+A. `make rules` measures on the drawn core two rules of the kit that its
+DRC deck does not (LU.b and the wide-metal spacing).
 
 ## Results
 
 Figures of the whole mixer as transistors. Source says what was simulated:
-*schematic* is the SPICE netlist of `cells/` with junction areas and
-estimated wire loads (no block is drawn yet); *estimate* is the quasi-static
-frozen-LO-phase noise estimate on that netlist (ngspice has no periodic
-noise analysis). Run A is `signoff run signoff/mixer.toml` at commit
-ee151aa (rows, spec/table.md); run B is `make twotone` at the same circuit
-(doc/runs/twotone.txt); run C is `signoff sim signoff/mixer.toml
-conversion --corner ff_cold --at vdd=1.08 --at temp=85` at the same circuit.
+*extracted* is the whole mixer with `mixer_core` from its extracted layout
+(devices and wiring capacitance) and the other blocks from `cells/` with
+estimated wire loads; *schematic* is the same mixer with `mixer_core` from
+`cells/`; *estimate* is the quasi-static frozen-LO-phase noise estimate on
+the extracted mixer (ngspice has no periodic noise analysis), checked
+against transient injections with the LO running (run D). The circuit has
+not changed since tree 21e339e. Runs:
+
+- **A**: `bash .ci/run` on a clean clone (signoff run of both
+  configurations; the rows and spec/table.md), on the commit that the CI
+  section names.
+- **B**: `make twotone` (doc/runs/twotone.txt), tree 21e339e.
+- **C**: `make crossings` (doc/runs/crossings.txt), tree 88fe229.
+- **D**: `make injection` (doc/runs/injection.txt), tree 21e339e.
+- **E**: `signoff sim signoff/mixer.toml conversion --corner
+  tt,ss_hot,ff_cold,ss_cold --samples 0`, tree 21e339e, once with the
+  core extracted and once with `mixer_core`'s layout key removed
+  (schematic).
 
 | figure | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, 2.44 GHz → 20 MHz | conv_gain_tt | ≥ 12 dB, tt | 13.2 dB | tt | schematic | A |
-| Voltage conversion gain | conv_gain | ≥ 9 dB, every corner | 12.2 dB (least) | ss_hot | schematic | A |
-| Voltage conversion gain at the crossing fast, hot, low supply | — | (≥ 9 dB) | 10.5 dB | ff, 85 °C, 1.08 V | schematic | C |
-| DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 11.6 dB (quasi-static part 10.9 dB) | tt | estimate | A |
-| DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 11.6 dB, missed | tt | estimate | A |
+| Voltage conversion gain, 2.44 GHz → 20 MHz | conv_gain_tt | ≥ 12 dB, tt | 12.78 dB (13.32 dB schematic) | tt | extracted (schematic) | A (E) |
+| Voltage conversion gain | conv_gain | ≥ 9 dB, every corner | 11.43 dB (least); 14.31 dB (most) | ss_hot; ss_cold | extracted | A |
+| Voltage conversion gain at the crossings | — | (≥ 9 dB) | 10.00 dB (least) | ss, 85 °C, bcs passives | extracted | C |
+| DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 11.19 dB | tt | estimate | A, D |
+| DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 11.19 dB, missed by 0.19 dB | tt | estimate | A |
 | IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | not measured: the model is not built (pending) | — | — | A |
-| IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −6.7 dBm; −6.4 dBm | tt; ss_hot | schematic | B |
-| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 41.5 dB | ff_cold, sample 6 | schematic | A |
-| CMFB phase margin, worst of balanced and switched LO | cmfb_phase_margin | ≥ 50°, every corner | 86.4° | ff_cold | schematic | A |
-| Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 4.31 mW | tt | schematic | A |
+| IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −4.92; −5.77; −3.86; −6.08 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
+| IIP3 of the transistors at the crossings | — | — | −5.07 to −5.76 dBm | five crossings | extracted | C |
+| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 49.38 dB | ff_cold, sample 7 | extracted | A |
+| CMFB phase margin, worst of balanced and switched LO | cmfb_phase_margin | ≥ 50°, every corner | 75.5° | ff_cold | extracted | A |
+| CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 54.5 dB; 53.2 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
+| Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 4.65 mW | tt | extracted | A |
 | Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | not measured: the model is not built (pending) | — | — | A |
-| Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs (inside 10 mV 0.56–0.87 µs after the ramp starts) | all four | schematic | A |
-| LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.408–0.442 V | all four | schematic | A |
-| Quad headroom at the LO peak, above 0.1 V | quad_headroom (own) | ≥ 0 mV | 109 mV (least); 74 mV at the crossing | tt; C | schematic | A, C |
-| Load headroom, above V_SDsat + 50 mV | load_headroom (own) | ≥ 0 mV | 92 mV (least); 69 mV at the crossing | ff_cold; C | schematic | A, C |
-| Steered share of the load current | steered_share (own) | ≥ 0.10 | 0.26–0.33 | all four | schematic | A |
-| Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.93–1.10 | all four | schematic | A |
+| Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs (inside 10 mV 0.55–0.85 µs after the ramp starts) | all four, and the crossings | extracted | A, C |
+| LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.376–0.407 V | all four | extracted | A |
+| Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 121.4 mV (least) | ss_hot, sample 10 | extracted | A |
+| Load headroom, above V_SDsat + 50 mV, 10 samples | load_headroom (own) | ≥ 0 mV | 136.0 mV (least); 75.9 mV at the crossings | tt; ss_hot_bcs | extracted | A, C |
+| Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.169 (least); 0.125 at IREF ±20 % | ss_hot | extracted | A, C |
+| Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −2.8 to 6.4 mV | ff_cold, sample 9 (largest) | extracted | A |
+| Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.91–1.04 | all four | extracted | E |
+| Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 11.25 dB (least) | ss_hot | extracted | A |
 
-The verdict of run A is SIGNOFF OPEN: every row that is built is met, and
-what stands open (the model's two rows, the drawn core, the datasheet, two
-planted faults and the findings of the reviews) is listed in
+The verdict of run A for `signoff/core.toml` is SIGNOFF PASS. That for
+`signoff/mixer.toml` is SIGNOFF OPEN: every row that is built is met on the
+extracted core, and the two rows that the Verilog-A model must give (iip3,
+model_gain_error) stand open with the model itself, its planted fault, the
+datasheet, and the aims of the plan still missed, each with its figure, in
 `signoff/pending`, which `make test` prints.
 
 ## Use
 
-    make run     # the conversion bench at tt: gain, power, LO swing, headroom
-    make test    # Python tests, signoff run on each configuration, signoff/pending
+    make run        # the conversion bench at tt: gain, power, LO swing, headroom
+    make test       # Python tests, make rules, signoff run on each configuration,
+                    # then signoff/pending
+    make gds        # the drawn core, build/gds/mixer_core.gds (CI builds it first)
+    make png        # doc/img/mixer_core.png from the drawn core
+    make rules      # LU.b and the wide-metal spacing, measured on the drawn core
 
-`make twotone` runs the transistor two-tone (IIP3) at tt and ss_hot and
-records it in doc/runs/twotone.txt; it is too long for CI.
+Records too long for CI, each naming the tree it ran on and keeping every
+figure, failures too: `make twotone` (the transistor two-tone at the four
+corners, doc/runs/twotone.txt), `make crossings` (each block's shortest
+bench at the crossings of the specification's ranges and at IREF ±20 %,
+doc/runs/crossings.txt), `make injection` (the noise estimate's transfers
+beside transient injections with the LO running, doc/runs/injection.txt).
 
 The project needs the sign-off command `signoff`, installed on the machine:
 it runs the benches at every corner and holds each figure to the
 specification's rows. Its last line decides: only **SIGNOFF PASS** is signed
 off. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with NumPy; `.ci/run` installs what a registry gives and calls
+Python 3 with NumPy and the klayout module; `.ci/run` installs what a registry gives and calls
 `make test`. CI's time on 8 cores: see the last section.
 
 ## Layout of the repository
 
 - `cells/`: one subcircuit a file, the reasons for the sizes beside the devices.
+- `layout/`: the drawn core (`mixer_core.py`), its picture (`png.py`) and
+  the project's own rule measures (`rules.py`).
 - `benches/`: ngspice decks; `benches/testbed.inc` is the whole-mixer test
-  bed that the transient benches share.
+  bed that the transient benches share; `benches/core.sp` the core alone;
+  `benches/crossings.toml` the configuration with the crossing corners,
+  used by `make crossings` only.
 - `fagim/`: measurement code: IF tones (`tones`), the transient benches'
-  checks and figures (`transient`, `conversion`, `isolation`, `twotone`),
-  the frozen-LO-phase noise estimate (`noise`, `frozen`, `flatten`,
-  `ngspice`), the CMFB loop gain (`cmfb_loop`) and the derived bench tops
-  (`netlist`).
-- `signoff/`: `mixer.toml` (cells, benches, the project's own rows, the
-  planted fault), `mixer.limits.toml` (the specification's rows, locked, an
-  unchanged copy), `pending` (what is open).
+  checks and figures (`transient`, `conversion`, `isolation`, `twotone`,
+  `core_gain`, `injection`), the frozen-LO-phase noise estimate (`noise`,
+  `frozen`, `flatten`, `devices`, `ngspice`), the CMFB loop gain
+  (`cmfb_loop`) and the derived bench tops (`netlist`).
+- `signoff/`: `mixer.toml` (cells, the core's layout, benches, the
+  project's own rows, the planted fault), `core.toml` (the drawn core
+  alone: DRC, LVS, its own rows, the layout fault), `mixer.limits.toml`
+  (the specification's rows, locked, an unchanged copy), `pending` (what
+  is open).
 - `tests/`: unit tests, their inputs in `tests/cases/`, planted faults in
   `tests/faults/`.
-- `doc/design_review.rst`: the review table; `doc/notes/`: one note per design
-  failure met, with its cause and fix; `doc/runs/`: recorded runs too long
-  for CI.
+- `doc/design_review.rst`: the review table; `doc/cmfb-loop.md`: the
+  CMFB loop's derivation; `doc/notes/`: one note per design failure met,
+  with its cause and fix; `doc/runs/`: recorded runs too long for CI;
+  `doc/img/`: pictures made by committed scripts.
 
 ## References
 
