@@ -175,6 +175,10 @@ Python 3 with NumPy and the klayout module; `.ci/run` installs what a registry g
 
 ## CI
 
-`bash .ci/run` on a clean clone with an empty HOME, 8 cores: 163 s (2 min
-43 s) in all, of which the signoff run took 154 s for its spec check; verdict
-SIGNOFF OPEN, with every open item on `signoff/pending`.
+`bash .ci/run` on a clean clone of commit 912d12d with an empty HOME, 8
+cores, nothing else running: 1091 s (18 min 11 s) in all, of which
+`signoff run signoff/mixer.toml` took 982 s for its spec check (every
+whole-mixer bench on the extracted core, the mismatch rows over 10 samples
+at four corners) and `signoff run signoff/core.toml` about 95 s. Verdicts:
+core SIGNOFF PASS; mixer SIGNOFF OPEN, with every open item on
+`signoff/pending`. This is run A of the results table.
