@@ -18,18 +18,19 @@ Earlier, on the schematic core (tree 3c761aa), the same runs gave -7.02,
 bed, -7.57 dBm at tt and -7.83 dBm at ss_cold at 24 uA, 5.11 mW and
 11.94 dB: the LO clamp did not cause these. The extraction takes about
 0.5 dB of gain at every reference (wiring on the common-source nets and a
-smaller LO swing), which lifts IIP3
-by about as much and drops the 16 uA gain under its row.
+smaller LO swing), which lifts IIP3 by about as much and drops the 16 uA gain under its row.
 
 **Cause.** Every current is a mirror of IREF. At 24 uA the LO tail's
 I_T*R_L/2 is 20 % larger, so the quad gate common mode falls by ~80 mV at
 1.08 V, where the clamp is off and cannot raise it, while M1, the quad and
 the loads need more V_DSsat for 20 % more current and the gain rises
-0.3-0.9 dB (conversion at 24 uA against 20 uA). The window of the stack
-narrows from both sides (quad_headroom 101 mV at tt, 104 mV at ss_cold).
+0.15-0.88 dB (conversion at 24 uA against 20 uA, extracted core). The window of the stack
+narrows from both sides (quad_headroom 114 mV at tt and 118 mV at ss_cold at
+24 uA, against 145 and 141 mV at 20 uA; 103 mV least over the mismatch
+samples, extracted core).
 Power follows the currents.
 
-At 16 uA every current is a sixth lower: gm of M1 falls with it (about
+At 16 uA every current is a fifth lower: gm of M1 falls with it (about
 sqrt(I) in moderate inversion) and the LO swing I_T*R_L/2 falls, so the
 quad switches more slowly; the gain at tt falls 1.24 dB against 20 uA.
 
