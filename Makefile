@@ -8,6 +8,11 @@
 #                  specification's ranges, recorded in doc/runs/crossings.txt
 #   make injection the noise estimate's transfers beside transient injections
 #                  with the LO running, recorded in doc/runs/injection.txt
+#   make model-records  the model's gain and IIP3 against LO drive and RF
+#                  frequency and its 1 dB compression point, at tt, ss_hot and
+#                  ss_cold, recorded in doc/runs/model_records.txt
+#   make plots     the datasheet's plots in doc/img from a sign-off run and the
+#                  model's records (PLOT_SPEC, PLOT_LABEL required)
 #   make gds, png  the drawn core (build/gds/mixer_core.gds) and its picture
 #   make rules     the project's own measure of LU.b and wide-metal spacing
 
@@ -15,7 +20,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff pending twotone crossings injection
+.PHONY: run test unit signoff pending twotone crossings injection model-records
 
 run: gds
 	$(SIGNOFF) sim signoff/mixer.toml conversion --corner tt
@@ -55,6 +60,19 @@ injection: gds
 	   echo "# exit: noise $$s1, injection $$s2"; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]; } > build/injection.txt; \
 	 status=$$?; mv build/injection.txt doc/runs/injection.txt; cat doc/runs/injection.txt; exit $$status
 
+# The model's records: at each corner and LO drive (differential peak EMF)
+# the transistor conversion run, the fit and the model's runs; at 0.3 V also
+# the RF sweep and the compression point.
+RECORD_CORNERS := tt,ss_hot,ss_cold
+LO_DRIVES      := 0.2,0.25,0.3,0.35,0.4
+
+model-records: gds
+	@mkdir -p build doc/runs
+	@{ echo "# make model-records: $(SIGNOFF) sim signoff/mixer.toml model_records --corner $(RECORD_CORNERS) --at lo_emf=$(LO_DRIVES) -j 4"; \
+	   $(TREE); \
+	   $(SIGNOFF) sim signoff/mixer.toml model_records --corner $(RECORD_CORNERS) --at lo_emf=$(LO_DRIVES) -j 4 2>&1; } > build/model_records.txt; \
+	 status=$$?; mv build/model_records.txt doc/runs/model_records.txt; cat doc/runs/model_records.txt; exit $$status
+
 # benches/crossings.toml is signoff/mixer.toml with the crossing corners
 # added (kept out of signoff/, which CI runs whole). The row-judged benches
 # and bias_op run at every corner of it, so that each row is held at its
@@ -80,6 +98,18 @@ crossings: gds
 	   done; \
 	   exit $$status ) > build/crossings.txt; \
 	 status=$$?; mv build/crossings.txt doc/runs/crossings.txt; cat doc/runs/crossings.txt; exit $$status
+
+# make plots: the datasheet's plots (doc/plots.py) in doc/img, from a
+# sign-off output folder and the model's records. PLOT_LABEL names the run
+# that made the figures and is printed small in each plot, e.g.
+#   make plots PLOT_LABEL="run F, CI on 1a2b3c4"
+PLOT_SPEC  ?= build/signoff/mixer/spec
+PLOT_LABEL ?=
+
+.PHONY: plots
+plots:
+	$(if $(strip $(PLOT_LABEL)),,$(error PLOT_LABEL is empty: name the run that made the figures, e.g. PLOT_LABEL="run F, CI on 1a2b3c4"))
+	$(PYTHON) doc/plots.py --spec $(PLOT_SPEC) --records doc/runs/model_records.txt --label "$(PLOT_LABEL)" --out doc/img
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -49,18 +49,25 @@ QUAD_ISPEC = 708e-9 * 75 / 0.141
 
 
 def iref_lines():
-    """The reference current that the sign-off sets (`--at iref=...`, as
-    SIGNOFF_IREF): after the test bed's own default, which it replaces."""
-    value = os.environ.get("SIGNOFF_IREF")
-    if value is None:
-        return ["* the test bed's reference current"]
-    if not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[munp]?", value.strip().lower()):
-        raise BenchError(f"SIGNOFF_IREF is {value!r}, not a current")
-    return [f".param iref={value.strip()}"]
+    """The test bed's parameters that the sign-off sets (`--at iref=...` as
+    SIGNOFF_IREF, `--at lo_emf=...` as SIGNOFF_LO_EMF), after the test
+    bed's own defaults, which they replace."""
+    lines = []
+    for name, pattern in (("iref", r"[0-9.]+(e-?[0-9]+)?[munp]?"), ("lo_emf", r"[0-9.]+(e-?[0-9]+)?m?")):
+        value = os.environ.get("SIGNOFF_" + name.upper())
+        if value is None:
+            lines.append(f"* the test bed's {name}")
+            continue
+        if not re.fullmatch(pattern, value.strip().lower()):
+            raise BenchError(f"SIGNOFF_{name.upper()} is {value!r}, not a {'current' if name == 'iref' else 'voltage'}")
+        lines.append(f".param {name}={value.strip()}")
+    return lines
 
 
-def deck(root, header, netlist, found, nets):
-    """The bench deck, with the core's devices named as the netlist names them."""
+def deck(root, header, netlist, found, nets, probes=()):
+    """The bench deck, with the core's devices named as the netlist names them.
+    `probes`: more nodes of the test bed whose operating-point voltages the
+    log gives, as 'op: NODE_v VALUE'."""
     fixed, steered = found["fixed"], found["steered"]
     loads = [leaf for g in fixed + steered for leaf in g.fingers]
     quad = next(g for g in found["quad"] if g.s == nets["csp"] and g.g == nets["lop"])
@@ -75,6 +82,7 @@ def deck(root, header, netlist, found, nets):
         *iref_lines(),
         ".save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm)",
         f"+ v(xdut.vocmref) v(xdut.pcm) v({csp}) v({csn}) i(vdd)",
+        *[f".save v({node})" for node in probes],
         "* the load transistors' fingers, found by their terminal nets",
     ]
     lines += [f".save @{leaf.ngspice_name}[ids]" for leaf in loads]
@@ -89,6 +97,8 @@ def deck(root, header, netlist, found, nets):
               "* One quad switch's current at the balanced LO (the operating point has the",
               "* LO at zero), for its inversion coefficient, and M1's."]
     lines += devices.let_sum("iquad", quad, "ids") + devices.let_sum("im1", m1, "ids")
+    for k, node in enumerate(probes):
+        lines += [f"let probe{k} = v({node})", f'echo "op: {node}_v $&probe{k}"']
     lines += ['echo "op: iquad_a $&iquad"', 'echo "op: im1_a $&im1"',
               "tran 10p 250n 0 10p"]
     lines += devices.let_sum("ifix_p", fixed[0], "ids") + devices.let_sum("ifix_n", fixed[1], "ids")
