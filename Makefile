@@ -68,9 +68,9 @@ LO_DRIVES      := 0.2,0.25,0.3,0.35,0.4
 
 model-records: gds
 	@mkdir -p build doc/runs
-	@{ echo "# make model-records: $(SIGNOFF) sim signoff/mixer.toml model_records --corner $(RECORD_CORNERS) --at lo_emf=$(LO_DRIVES) -j 4"; \
+	@{ echo "# make model-records: $(SIGNOFF) sim signoff/mixer.toml model_records --corner $(RECORD_CORNERS) --at lo_emf=$(LO_DRIVES) -j 5"; \
 	   $(TREE); \
-	   $(SIGNOFF) sim signoff/mixer.toml model_records --corner $(RECORD_CORNERS) --at lo_emf=$(LO_DRIVES) -j 4 2>&1; } > build/model_records.txt; \
+	   $(SIGNOFF) sim signoff/mixer.toml model_records --corner $(RECORD_CORNERS) --at lo_emf=$(LO_DRIVES) -j 5 2>&1; } > build/model_records.txt; \
 	 status=$$?; mv build/model_records.txt doc/runs/model_records.txt; cat doc/runs/model_records.txt; exit $$status
 
 # benches/crossings.toml is signoff/mixer.toml with the crossing corners
