@@ -21,6 +21,11 @@ Runs named below:
 - **D**: ``make injection`` (doc/runs/injection.txt), extracted core, tt.
 - **E**: ``signoff sim signoff/mixer.toml conversion --corner
   tt,ss_hot,ff_cold,ss_cold --samples 0`` on tree 21e339e, extracted core.
+- **F**: the model bench (``fagim.model``) and the planted model fault in
+  run A: the model fitted on the extracted core at each corner against the
+  transistor conversion and two-tone on the same netlist.
+- **G**: ``make model-records`` (doc/runs/model_records.txt), the model
+  fitted on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +87,14 @@ Runs named below:
      - -30/-25 dBm tones swing the outputs past their room; a linear-load
        model reports the transconductor alone
      - high
-     - tones at -40/-37 dBm with the slope checked; the model is not
-       built (pending mixer:spec:iip3, model)
+     - tones at -40/-37 dBm with the slope checked (2.7 to 3.3, or the
+       bench fails); the model's loads as current against V_SD and PCM,
+       the quad's full forward-minus-reverse EKV with DIBL
+       (doc/notes/model-load-fit-span.md,
+       doc/notes/model-switch-output-conductance.md)
      - transistor two-tone at the four corners, B (slopes 3.02-3.04), and
-       at the crossings, C
+       at the crossings, C; the model bench's IIP3 beside the transistor
+       two-tone at every corner, F (own row model_iip3_agreement)
    * - DR-8 quad sized with drawn L
      - W/L 600 at L 0.13 um: IC 0.55, flicker share 4.6
      - medium
@@ -102,8 +111,11 @@ Runs named below:
    * - DR-10 model without the RF-side losses its gain row compares
      - a DC-fitted model reads 0.7-1.3 dB high
      - high
-     - the model is not built (pending model, mixer:spec:model_gain_error)
-     - none yet
+     - the kit's rf_input elements and the top's gate wire loads in front
+       of the model; the common-source capacitance and M1's gate
+       capacitance from an .ac of the core at 2.44 GHz; M1's drain
+       conductance (doc/notes/model-switch-output-conductance.md)
+     - model_gain_error at every corner, F: 0.11 dB at most (ss_cold)
    * - DR-11 CI time and silent transient operating points
      - a transient-fallback .op leaves the CM loop to settle for
        microseconds
@@ -117,10 +129,11 @@ Runs named below:
      - R_D 2.7 to 3.6 kOhm moves the transistor IIP3 from -6.3 to -8.2 dBm
        at tt with 1.6 dB more gain (doc/notes/iip3-output-limit.md)
      - high
-     - R_D 2.9 kOhm; the model's loads as current against V_SD and its
-       bench failing beyond 1 dB of the transistor two-tone, not built
-       (pending mixer:spec:iip3)
-     - B
+     - R_D 2.9 kOhm; the model's loads as current against V_SD (and the
+       steered gate), and its bench held within 1 dB of the transistor
+       two-tone by the own row model_iip3_agreement
+     - B; F: model against transistors 0.27, 0.44, 0.10 and 0.30 dB at
+       tt, ss_hot, ff_cold and ss_cold
    * - Second reading, case 2: gain and isolation taken before the output
        CM settles
      - figures after 20 ns with the CM still moving
@@ -141,12 +154,15 @@ Runs named below:
      - LO common-mode clamp in lo_buffer and its twin in bias_gen:
        the gate CM falls where the supply leaves M1 more than it needs, and
        VOCMREF follows half of it (doc/notes/iip3-fast-corner-headroom.md).
-       The model bench's comparison at every corner is not built (pending
-       mixer:spec:iip3)
+       The model bench compares its IIP3 with a transistor two-tone at
+       every corner; at ff_cold that took the CMFB's answer to the
+       transconductor's even-order beat into the model
+       (doc/notes/model-cmfb-even-order.md)
      - B: -4.92, -5.77, -3.86 and -6.08 dBm at tt, ss_hot, ff_cold and
        ss_cold; C at the crossings; gain 12.78 dB at tt and at least 11.43
        dB at the corners, E (the 1 dB gain aim at tt is missed on the
-       extracted core: pending gain-margin-extracted)
+       extracted core: pending gain-margin-extracted); iip3 from the model
+       -6.21 dBm least (ss_hot) and model_iip3_agreement 0.44 dB at most, F
    * - DR-13 the extracted core breaks the noise and conversion benches
      - the noise bench stops without 4 quad and 2 gm transistors; the
        common-source term per finger grows 10 times; device currents by
@@ -171,10 +187,11 @@ Runs named below:
    * - DR-15 the planned model fault is caught by no model row
      - an M1 replica slip moves model and transistors together
      - medium
-     - the fault will be a slip the model carries into a failing row (the
-       VOCMREF string); not planted, the model is not built (pending
-       fault-model)
-     - none yet
+     - tests/faults/vocmref_string_length.patch: XRO2 of the VOCMREF
+       string at 42.4u for 24.4u; the output common mode falls about
+       0.17 V and the model, fitted at it, gives IIP3 -10.9 to -13.3 dBm
+       (transistors -9.4 to -13.1 dBm)
+     - the fault fails the iip3 row at every corner (faults check), A
    * - DR-16 nothing holds the core-alone bench's output CM
      - about 5 kOhm of CM resistance: 2 % of current error moves the
        outputs 150 mV

@@ -27,7 +27,8 @@ In order, at one corner:
    coupling capacitors, bias resistors and bottom plates of the real input)
    and the top's estimated gate wire loads, with the LO at the quad gates
    as measured in 1, and 1 pF on each output.
-4. The transistor two-tone (benches/twotone.sp) on the same netlist.
+4. The transistor two-tone (benches/twotone.sp's test bed and transient) on
+   the same netlist, its two levels run at once.
 
 Prints iip3_dbm (the model's, least of the two levels), model_gain_db,
 circuit_gain_db, gain_error_db (magnitude of their difference), iip3_circuit_dbm
@@ -526,21 +527,39 @@ def model_twotone(root, header, net_path, folder, osdi, params, op, f_rf=F_RF, t
 
 
 def transistor_twotone(root, header, net_path, folder):
-    """benches/twotone.sp on the netlist given, as the twotone bench runs it."""
+    """The two-tone of benches/twotone.sp on the netlist given: its test bed,
+    its saves and its transient, one deck a level (-40 and -37 dBm per
+    tone), the two run at once (one ngspice thread each), and its figures
+    (fagim.twotone)."""
     with open(os.path.join(root, TWOTONE)) as handle:
-        body = handle.read()
-    title, _, rest = body.partition("\n")
-    testbed = os.path.join(root, "benches", "testbed.inc")
-    if rest.count(".include testbed.inc") != 1:
-        raise BenchError(f"{TWOTONE} does not include testbed.inc once")
-    rest = rest.replace(".include testbed.inc", f".include {testbed}\n" + "\n".join(conversion.iref_lines()))
-    if rest.count(".endc") != 1:
-        raise BenchError(f"{TWOTONE} has no single .endc")
-    rest = rest.replace(".endc", f"echo {MARKER}\n.endc")
-    text = "\n".join([title + " (run by fagim.model)", f".include {header}", f".include {net_path}", rest])
-    log = run_deck(folder, "twotone", text)
-    check_operating_point(log)
-    return twotone.measure(folder, log)
+        lines = handle.read().splitlines()
+    saves = [l for l in lines if l.startswith(".save")]
+    trans = sorted({l for l in lines if l.startswith("tran ")})
+    if len(saves) != 1 or len(trans) != 1:
+        raise BenchError(f"{TWOTONE}: expected one .save line and one transient, found {len(saves)} and {len(trans)}")
+    probes = saves[0].split()[1:]
+    decks = []
+    for tag, p_dbm in twotone.LEVELS.items():
+        emf = math.sqrt(8 * 100.0 * 1e-3 * 10 ** (p_dbm / 10))
+        text = "\n".join([
+            f"twotone at {p_dbm:g} dBm per tone: benches/twotone.sp's level (written by fagim.model)",
+            f".include {header}", f".include {net_path}",
+            f".param rf_emf={emf:.6g} rf2_emf={emf:.6g}",
+            f".include {os.path.join(root, 'benches', 'testbed.inc')}",
+            *conversion.iref_lines(),
+            saves[0], ".control", "op", trans[0], f"wrdata twotone_{tag}.dat {' '.join(probes)}",
+            f"echo {MARKER}", ".endc", ".end"]) + "\n"
+        path = os.path.join(folder, f"twotone_{tag}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        stale = os.path.join(folder, f"twotone_{tag}.dat")
+        if os.path.exists(stale):
+            os.remove(stale)
+        decks.append(path)
+    logs = ngspice.run_pair(decks, folder, MARKER)
+    for log in logs:
+        check_operating_point(log)
+    return twotone.measure(folder, "\n".join(logs))
 
 
 def check_slope(name, slope):

@@ -63,6 +63,21 @@ schematic `bias_gen` and `cmfb`: 11.25 dB least (ss_hot) to 13.13 dB, run
 A. `make rules` measures on the drawn core two rules of the kit that its
 DRC deck does not (LU.b and the wide-metal spacing).
 
+## The model
+
+`model/fagim.va` is the core as its equations, for OpenVAF: per side the
+transconductor's i = (I0 + g1 v + g2 v² + g3 v³)(1 + λ1 w + λ2 w²) with
+its drain w; each quad device by the EKV interpolation, forward minus
+reverse, with a DIBL term; the loads' current against V_SD and the steered
+gate; R_D and the outputs' capacitance; the CMFB amplifier as its transfer
+from VOCM to PCM. The command bench `model` (`fagim.model`) fits every
+parameter at each corner from sweeps of the netlist that the sign-off
+gives (the extracted core), each fit against a bound on its residual,
+compiles the model, runs it behind the kit's `rf_input` with the LO buffer's
+own waveform at the quad gates, and runs the transistor conversion and
+two-tone on the same netlist beside it. The notes `doc/notes/model-*.md`
+record what each part of the model is there for.
+
 ## Results
 
 Figures of the whole mixer as transistors. Source says what was simulated:
@@ -92,14 +107,15 @@ not changed since tree 21e339e. Runs:
 | Voltage conversion gain at the crossings | — | (≥ 9 dB) | 10.00 dB (least) | ss, 85 °C, bcs passives | extracted | C |
 | DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 11.19 dB | tt | estimate | A, D |
 | DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 11.19 dB, missed by 0.19 dB | tt | estimate | A |
-| IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | not measured: the model is not built (pending) | — | — | A |
+| IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | −6.21 dBm (least); −5.19; −3.96; −5.78 dBm | ss_hot; tt; ff_cold; ss_cold | model fitted on the extracted core | A |
 | IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −4.92; −5.77; −3.86; −6.08 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
 | IIP3 of the transistors at the crossings | — | — | −5.07 to −5.76 dBm | five crossings | extracted | C |
 | LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 49.38 dB | ff_cold, sample 7 | extracted | A |
 | CMFB phase margin, worst of balanced and switched LO | cmfb_phase_margin | ≥ 50°, every corner | 75.5° | ff_cold | extracted | A |
 | CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 54.5 dB; 53.2 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
 | Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 4.65 mW | tt | extracted | A |
-| Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | not measured: the model is not built (pending) | — | — | A |
+| Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | 0.11 dB (largest) | ss_cold | model against extracted | A |
+| Model IIP3 against the transistor two-tone | model_iip3_agreement (own) | ≤ 1 dB | 0.44 dB (largest) | ss_hot | model against extracted | A |
 | Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs (inside 10 mV 0.55–0.85 µs after the ramp starts) | all four, and the crossings | extracted | A, C |
 | LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.376–0.407 V | all four | extracted | A |
 | Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 121.4 mV (least) | ss_hot, sample 10 | extracted | A |
@@ -109,12 +125,10 @@ not changed since tree 21e339e. Runs:
 | Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.91–1.04 | all four | extracted | E |
 | Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 11.25 dB (least) | ss_hot | extracted | A |
 
-The verdict of run A for `signoff/core.toml` is SIGNOFF PASS. That for
-`signoff/mixer.toml` is SIGNOFF OPEN: every row that is built is met on the
-extracted core, and the two rows that the Verilog-A model must give (iip3,
-model_gain_error) stand open with the model itself, its planted fault, the
-datasheet, and the aims of the plan still missed, each with its figure, in
-`signoff/pending`, which `make test` prints.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the IP's pins,
+operating conditions and main curves. The aims of the plan still missed,
+each with its figure, stand in `signoff/pending`, which `make test` prints;
+none is a row of the specification.
 
 ## Use
 
@@ -130,13 +144,18 @@ figure, failures too: `make twotone` (the transistor two-tone at the four
 corners, doc/runs/twotone.txt), `make crossings` (each block's shortest
 bench at the crossings of the specification's ranges and at IREF ±20 %,
 doc/runs/crossings.txt), `make injection` (the noise estimate's transfers
-beside transient injections with the LO running, doc/runs/injection.txt).
+beside transient injections with the LO running, doc/runs/injection.txt),
+`make model-records` (the model's gain and IIP3 against LO drive and RF
+frequency, and its 1 dB compression point, doc/runs/model_records.txt).
+`make plots PLOT_LABEL=...` draws the datasheet's plots from a sign-off
+run's folder and those records (it needs matplotlib, which CI does not).
 
 The project needs the sign-off command `signoff`, installed on the machine:
 it runs the benches at every corner and holds each figure to the
 specification's rows. Its last line decides: only **SIGNOFF PASS** is signed
 off. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with NumPy and the klayout module; `.ci/run` installs what a registry gives and calls
+Python 3 with NumPy and the klayout module, and OpenVAF, which compiles
+the model in its bench; `.ci/run` installs what a registry gives and calls
 `make test`. CI's time on 8 cores: see the last section.
 
 ## Layout of the repository
@@ -152,14 +171,18 @@ Python 3 with NumPy and the klayout module; `.ci/run` installs what a registry g
   checks and figures (`transient`, `conversion`, `isolation`, `twotone`,
   `core_gain`, `injection`), the frozen-LO-phase noise estimate (`noise`,
   `frozen`, `flatten`, `devices`, `ngspice`), the CMFB loop gain
-  (`cmfb_loop`) and the derived bench tops (`netlist`).
+  (`cmfb_loop`), the derived bench tops (`netlist`), and the model's fit
+  (`fit`), bench (`model`) and records (`model_records`).
+- `model/fagim.va`: the behavioural model of the core (OpenVAF), its
+  parameters those of the fit.
 - `signoff/`: `mixer.toml` (cells, the core's layout, benches, the
-  project's own rows, the planted fault), `core.toml` (the drawn core
+  project's own rows, the planted faults), `core.toml` (the drawn core
   alone: DRC, LVS, its own rows, the layout fault), `mixer.limits.toml`
   (the specification's rows, locked, an unchanged copy), `pending` (what
   is open).
 - `tests/`: unit tests, their inputs in `tests/cases/`, planted faults in
   `tests/faults/`.
+- `doc/datasheet.md`: the datasheet; `doc/plots.py` draws its plots.
 - `doc/design_review.rst`: the review table; `doc/cmfb-loop.md`: the
   CMFB loop's derivation; `doc/notes/`: one note per design failure met,
   with its cause and fix; `doc/runs/`: recorded runs too long for CI;
