@@ -59,7 +59,7 @@ analysis). Runs:
 | CMFB phase margin | ≥ 50° every corner | 75.5° least | ff_cold | extracted | A |
 | Power, LO buffer and IREF included | ≤ 5 mW at tt | 4.65 mW | tt | extracted | A |
 | Start-up after a 1 µs supply ramp | ≤ 5 µs | 0 µs | every corner | extracted | A |
-| Input 1 dB compression point | — | P1DB_TT | tt; ss_cold | model | G |
+| Input 1 dB compression point | — | −16.0 dBm; −16.3, −16.9 dBm (the output swings past the loads' fit range there: see below) | tt; ss_hot, ss_cold | model | G |
 | Quad inversion coefficient, balanced LO | (≈ 1) | 0.91–1.04 | every corner | extracted | A |
 | LO at the quad gates, differential peak | — | 0.376–0.407 V | every corner | extracted | A |
 | Core area (transconductor, quad, loads, R_D, dummies) | — | 3251.5 µm² (54.6 × 59.5 µm) | — | layout | A |
@@ -106,7 +106,19 @@ and more than 40 dB of gain at DC (doc/cmfb-loop.md).
 ![CMFB loop gain and phase](img/cmfb_loop.png)
 
 **LO drive and RF frequency.** The model's gain and IIP3 against the LO
-drive (the buffer rerun at each drive) and across 2.40–2.48 GHz, run G:
+drive (the transistor buffer rerun at each drive, the model refitted) and
+across 2.40–2.48 GHz (the LO 20 MHz below, its waveform at the quad gates
+kept as at 2.42 GHz), run G. More LO drive buys gain and costs IIP3: from
+200 to 400 mV the gain at tt rises from 11.7 to 13.0 dB and IIP3 falls from
+−4.4 to −7.2 dBm; at ss_hot 400 mV gives −8.1 dBm, under the −8 dBm of the
+specification, which holds at the 300 mV drive it states. Across the band
+the gain moves 0.06 dB and IIP3 0.04 dB.
+
+**Compression.** The model's gain falls 1 dB at −16.0 dBm at tt (−16.3 at
+ss_hot, −16.9 at ss_cold, run G). There each output swings 0.22–0.29 V
+peak, past the ±0.15 V over which the loads are fitted; beyond it the model
+carries the loads on with their edge slope, so the figure leans on that and
+is no more than the model's (p1db_within_fit = 0 in the record).
 
 ![gain and IIP3 against LO drive](img/gain_lo_drive.png)
 
