@@ -198,10 +198,14 @@ the model in its bench; `.ci/run` installs what a registry gives and calls
 
 ## CI
 
-`bash .ci/run` on a clean clone of commit 912d12d with an empty HOME, 8
-cores, nothing else running: 1091 s (18 min 11 s) in all, of which
-`signoff run signoff/mixer.toml` took 982 s for its spec check (every
-whole-mixer bench on the extracted core, the mismatch rows over 10 samples
-at four corners) and `signoff run signoff/core.toml` about 95 s. Verdicts:
-core SIGNOFF PASS; mixer SIGNOFF OPEN, with every open item on
-`signoff/pending`. This is run A of the results table.
+`bash .ci/run` on a clean clone of commit 179c635 with an empty HOME, 8
+cores, nothing else running: 1613 s (26 min 53 s) in all. `signoff run
+signoff/mixer.toml` took 1180 s for its spec check (every whole-mixer bench
+on the extracted core, the mismatch rows over 10 samples at four corners,
+and the model bench at four corners, each with its transistor conversion
+and two-tone) and 353 s for its faults check (the swapped CMFB inputs
+caught by startup, the VOCMREF string at the wrong length caught by iip3:
+−10.9 to −13.3 dBm from the model); `signoff run signoff/core.toml` ran
+DRC, LVS, the extraction, its spec check (65 s) and the layout fault. Verdicts: core SIGNOFF PASS; mixer SIGNOFF PASS. This is run A of
+the results table and of the datasheet; the datasheet's plots were drawn
+from its folder (`make plots`).
