@@ -48,6 +48,10 @@ from fagim import conversion, devices, fit, flatten, netlist, ngspice, tones, tw
 from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point, check_settled, emit,
                              logged_value, window)
 
+# What a run of the model's benches can meet that voids its figures.
+ERRORS = (BenchError, fit.FitError, tones.WaveformError, devices.DeviceError, flatten.NetlistError,
+          netlist.NetlistError, ngspice.SimulationError)
+
 VA = os.path.join("model", "fagim.va")
 TOP = os.path.join("cells", "fagim.spice")
 TWOTONE = os.path.join("benches", "twotone.sp")
@@ -639,8 +643,7 @@ def main():
             "out_cm_v": op["out_cm"],
         })
         emit(figures)
-    except (BenchError, fit.FitError, tones.WaveformError, devices.DeviceError, flatten.NetlistError,
-            netlist.NetlistError, ngspice.SimulationError) as err:
+    except ERRORS as err:
         print(f"error: {err}", file=sys.stderr)
         sys.exit(1)
 

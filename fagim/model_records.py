@@ -33,7 +33,7 @@ import sys
 
 import numpy as np
 
-from fagim import conversion, devices, fit, flatten, model, netlist, ngspice, tones
+from fagim import conversion, model
 from fagim.transient import F_IF, BenchError, emit
 
 NOMINAL_LO_EMF = 0.3
@@ -113,8 +113,7 @@ def main():
             figures["p1db_output_side_v"] = side
             figures["p1db_within_fit"] = 1.0 if side <= model.LOAD_SPAN else 0.0
         emit(figures)
-    except (BenchError, fit.FitError, tones.WaveformError, devices.DeviceError, flatten.NetlistError,
-            netlist.NetlistError, ngspice.SimulationError) as err:
+    except model.ERRORS as err:
         print(f"error: {err}", file=sys.stderr)
         sys.exit(1)
 
