@@ -209,3 +209,8 @@ caught by startup, the VOCMREF string at the wrong length caught by iip3:
 DRC, LVS, the extraction, its spec check (65 s) and the layout fault. Verdicts: core SIGNOFF PASS; mixer SIGNOFF PASS. This is run A of
 the results table and of the datasheet; the datasheet's plots were drawn
 from its folder (`make plots`).
+
+Run B, the same on commit 832b7e6 (the model benches' error handling only
+changed since 179c635): 1683 s (28 min 3 s) in all; mixer spec 17 of 17 in
+1197 s, faults 2 of 2 in 394 s; core spec 74 s. Verdicts: core SIGNOFF
+PASS; mixer SIGNOFF PASS. The figures of the tables stay run A's.
