@@ -12,6 +12,8 @@ terminals (mixer_core's own net names):
     quad      NMOS, gate LOP or LON, source CSP or CSN, drain OUTP or OUTN
     fixed     PMOS load, gate VBP, source VDD, drain OUTP or OUTN
     steered   PMOS load, gate PCM, source VDD, drain OUTP or OUTN
+    bleed     PMOS bleeder, gate VBB, source VDD, drain CSP or CSN
+    bleed_steered  PMOS bleeder, gate PCM, source VDD, drain CSP or CSN
     rd        resistor between OUTP or OUTN and VOCM
     dummy     a transistor whose drain, gate and source share one net
 
@@ -30,7 +32,7 @@ from fagim import flatten
 CORE = "mixer_core"
 # The nets of mixer_core that the roles read: its ports, and the two
 # common-source nets, which the layout labels.
-NETS = ("vdd", "vss", "gp", "gn", "lop", "lon", "outp", "outn", "vbp", "pcm", "vocm", "csp", "csn")
+NETS = ("vdd", "vss", "gp", "gn", "lop", "lon", "outp", "outn", "vbp", "pcm", "vocm", "vbb", "csp", "csn")
 
 # role: (kit device kind, model prefix, gate nets, source nets, drain nets)
 MOS_ROLES = {
@@ -38,8 +40,10 @@ MOS_ROLES = {
     "quad": ("nmos", ("lop", "lon"), ("csp", "csn"), ("outp", "outn")),
     "fixed": ("pmos", ("vbp",), ("vdd",), ("outp", "outn")),
     "steered": ("pmos", ("pcm",), ("vdd",), ("outp", "outn")),
+    "bleed": ("pmos", ("vbb",), ("vdd",), ("csp", "csn")),
+    "bleed_steered": ("pmos", ("pcm",), ("vdd",), ("csp", "csn")),
 }
-ROLE_ORDER = ("gm", "quad", "fixed", "steered", "rd", "dummy")
+ROLE_ORDER = ("gm", "quad", "fixed", "steered", "bleed", "bleed_steered", "rd", "dummy")
 
 
 class DeviceError(Exception):
