@@ -11,7 +11,7 @@
 * (.op of the test bed with a 0 V probe in bias_gen's supply; 147 uA at tt
 * before the clamp twin and the VOCMREF string of its own; IREF's own 20 uA
 * not counted).
-.subckt bias_gen VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF
+.subckt bias_gen VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF VBB
 *
 * Reference. IREF diode W = 4u, L = 4u (V_GS ~ 0.55 V); its copies match it
 * within 2 % from V_DS 0.25 to 0.7 V.
@@ -87,7 +87,7 @@ XM7 CSR VGCM VSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
 * at 24 uA: 24 x 24 uA = 0.57 mA, 75 % of M1's 0.75 mA. The fixed load sits
 * at V_SD ~ 0.45 V against the replica's 0.62 V and carries slightly less:
 * steered share 0.25 at tt, 0.24-0.27 over the corners (conversion runs).
-XM8 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XM8 VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 * M2: 24 uA = 1.17 x IREF (W = 4.69u, L = 4u).
 XM2 VBP IREF VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
 *
@@ -100,4 +100,7 @@ XM2 VBP IREF VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
 XM6 VLOCM PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 XM9 VLOCM VLOCM NL VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
 XR1 NL VSS VSS rppd w=0.5u l=25u b=0
+* VBB (trial)
+XMB1 VBB VBB VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMB2 VBB IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 .ends bias_gen

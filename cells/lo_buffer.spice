@@ -12,21 +12,21 @@
 * gain 12.11 -> 12.28 dB at tt and 9.66 -> 9.90 dB at ff/85 C/1.08 V, the
 * headroom window there 69 -> 89 mV, while the common-source node at the LO
 * crossing stays at M1's V_DSsat at ss_cold (0.18 V).
-XRL1 VDD LOP VSS rppd w=2u l=3.05u b=0
-XRL2 VDD LON VSS rppd w=2u l=3.05u b=0
+XRL1 VDD LOP VSS rppd w=1u l=3.05u b=0
+XRL2 VDD LON VSS rppd w=1u l=3.05u b=0
 * Pair: W = 40u, L = 0.13u (8 fingers of 5u), 22 uA/um at the balanced
 * point: V_GS 0.61 V at tt against 0.69 V for 20u, so that VLOCM stays
 * 0.14 V under VDD at ss_cold (1.08 V) with the tail saturated, and the
 * pair steers more of the tail with 0.27 V diff peak at its gates.
 * LPG drives LON (inverting stage), LNG drives LOP.
-XM1 LON LPG TAIL VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XM2 LOP LNG TAIL VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XM1 LON LPG TAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XM2 LOP LNG TAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * Tail: 1.8 mA = 90 x the 20 uA VBN diode in bias_gen (W = 4u, L = 1u):
 * 90 fingers of that same 4u x 1u unit, so that the ratio holds without a
 * narrow-width error (a 10u finger carries 9-16 % more per um than a 4u
 * one). V_DS = TAIL ~ 0.26-0.29 V, 46-116 mV above the model's V_DSsat
 * over the corners (VLOCM sets it).
-XM3 TAIL VBN VSS VSS sg13_lv_nmos w=360u l=1u ng=90
+XM3 TAIL VBN VSS VSS sg13_lv_nmos w=180u l=1u ng=45
 *
 * Common-mode clamp. VDD - I_T*R_L/2 follows the supply, while the stack
 * under the quad needs a gate CM of only about V_GS,quad + 0.3 V. At ff_cold
@@ -65,7 +65,7 @@ XMX CMR CSS VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * ff_cold) and the sinks can be small.
 XMX2 PX CSS VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMPX PX PX VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-XMPY VXN PX VDD VDD sg13_lv_pmos w=64u l=1u ng=8
+XMPY VXN PX VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 * Sinks: MD (1u x 0.13u) to 5 fingers of the same unit at each output,
 * 1:5, so each output carries 42-47 I_C where the clamp acts (bias_op;
 * R_R/R_L = 45) and the buffer's CM moves with its replica. Five 1u

@@ -7,11 +7,11 @@
 * flicker budget; gm_p ~ 5.2 mS at 0.75 mA (<= 5.5 mS for the thermal
 * budget); V_SG ~ 0.62 V, V_SDsat ~ 0.22 V at tt. Unit finger 8 um.
 * Fixed parts: 24 fingers of 8 um (75 %).
-XM7 OUTP VBP VDD VDD sg13_lv_pmos w=192u l=1u ng=24
-XM8 OUTN VBP VDD VDD sg13_lv_pmos w=192u l=1u ng=24
+XM7 OUTP VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=24
+XM8 OUTN VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 * Steered parts: 8 fingers of 8 um (25 %); PCM sets their current.
-XM9 OUTP PCM VDD VDD sg13_lv_pmos w=64u l=1u ng=8
-XM10 OUTN PCM VDD VDD sg13_lv_pmos w=64u l=1u ng=8
+XM9 OUTP PCM VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XM10 OUTN PCM VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 * R_D/2 = 1.44 kOhm each (rppd, w = 1u, l = 5.4u, 260 Ohm/sq plus heads):
 * R_D = 2.9 kOhm. The loads and the quad-M1 cascode leave ~10 kOhm
 * differential beside it. R_D sets a trade: the output's own third-order
@@ -22,6 +22,6 @@ XM10 OUTN PCM VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 * keeps about 1 dB on both rows. R_D carries no bias current, so it costs
 * no headroom; the output pole R_D/2 x ~1.2 pF stays near 90 MHz.
 * The halves lie over the loads' n-well, so their bulk terminal is VDD.
-XR1 OUTP VOCM VDD rppd w=1u l=5.4u b=0
-XR2 VOCM OUTN VDD rppd w=1u l=5.4u b=0
+XR1 OUTP VOCM VDD rppd w=1u l=5.8u b=0
+XR2 VOCM OUTN VDD rppd w=1u l=5.8u b=0
 .ends load

@@ -3,8 +3,12 @@
 .include gm.spice
 .include quad.spice
 .include load.spice
-.subckt mixer_core VDD VSS GP GN LOP LON OUTP OUTN VBP PCM VOCM
-xgm VSS GP GN CSP CSN gm
+.subckt mixer_core VDD VSS GP GN LOP LON OUTP OUTN VBP PCM VOCM VBB
+xgm VSS GP GN CSP CSN VDD VBB PCM gm
+CTCSP CSP VSS 45f
+CTCSN CSN VSS 45f
+CTOP OUTP VSS 93f
+CTON OUTN VSS 93f
 xquad CSP CSN LOP LON OUTP OUTN VSS quad
 xload VDD OUTP OUTN VBP PCM VOCM load
 * Row-end dummies: one unit finger at each end of each row, tied as drawn

@@ -7,8 +7,8 @@
 * balanced point (0.375 mA). W*L_eff = 10.6 um^2 keeps the flicker share of
 * the quad at its budget; C_gg ~ 0.17 pF per device. Simulated gm/ID at
 * 0.375 mA is 15.6 /V (moderate inversion). 10 fingers of 7.5 um.
-XM3 OUTP LOP CSP VSS sg13_lv_nmos w=75u l=0.2u ng=10
-XM4 OUTN LON CSP VSS sg13_lv_nmos w=75u l=0.2u ng=10
-XM5 OUTN LOP CSN VSS sg13_lv_nmos w=75u l=0.2u ng=10
-XM6 OUTP LON CSN VSS sg13_lv_nmos w=75u l=0.2u ng=10
+XM3 OUTP LOP CSP VSS sg13_lv_nmos w=37.5u l=0.2u ng=5
+XM4 OUTN LON CSP VSS sg13_lv_nmos w=37.5u l=0.2u ng=5
+XM5 OUTN LOP CSN VSS sg13_lv_nmos w=37.5u l=0.2u ng=5
+XM6 OUTP LON CSN VSS sg13_lv_nmos w=37.5u l=0.2u ng=5
 .ends quad
