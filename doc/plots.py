@@ -288,7 +288,9 @@ def gather_gain_corners(inputs, options):
 
 def gather_noise_shares(inputs, options):
     log = inputs.log("noise", "tt")
-    shares = {name[len("share_"):]: need(log, name) for name in log if name.startswith("share_")}
+    # a block's share, not its thermal and flicker parts (share_<block>_thermal, _flicker)
+    shares = {name[len("share_"):]: need(log, name) for name in log
+              if name.startswith("share_") and not name.endswith(("_thermal", "_flicker"))}
     if not shares:
         raise PlotError(f"{log.source}: no share_<block> figure")
     return {"shares": shares, "nf_db": need(log, "nf_dsb_db")}

@@ -71,6 +71,9 @@ class SourceNoise:
         self.lower = [float(v) for v in lower]
         self.upper = [float(v) for v in upper]
         self.flicker0 = float(flicker0)
+        if not self.lower or len(self.lower) != len(self.upper):
+            raise EstimateError(f"a source's noise needs as many lower as upper sidebands, at least one: "
+                                f"{len(self.lower)} and {len(self.upper)}")
 
     @property
     def sidebands_1(self):
@@ -78,8 +81,18 @@ class SourceNoise:
         return self.lower[0] + self.upper[0]
 
     @property
+    def white(self):
+        """The part of the white (thermal) density: c_0 and every sideband."""
+        return self.white0 + sum(self.lower) + sum(self.upper)
+
+    @property
+    def flicker(self):
+        """The part of the flicker density, through c_0 alone."""
+        return self.flicker0
+
+    @property
     def total(self):
-        return self.white0 + sum(self.lower) + sum(self.upper) + self.flicker0
+        return self.white + self.flicker
 
 
 def source_noise(white0, white_lower, white_upper, flicker0, kmax):
@@ -218,16 +231,44 @@ def common_source_weight(u, h_cs_out, f_lo):
 
 
 class NoiseFactor:
-    """F_DSB, the source's k = +-1 part, and the shares of F - 1 by block."""
+    """F_DSB, the source's k = +-1 part, and the shares of F - 1 by block,
+    each with its thermal (white) and flicker parts: shares[name] =
+    parts[name][0] + parts[name][1]."""
 
-    def __init__(self, factor, reference, shares):
+    def __init__(self, factor, reference, parts):
         self.factor = factor
         self.reference = reference
-        self.shares = shares
+        self.parts = parts
+        self.shares = {name: thermal + flicker for name, (thermal, flicker) in parts.items()}
 
     @property
     def figure_db(self):
         return 10 * math.log10(self.factor)
+
+
+def _finite(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise EstimateError(f"{what} is {value!r}, not a number") from None
+    if not math.isfinite(value):
+        raise EstimateError(f"{what} is not finite")
+    return value
+
+
+def _parts(items, what):
+    """Thermal and flicker output densities of a list of SourceNoise."""
+    thermal = flicker = 0.0
+    for s in items:
+        if not isinstance(s, SourceNoise):
+            raise EstimateError(f"{what}: {s!r} is not a source's noise")
+        white = _finite(s.white, f"{what}: a white density")
+        flick = _finite(s.flicker, f"{what}: a flicker density")
+        if min([s.white0, s.flicker0] + s.lower + s.upper) < 0:
+            raise EstimateError(f"{what}: a source's output density is negative")
+        thermal += white
+        flicker += flick
+    return thermal, flicker
 
 
 def noise_factor(by_block, source, extra=None, t_sim=None, signed=None):
@@ -236,8 +277,9 @@ def noise_factor(by_block, source, extra=None, t_sim=None, signed=None):
     by_block: {block: [SourceNoise, ...]} for every noise source but the
     signal source's resistance; source: [SourceNoise, ...] of the signal
     source's resistance, simulated at t_sim (K); it is taken at T0 = 290 K.
-    extra: {share name: output density} for paths outside the sources'
-    weights (the common-source flicker term, noise left to a time average).
+    extra: {share name: (white, flicker)} output densities for paths
+    outside the sources' weights (the common-source flicker term, noise
+    left to a time average), each given as its white and its flicker part.
     signed: names in extra that may be negative: a change that a coherent
     sum makes to sources already counted (the common-source path, which can
     oppose a switch's direct path); the factor must still exceed 1.
@@ -249,27 +291,41 @@ def noise_factor(by_block, source, extra=None, t_sim=None, signed=None):
     F = total / (source at k = +-1). The source at k = 0 and |k| >= 2 is noise
     that the mixer adds (it folds in through the switches' harmonics), in the
     share "source_harmonics"; the shares sum to F - 1.
+
+    Each share is split into its thermal part (the white densities: through
+    c_0 and, for a source ahead of the switches, every sideband k*f_LO -+
+    f_IF) and its flicker part (the flicker densities, through c_0 alone):
+    NoiseFactor.parts, whose two parts add to NoiseFactor.shares.
     """
     if t_sim is None or not t_sim > 0:
         raise EstimateError("the simulation temperature (K) is needed to take the source at 290 K")
     if not source:
         raise EstimateError("there is no signal-source resistance among the noise sources")
     scale = T0 / t_sim
+    _, src_flicker = _parts(source, "the signal source")
     reference = scale * sum(s.sidebands_1 for s in source)
     if not reference > 0:
         raise EstimateError("the signal source makes no output noise at k = +-1: no gain from the RF input")
-    shares = {}
+    parts = {}
     for block, items in by_block.items():
-        shares[block] = sum(s.total for s in items) / reference
-    shares["source_harmonics"] = scale * sum(s.total - s.sidebands_1 for s in source) / reference
+        thermal, flicker = _parts(items, f"block {block}")
+        parts[block] = (thermal / reference, flicker / reference)
+    # the source's own k = +-1 part is the reference; the rest of its white noise folds in
+    parts["source_harmonics"] = (scale * sum(s.white - s.sidebands_1 for s in source) / reference,
+                                 scale * src_flicker / reference)
     for name, value in (extra or {}).items():
-        if value < 0 and name not in (signed or ()):
+        if not isinstance(value, (tuple, list)) or len(value) != 2:
+            raise EstimateError(f"the extra output density {name} must be given as its (white, flicker) parts, "
+                                f"not {value!r}")
+        white, flicker = (_finite(v, f"the extra output density {name}") for v in value)
+        if (white < 0 or flicker < 0) and name not in (signed or ()):
             raise EstimateError(f"the extra output density {name} is negative")
-        shares[name] = shares.get(name, 0.0) + value / reference
-    factor = 1 + sum(shares.values())
+        thermal0, flicker0 = parts.get(name, (0.0, 0.0))
+        parts[name] = (thermal0 + white / reference, flicker0 + flicker / reference)
+    factor = 1 + sum(thermal + flicker for thermal, flicker in parts.values())
     if not factor > 1:
         raise EstimateError(f"the noise factor comes out at {factor:g}, not above 1")
-    return NoiseFactor(factor, reference, shares)
+    return NoiseFactor(factor, reference, parts)
 
 
 def phase_average(t, y, f, t0, periods, n):

@@ -5,10 +5,20 @@ ngspice has no periodic noise analysis, so the figure is an estimate
 lays it out:
 
 1. A transient of the whole mixer with the LO running and the -40 dBm RF
-   tone (which gives the transistor conversion gain at the 20 MHz IF),
-   started from a converged operating point. Once the cycle-averaged output
-   common mode and PCM have settled, the quad-gate voltages V(LOP), V(LON)
-   are taken at 32 LO phases, averaged over the last 121 LO periods.
+   tone (which gives the transistor conversion gain at the 20 MHz IF). The
+   operating point has the LO at zero, and the running LO moves the
+   circuit's averages (M1/M2 see more V_DS, the CMFB must move PCM, the M1
+   gate bias follows its 20 kOhm and 1 pF), which takes some 150 ns to
+   settle at ss_hot (design note "Noise bench: settling after the LO
+   starts"). So a settling run at a coarser step (20 ps, reltol 1e-3) goes
+   from the operating point for 150 ns, three IF periods, after which the
+   LO and the RF tone are both at phase 0 again; the measured transient
+   (5 ps) starts from its last state (.ic of every node) and runs 80 ns,
+   the window's 121 LO periods after 73.
+   Once the cycle-averaged output common mode and PCM have settled (their
+   averages over the last two spans of 60 LO periods within 2 mV), the
+   quad-gate voltages V(LOP), V(LON) are taken at 32 LO phases, averaged
+   over the last 121 LO periods.
 2. At each phase the LO buffer's pair gates, behind lo_input (whose
    coupling capacitors block DC), are driven at DC through 10 H feeds, so
    that lo_input stays in the circuit above DC, to reproduce both quad-gate
@@ -22,7 +32,8 @@ lays it out:
    the 100 Ohm source and the LO source terminations) to V(IFP) - V(IFN),
    and .noise at 1 MHz gives each source's density, split by the model's
    own labels into its flicker and white parts. Sources ahead of the
-   switches (gm, rf_input, the signal source) are also taken at
+   switches (gm, the bleeders from VDD into the common-source nodes, on
+   VBB or steered on PCM, rf_input, the signal source) are also taken at
    k*f_LO -+ f_IF, k <= 7. Each transfer is taken to the IF output through
    the phase-averaged output admittance (design note "Frozen LO phases:
    the IF output cannot follow the LO"). fagim.frozen combines them:
@@ -31,6 +42,12 @@ lays it out:
    adds the quad's common-source-capacitance flicker path, with C_CS from
    the simulated netlist's operating point. qs_gain_db, the quasi-static
    conversion gain, must agree with the transistor one within 1.5 dB.
+   Each share of F - 1 by block (share_<block>: gm, quad, load, rd, lo,
+   bias_gen, cmfb, rf_input, core_other, bleed where the core has
+   bleeders, source_harmonics, ccs) is printed with its thermal part, the
+   white densities through c_0 and the sidebands (the models' shot noise
+   counted with them), and its flicker part, through c_0 alone
+   (share_<block>_thermal, share_<block>_flicker; they add to the share).
 4. Before the figure is trusted: one rppd alone gives 4kT/R, one MOS makes
    drain noise, and in the mixer every resistor and every MOS that carries
    current makes noise.
@@ -61,8 +78,19 @@ RF_DBM = -40.0           # available from the 100 Ohm differential source
 R_SOURCE = 50.0          # Ohm per side
 C_LOAD = "1p"            # per output
 IREF = "20u"
-T_STOP = 100e-9          # transient length
 WINDOW_PERIODS = 121     # LO periods of the figure window: 50 ns, 122 RF periods, one IF period
+# The LO starts at the operating point, where it is at zero; the running LO
+# moves the circuit's averages (at ss_hot M1/M2 draw 6.5 % more, PCM must
+# fall 39 mV, the M1 gate bias follows with 33 ns), which takes the CMFB
+# loop some 150 ns (design note "Noise bench: settling after the LO
+# starts"). A coarse settling run covers that; the measured transient starts
+# from its last state.
+SETTLE_STOP = 3 * WINDOW_PERIODS / F_LO  # s, 150 ns: the LO and the RF tone both back at phase 0
+SETTLE_TMAX = 20e-12     # s, the settling run's largest step (the measured run's is 5 ps)
+SETTLE_RELTOL = 1e-3     # the settling run's reltol (the sign-off's is 1e-4)
+SETTLED_PERIODS = 73     # LO periods of the measured transient before its window (30 ns): it takes up
+#                          the difference between the settling run's coarser state and its own
+T_STOP = (SETTLED_PERIODS + WINDOW_PERIODS) / F_LO  # s, 80.2 ns; the window starts at LO phase 0
 DRIFT_PERIODS = 60       # LO periods of each of the two averages compared for settling
 DRIFT_LIMIT = 2e-3       # V: settled when the two averages differ by less
 RESIDUAL_LIMIT = 5e-3    # V, the frozen phases' miss of the quad-gate voltages
@@ -87,9 +115,18 @@ BLOCKS = {
     "rf_input": "rf_input", "lo_buffer": "lo", "lo_input": "lo",
     "bias_gen": "bias_gen", "cmfb": "cmfb",
 }
-AHEAD = {"gm", "rf_input", "source"}  # ahead of the switches: taken at their own frequencies
-SHARE_ORDER = ["gm", "quad", "load", "rd", "lo", "bias_gen", "cmfb", "rf_input", "core_other",
+# Ahead of the switches, taken at their own frequencies: the transconductor,
+# the bleeders from VDD into its drains (the common-source nodes), the RF
+# input network and the signal source.
+AHEAD = {"gm", "bleed", "rf_input", "source"}
+SHARE_ORDER = ["gm", "quad", "load", "rd", "lo", "bias_gen", "cmfb", "rf_input", "core_other", "bleed",
                "source_harmonics", "ccs"]
+# Shares printed only where the design has such sources (the bleeders).
+SHARE_IF_PRESENT = {"bleed"}
+# The core's roles (fagim.devices) by block: both bleeders, the one on VBB
+# and the one that the CMFB steers from PCM, are the block "bleed".
+ROLE_BLOCK = {"gm": "gm", "quad": "quad", "fixed": "load", "steered": "load", "rd": "rd",
+              "bleed": "bleed", "bleed_steered": "bleed", "dummy": "core_other"}
 
 # The models' noise components (psp103 and r3_cmc as the kit builds them,
 # and ngspice's resistor). Those across the injected terminals are combined
@@ -146,8 +183,9 @@ class Design:
     # Nodes held by ideal sources in the bench decks: no current injected there.
     AC_GROUND = {"0", "vdd", "rfp_s", "rfn_s", "lop_s", "lon_s", "cm", "vdh", "drvp", "drvn"}
 
-    def __init__(self, root, netlist_path):
-        self.top_file = os.path.join(root, "cells", "fagim.spice")
+    def __init__(self, root, netlist_path, top_file=None):
+        # The top (fagim) is the project's own cells/fagim.spice unless a test names another.
+        self.top_file = top_file or os.path.join(root, "cells", "fagim.spice")
         subckts = flatten.read_subckts([netlist_path, self.top_file])
         if "fagim" not in subckts:
             raise BenchError(f"{self.top_file} defines no subcircuit fagim")
@@ -158,9 +196,7 @@ class Design:
         _, self.core_nets = devices.core_nets(subckts, "fagim", "xdut", self.TOP_NODES)
         self.form = devices.core_form(subckts)
         self.groups = devices.groups(self.leaves, self.core_nets)
-        role_block = {"gm": "gm", "quad": "quad", "fixed": "load", "steered": "load", "rd": "rd",
-                      "dummy": "core_other"}
-        in_group = {leaf.path: role_block[g.role] for gs in self.groups.values() for g in gs for leaf in g.fingers}
+        in_group = {leaf.path: ROLE_BLOCK[g.role] for gs in self.groups.values() for g in gs for leaf in g.fingers}
         for leaf in self.leaves:
             if leaf.path in in_group:
                 leaf.block = in_group[leaf.path]
@@ -198,6 +234,8 @@ class Design:
         # term are formulas for a whole switch.
         self.quad = self.groups["quad"]
         self.gm = self.groups["gm"]
+        # The bleeders (none in the cells yet): PMOS from VDD into CSP and CSN.
+        self.bleed = self.groups["bleed"] + self.groups["bleed_steered"]
         self.pairs = devices.check_core(self.groups)
         self.cs_nodes = sorted(self.pairs)
         if {g.g for g in self.quad} != {self.lop, self.lon}:
@@ -275,7 +313,7 @@ def environment():
     return env
 
 
-OUR_FILES = re.compile(r"^(tran\.(sp|log|dat)|check(\.sp|\.log|_.*\.raw)|solve_.*|sweep\d\.dat|"
+OUR_FILES = re.compile(r"^(settle\.(sp|log|raw)|tran\.(sp|log|dat)|check(\.sp|\.log|_.*\.raw)|solve_.*|sweep\d\.dat|"
                        r"noise_\d+\.(sp|log)|noise_\d+_.*\.raw|op_\d+\.raw|ac_\d+\.dat)$")
 
 
@@ -318,19 +356,69 @@ def rf_peak():
 TRAN_VECTORS = ["ifp", "ifn", "pcm", "lop", "lon", "lpg", "lng", "rfp", "rfn"]
 
 
-def transient_deck(env, design):
+def running_sources():
+    """The RF tone and the LO, both at phase 0 at t = 0."""
+    a = rf_peak()
+    return [f"VRP rfp_s 0 dc 0 sin(0 {a:.6g} {F_RF:.6g})",
+            f"VRN rfn_s 0 dc 0 sin(0 {-a:.6g} {F_RF:.6g})",
+            f"VLP lop_s 0 dc 0 sin(0 {LO_EMF_PEAK:g} {F_LO:.6g})",
+            f"VLN lon_s 0 dc 0 sin(0 {-LO_EMF_PEAK:g} {F_LO:.6g})"]
+
+
+def settle_deck(env, design):
+    """The settling run: from the operating point (the LO at zero) with the
+    LO and the RF tone running for SETTLE_STOP, at a coarser step; it writes
+    every node voltage of its last few points to settle.raw."""
+    lines = deck_head(env, design, "Fagim noise bench: settling with the LO running, coarse")
+    lines += running_sources()
+    lines += [".control",
+              "set filetype=ascii",
+              f"option reltol={SETTLE_RELTOL:g}",
+              f"tran 10p {SETTLE_STOP:.6g} {SETTLE_STOP - 1e-9:.6g} {SETTLE_TMAX:.6g}",
+              "write settle.raw all",
+              f"echo {MARKER}",
+              ".endc", ".end"]
+    return lines
+
+
+def settled_state(raw):
+    """.ic lines that start the measured transient at the settling run's
+    last point (t = SETTLE_STOP, where the LO and the RF tone are at phase
+    0 as at t = 0): every node voltage but those held by ideal sources and
+    the models' internal nodes (named with '#'), which the operating point
+    under the .ic finds from the others."""
+    plot, names, values = ngspice.read_raw(raw)
+    if plot != "Transient Analysis" or "time" not in names:
+        raise BenchError(f"{raw}: plot {plot!r}, expected the settling transient")
+    last = values[-1]
+    t_end = float(last[names.index("time")])
+    if abs(t_end / SETTLE_STOP - 1) > 1e-9:
+        raise BenchError(f"{raw}: the settling run ends at {t_end:.6g} s, not at {SETTLE_STOP:.6g} s")
+    out = []
+    for name, value in zip(names, last):
+        if name.startswith("v(") and name.endswith(")"):
+            node = name[2:-1]
+            if node in Design.AC_GROUND or "#" in node:
+                continue
+            if not math.isfinite(value):
+                raise BenchError(f"{raw}: V({node}) is not finite at the end of the settling run")
+            out.append(f".ic v({node})={value:.10g}")
+    if not out:
+        raise BenchError(f"{raw}: no node voltages")
+    return out
+
+
+def transient_deck(env, design, start):
+    """The measured transient, from the settled state `start` (.ic lines)."""
     node = {"ifp": "ifp", "ifn": "ifn", "pcm": design.pcm, "lop": design.lop, "lon": design.lon,
             "lpg": design.lpg, "lng": design.lng, "rfp": "rfp", "rfn": "rfn"}
     save = [f"v({node[k]})" for k in TRAN_VECTORS]
-    a = rf_peak()
-    lines = deck_head(env, design, "Fagim noise bench: transient with the LO running")
-    lines += [f"VRP rfp_s 0 dc 0 sin(0 {a:.6g} {F_RF:.6g})",
-              f"VRN rfn_s 0 dc 0 sin(0 {-a:.6g} {F_RF:.6g})",
-              f"VLP lop_s 0 dc 0 sin(0 {LO_EMF_PEAK:g} {F_LO:.6g})",
-              f"VLN lon_s 0 dc 0 sin(0 {-LO_EMF_PEAK:g} {F_LO:.6g})",
-              ".save " + " ".join(save),
+    lines = deck_head(env, design, "Fagim noise bench: transient with the LO running, from the settled state")
+    lines += running_sources()
+    lines += ["* the settling run's last state (settle.sp)"] + start
+    lines += [".save " + " ".join(save),
               ".control",
-              f"tran 2p {T_STOP:.6g} 0 5p",
+              f"tran 2p {T_STOP:.9g} 0 5p",
               "wrdata tran.dat " + " ".join(save),
               f"echo {MARKER}",
               ".endc", ".end"]
@@ -557,7 +645,8 @@ def source_transfer(ac, src, kind, output):
 def make_owners(design):
     """A function from a noise vector name (after 'onoise_') to (source key,
     component); for an element inside a kit device that is not its own noise
-    element (a capacitor's series resistor), ('other:' + block, None)."""
+    element (a capacitor's series resistor), ('other:' + block, the rest of
+    the name after the device, such as 'r1_thermal')."""
     plain = {s.key: s for s in design.sources if s.kind == "r"}
     kit = {s.key: s for s in design.sources if s.kind in ("mos", "res")}
     kit_paths = sorted((leaf.path for leaf in design.leaves if leaf.kind in ("mos", "res", "cap")),
@@ -570,7 +659,7 @@ def make_owners(design):
     def owners(rest):
         for key, block in opens.items():
             if rest == key or rest.startswith(key + "_"):
-                return "other:" + block, None
+                return "other:" + block, rest[len(key) + 1:]
         for key in plain:
             if rest == key:
                 return key, ""
@@ -584,7 +673,7 @@ def make_owners(design):
                     src = kit.get(path)
                     if src is not None and tail.startswith(src.inner + "_"):
                         return path, tail[len(src.inner) + 1:]
-                    return "other:" + block_of_path[path], None
+                    return "other:" + block_of_path[path], tail
         raise BenchError(f"the noise vector onoise_{rest} belongs to no device of the netlist")
 
     return owners
@@ -634,7 +723,11 @@ def split_noise(path, design, owners):
         if is_total(name):
             continue
         key, component = owners(name[len("onoise_"):])
-        group = "other" if key.startswith("other:") else component_group(by_key[key], component)
+        if key.startswith("other:"):
+            # noise of no source of the design, kept apart as flicker or not by its label
+            group = "flicker" if is_flicker(component) else "other"
+        else:
+            group = component_group(by_key[key], component)
         result.setdefault(key, {"white": 0.0, "flicker": 0.0, "other": 0.0})[group] += value * value
         total += value * value
     if abs(total - spectrum) > 1e-6 * spectrum:
@@ -900,6 +993,37 @@ def weights(src, ph, dens, s_w, s_f, z, floor):
     return w0, f0, low, up
 
 
+def averaged_noise(design, ph):
+    """The noise left to the phase average of its frozen output density, by
+    block, as (white, flicker) output densities: the models' other
+    components of each source after the switches (gate and junction
+    resistances, shot noise: white; ahead of the switches they are taken
+    with the drain noise), and the elements inside kit devices that are not
+    their own noise sources (a capacitor's series resistor, the
+    extraction's opens), white or flicker by their labels."""
+    other = {}
+
+    def add(block, white, flicker):
+        w, f = other.get(block, (0.0, 0.0))
+        other[block] = (w + white, f + flicker)
+
+    for src in design.sources:
+        dens = ph.densities(src.key, "diff")
+        if dens is not None and not src.ahead and np.any(dens["other"] > 0):
+            add(src.block, float(np.mean(dens["other"])), 0.0)
+    for j in range(ph.n):
+        for key, d in ph.noise[j]["diff"].items():
+            if key.startswith("other:"):
+                add(key.split(":", 1)[1], (d["white"] + d["other"]) / ph.n, d["flicker"] / ph.n)
+    return other
+
+
+def with_common_source(other, ccs):
+    """The extra paths of nf_dsb_db: those of `other` and the quad's
+    common-source-capacitance path, which carries its flicker alone."""
+    return dict(other, ccs=(0.0, ccs))
+
+
 def estimate(design, ph, targets, temp_k):
     """The noise figures, the shares and the checks, from the frozen phases."""
     n = ph.n
@@ -923,7 +1047,7 @@ def estimate(design, ph, targets, temp_k):
     floor_all = np.sum(list(floor.values()), axis=0)
     outputs = [o for o, _ in design.noise_outputs]
 
-    by_block, source, other, flicker_weight, densities = {}, [], {}, {}, {}
+    by_block, source, flicker_weight, densities = {}, [], {}, {}
     mismatch, compared = 0.0, 0
     for src in design.sources:
         dens = {o: ph.densities(src.key, o) for o in outputs}
@@ -961,14 +1085,7 @@ def estimate(design, ph, targets, temp_k):
             source.append(item)
         else:
             by_block.setdefault(src.block, []).append(item)
-        if not src.ahead and np.any(dens["diff"]["other"] > 0):
-            other[src.block] = other.get(src.block, 0.0) + float(np.mean(dens["diff"]["other"]))
-    # Elements inside kit devices that are not their own noise sources.
-    for j in range(n):
-        for key, d in ph.noise[j]["diff"].items():
-            if key.startswith("other:"):
-                block = key.split(":", 1)[1]
-                other[block] = other.get(block, 0.0) + (d["white"] + d["flicker"] + d["other"]) / n
+    other = averaged_noise(design, ph)
     result["mismatch"] = mismatch
     if compared == 0:
         misses.append("no source is seen by both the IF output and a common-source node: the injected "
@@ -1012,7 +1129,8 @@ def estimate(design, ph, targets, temp_k):
         ccs += added
     result["c_cs"] = c_cs
     result["qs"] = frozen.noise_factor(by_block, source, extra=other, t_sim=temp_k)
-    result["full"] = frozen.noise_factor(by_block, source, extra=dict(other, ccs=ccs), t_sim=temp_k, signed={"ccs"})
+    result["full"] = frozen.noise_factor(by_block, source, extra=with_common_source(other, ccs), t_sim=temp_k,
+                                         signed={"ccs"})
 
     # Quasi-static conversion gain, RF at f_LO + 20 MHz, IF at 20 MHz.
     emf = [ph.ac[j][("emf", "rf")] for j in range(n)]
@@ -1061,6 +1179,23 @@ def probe_transfers(design, ph, z, c_phase):
     }
 
 
+def share_lines(full):
+    """The `share_<name> = ` lines of a noise factor (frozen.NoiseFactor),
+    each followed by its thermal and flicker parts, `share_<name>_thermal`
+    and `share_<name>_flicker`, which add to it. Every name of SHARE_ORDER
+    is printed (0 where it has no noise) but those of SHARE_IF_PRESENT,
+    which are printed only where the design has such sources; names
+    outside SHARE_ORDER follow, sorted."""
+    names = [n for n in SHARE_ORDER if n not in SHARE_IF_PRESENT or n in full.parts]
+    lines = []
+    for name in names + sorted(set(full.parts) - set(SHARE_ORDER)):
+        thermal, flicker = full.parts.get(name, (0.0, 0.0))
+        lines += [f"share_{name} = {full.shares.get(name, 0.0):.4f}",
+                  f"share_{name}_thermal = {thermal:.4f}",
+                  f"share_{name}_flicker = {flicker:.4f}"]
+    return lines
+
+
 def report(result, tr, kit, drives, form):
     full, qs = result["full"], result["qs"]
     print("nf_dsb_db is an estimate, quasi-static: frozen LO phases (32 phases, LO harmonics to k = 7) of the "
@@ -1079,12 +1214,14 @@ def report(result, tr, kit, drives, form):
     print(f"rppd_noise_ratio = {kit[0]:.4f}")
     print(f"mos_noise_gamma = {kit[1]:.3f}")
     print(f"injection_mismatch_pct = {result['mismatch'] * 100:.3f}")
-    for name in SHARE_ORDER + sorted(set(full.shares) - set(SHARE_ORDER)):
-        print(f"share_{name} = {full.shares.get(name, 0.0):.4f}")
+    for line in share_lines(full):
+        print(line)
     for name, value in result["probes"].items():
         print(f"h_{name} = {value:.6g}")
     print("paths: every share but ccs is quasi-static, frozen LO phases: white noise through c_0 and, for gm, "
-          "rf_input and the source, the sidebands k*f_LO -+ f_IF (k <= 7); flicker through c_0 alone. share_ccs "
+          "the bleeders, rf_input and the source, the sidebands k*f_LO -+ f_IF (k <= 7); flicker through c_0 "
+          "alone. share_<block>_thermal is the white part (thermal, and the models' shot noise), "
+          "share_<block>_flicker the flicker part; they add to share_<block>. share_ccs "
           "is the change that the quad's flicker through the common-source capacitance makes to its direct path, "
           "both over the frozen phases and summed before c_0 (frozen.common_source_weight). h_*: the transfers "
           "used, for the transient injections (make injection).")
@@ -1097,11 +1234,15 @@ def main():
     temp_k = env["temp"] + 273.15
     design = Design(env["root"], env["SIGNOFF_NETLIST"])
 
-    # 1. The transient with the LO running, and the kit's self-check, side by side.
-    tran_log, check_log = ngspice.run_pair([write(folder, "tran.sp", transient_deck(env, design)),
-                                            write(folder, "check.sp", selfcheck_deck(env))], folder, MARKER)
-    if f"TEMP = {env['temp']:.6f}" not in tran_log:
-        raise BenchError(f"the transient did not run at {env['temp']:g} C")
+    # 1. The settling run and the kit's self-check side by side; then the
+    #    measured transient from the settled state.
+    settle_log, check_log = ngspice.run_pair([write(folder, "settle.sp", settle_deck(env, design)),
+                                              write(folder, "check.sp", selfcheck_deck(env))], folder, MARKER)
+    start = settled_state(os.path.join(folder, "settle.raw"))
+    tran_log = ngspice.run(write(folder, "tran.sp", transient_deck(env, design, start)), folder, MARKER)
+    for log in (settle_log, tran_log):
+        if f"TEMP = {env['temp']:.6f}" not in log:
+            raise BenchError(f"the transient did not run at {env['temp']:g} C")
     ratio, gamma, misses = check_kit_noise(folder, check_log, temp_k)
     tr = analyse_transient(folder)
     targets = {"lop": tr["targets"]["lop"], "lon": tr["targets"]["lon"]}

@@ -68,8 +68,8 @@ class Roles(unittest.TestCase):
         self.assertNotIn("r.xdut.xcore.rfloat0", [s.key for s in ext.sources])
         self.assertNotIn("xdut.xcore.body", ext.inject)
         owners = noise.make_owners(ext)
-        self.assertEqual(owners("r.xdut.xcore.rfloat0_1overf"), ("other:core_other", None))
-        self.assertEqual(owners("r.xdut.xcore.rfloat0"), ("other:core_other", None))
+        self.assertEqual(owners("r.xdut.xcore.rfloat0_1overf"), ("other:core_other", "1overf"))
+        self.assertEqual(owners("r.xdut.xcore.rfloat0"), ("other:core_other", ""))
 
     def test_a_device_with_no_role_fails(self):
         _, nets, _ = self.ext

@@ -151,10 +151,15 @@ class NoiseFactor(unittest.TestCase):
     def test_extra_paths_add_to_their_share(self):
         ref = 2 * (2 / math.pi) ** 2
         src, dev = self.source_and_device(ref)
-        nf = frozen.noise_factor({"quad": [dev]}, [src], extra={"ccs": 2 * ref, "quad": 0.5 * ref},
+        nf = frozen.noise_factor({"quad": [dev]}, [src], extra={"ccs": (0.0, 2 * ref), "quad": (0.5 * ref, 0.0)},
                                  t_sim=frozen.T0)
         self.assertAlmostEqual(nf.shares["ccs"], 2.0, delta=1e-4)
         self.assertAlmostEqual(nf.shares["quad"], 1.5, delta=1e-4)
+        # the device's white 1.0 and the extra white 0.5 are the quad's thermal part; ccs is flicker
+        self.assertAlmostEqual(nf.parts["quad"][0], 1.5, delta=1e-4)
+        self.assertEqual(nf.parts["quad"][1], 0.0)
+        self.assertEqual(nf.parts["ccs"][0], 0.0)
+        self.assertAlmostEqual(nf.parts["ccs"][1], 2.0, delta=1e-4)
 
     def test_no_source_or_no_gain_fails(self):
         with self.assertRaisesRegex(frozen.EstimateError, "no signal-source"):
@@ -251,11 +256,120 @@ class CommonSource(unittest.TestCase):
         src = frozen.source_noise(np.full(8, 1e-9), [np.full(8, 2e-9)], [np.full(8, 2e-9)], np.zeros(8), 1)
         quad = frozen.source_noise(np.full(8, 3e-9), [np.zeros(8)], [np.zeros(8)], np.full(8, 2e-9), 1)
         with self.assertRaisesRegex(frozen.EstimateError, "ccs is negative"):
-            frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": -1e-19}, t_sim=290.0)
-        nf = frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": -1e-19}, t_sim=290.0, signed={"ccs"})
+            frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": (0.0, -1e-19)}, t_sim=290.0)
+        nf = frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": (0.0, -1e-19)}, t_sim=290.0, signed={"ccs"})
         self.assertLess(nf.shares["ccs"], 0)
+        self.assertLess(nf.parts["ccs"][1], 0)
         with self.assertRaisesRegex(frozen.EstimateError, "not above 1"):
-            frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": -1e-16}, t_sim=290.0, signed={"ccs"})
+            frozen.noise_factor({"quad": [quad]}, [src], extra={"ccs": (0.0, -1e-16)}, t_sim=290.0, signed={"ccs"})
+
+
+class ThermalAndFlicker(unittest.TestCase):
+    """Each share of F - 1 split into its thermal (white) and flicker parts,
+    which add to it. The known answers differ by more than a factor of 2
+    between the parts and between blocks, so that a doubled part or a
+    swapped label fails."""
+
+    def reference_source(self):
+        # the source through an ideal switch (sampled finely): its k = +-1 part
+        # is the reference 2*(2/pi)^2; its harmonics fold in as white noise
+        p = square(4096)
+        return frozen.source_noise(np.zeros(4096), flat(p), flat(p), np.zeros(4096), KMAX)
+
+    def check_adds_up(self, nf):
+        for name, (thermal, flicker) in nf.parts.items():
+            self.assertEqual(nf.shares[name], thermal + flicker, name)
+        self.assertAlmostEqual(sum(nf.shares.values()), nf.factor - 1, delta=1e-12)
+
+    def test_white_source_has_no_flicker_part_and_flicker_source_no_thermal_part(self):
+        src = self.reference_source()
+        ref = 2 * (2 / math.pi) ** 2
+        zeros = [0.0] * KMAX
+        # after the switches: white 3*ref at c_0 (and nothing at the sidebands: its
+        # sidebands are those of a flat weight, here given as their output density)
+        white = frozen.SourceNoise(3 * ref, zeros, zeros, 0.0)
+        flicker = frozen.SourceNoise(0.0, zeros, zeros, 0.5 * ref)
+        nf = frozen.noise_factor({"load": [white], "quad": [flicker]}, [src], t_sim=frozen.T0)
+        self.assertAlmostEqual(nf.parts["load"][0], 3.0, delta=1e-4)
+        self.assertEqual(nf.parts["load"][1], 0.0)
+        self.assertEqual(nf.parts["quad"][0], 0.0)
+        self.assertAlmostEqual(nf.parts["quad"][1], 0.5, delta=1e-4)
+        # the source resistor is white: its harmonics are thermal
+        self.assertAlmostEqual(nf.parts["source_harmonics"][0], 1 / 9 + 1 / 25 + 1 / 49, delta=1e-4)
+        self.assertEqual(nf.parts["source_harmonics"][1], 0.0)
+        self.check_adds_up(nf)
+        self.assertAlmostEqual(nf.factor, 1 + 3.0 + 0.5 + 1 / 9 + 1 / 25 + 1 / 49, delta=1e-4)
+
+    def test_a_source_ahead_of_the_switches_counts_its_sidebands_as_thermal(self):
+        # A gm-like source: its white weight is twice the signal's at every
+        # sideband (switched like the signal), so its thermal part is 4 times
+        # the source's k = +-1 part and all its harmonics; its flicker weight,
+        # 20 through a +1/-0.9 switch (c_0 = 0.05), reaches the IF through c_0
+        # alone: (20 * 0.05)^2 over the reference.
+        src = self.reference_source()
+        ref = 2 * (2 / math.pi) ** 2
+        n = 4096
+        p = 2.0 * square(n)
+        unbalanced = square(n, high=1.0, low=-0.9)  # c_0 = 0.05
+        gm = frozen.source_noise(np.zeros(n), flat(p), flat(p), 20.0 * unbalanced, KMAX)
+        nf = frozen.noise_factor({"gm": [gm]}, [src], t_sim=frozen.T0)
+        harmonics = 1 + 1 / 9 + 1 / 25 + 1 / 49
+        self.assertAlmostEqual(nf.parts["gm"][0], 4 * harmonics, delta=1e-3)
+        self.assertAlmostEqual(nf.parts["gm"][1], (20.0 * 0.05) ** 2 / ref, delta=1e-5)
+        self.check_adds_up(nf)
+
+    def test_parts_of_several_sources_and_an_extra_path_add(self):
+        src = self.reference_source()
+        ref = 2 * (2 / math.pi) ** 2
+        zeros = [0.0] * KMAX
+        a = frozen.SourceNoise(1.0 * ref, zeros, zeros, 0.25 * ref)
+        b = frozen.SourceNoise(0.5 * ref, [0.5 * ref] + zeros[1:], zeros, 2.0 * ref)
+        nf = frozen.noise_factor({"load": [a, b]}, [src], extra={"load": (0.125 * ref, 0.0625 * ref)},
+                                 t_sim=frozen.T0)
+        self.assertAlmostEqual(nf.parts["load"][0], 1.0 + 0.5 + 0.5 + 0.125, delta=1e-4)
+        self.assertAlmostEqual(nf.parts["load"][1], 0.25 + 2.0 + 0.0625, delta=1e-4)
+        self.check_adds_up(nf)
+
+    def test_the_simulation_temperature_scales_the_source_not_the_parts_split(self):
+        src = self.reference_source()
+        ref = 2 * (2 / math.pi) ** 2
+        zeros = [0.0] * KMAX
+        dev = frozen.SourceNoise(2.0 * ref, zeros, zeros, 1.0 * ref)
+        nf = frozen.noise_factor({"load": [dev]}, [src], t_sim=300.0)
+        self.assertAlmostEqual(nf.parts["load"][0], 2.0 * 300 / 290, delta=1e-4)
+        self.assertAlmostEqual(nf.parts["load"][1], 1.0 * 300 / 290, delta=1e-4)
+        self.check_adds_up(nf)
+
+    def test_source_noise_parts(self):
+        s = frozen.SourceNoise(1.0, [2.0, 4.0], [8.0, 16.0], 32.0)
+        self.assertEqual((s.white, s.flicker, s.total), (31.0, 32.0, 63.0))
+
+    def test_missing_or_garbled_input_fails(self):
+        src = self.reference_source()
+        zeros = [0.0] * KMAX
+        dev = frozen.SourceNoise(1.0, zeros, zeros, 1.0)
+        for extra, message in (({"ccs": 1e-18}, "white, flicker"),
+                               ({"ccs": (1e-18,)}, "white, flicker"),
+                               ({"ccs": (1e-18, 2e-18, 3e-18)}, "white, flicker"),
+                               ({"ccs": (0.0, "x")}, "not a number"),
+                               ({"ccs": (0.0, None)}, "not a number"),
+                               ({"ccs": (float("nan"), 0.0)}, "not finite"),
+                               ({"ccs": (0.0, float("inf"))}, "not finite"),
+                               ({"quad": (-1e-18, 0.0)}, "quad is negative")):
+            with self.subTest(extra=extra):
+                with self.assertRaisesRegex(frozen.EstimateError, message):
+                    frozen.noise_factor({"load": [dev]}, [src], extra=extra, t_sim=frozen.T0)
+        with self.assertRaisesRegex(frozen.EstimateError, "not finite"):
+            frozen.noise_factor({"load": [frozen.SourceNoise(1.0, zeros, zeros, float("nan"))]}, [src],
+                                t_sim=frozen.T0)
+        with self.assertRaisesRegex(frozen.EstimateError, "negative"):
+            frozen.noise_factor({"load": [frozen.SourceNoise(1.0, zeros, zeros, -1.0)]}, [src], t_sim=frozen.T0)
+        with self.assertRaisesRegex(frozen.EstimateError, "not a source's noise"):
+            frozen.noise_factor({"load": [1.0]}, [src], t_sim=frozen.T0)
+        with self.assertRaisesRegex(frozen.EstimateError, "as many lower as upper"):
+            frozen.SourceNoise(1.0, [], [], 0.0)
+        with self.assertRaisesRegex(frozen.EstimateError, "as many lower as upper"):
+            frozen.SourceNoise(1.0, [0.0, 0.0], [0.0], 0.0)
 
 
 class Worst(unittest.TestCase):

@@ -83,6 +83,30 @@ class SplitNoise(Unchanged, unittest.TestCase):
         # the capacitor's series resistor is noise of its block, not of a source
         self.assertAlmostEqual(parts["other:rf_input"]["other"] / 1e-20, 1, delta=1e-12)
 
+    def test_noise_of_no_source_is_kept_apart_by_its_label(self):
+        # the capacitor's series resistor with 1/f noise: its thermal part
+        # stays with the block's other noise, its 1/f part is flicker
+        parts, total = noise.split_noise(case("noise_other_flicker.raw.txt"), self.design, self.owners)
+        self.assertAlmostEqual(total / 35.05e-18, 1, delta=1e-12)
+        self.assertAlmostEqual(parts["other:rf_input"]["other"] / 1e-20, 1, delta=1e-12)
+        self.assertAlmostEqual(parts["other:rf_input"]["flicker"] / 4e-20, 1, delta=1e-12)
+        self.assertEqual(parts["other:rf_input"]["white"], 0.0)
+        self.assertAlmostEqual(parts["xdut.xm1"]["flicker"] / 5e-18, 1, delta=1e-12)
+
+    def test_component_labels(self):
+        # each label of the models, white, flicker or other: a swapped label fails here
+        src = {kind: noise.Source("x", "gm", kind, "a", "b", None) for kind in ("mos", "res", "r")}
+        for kind, component, group in (("mos", "idid", "white"), ("mos", "ididedge", "white"),
+                                       ("mos", "igig", "white"), ("mos", "flicker", "flicker"),
+                                       ("mos", "rgate", "other"), ("mos", "igs", "other"),
+                                       ("res", "body thermal noise", "white"), ("res", "body 1/f noise", "flicker"),
+                                       ("res", "end 1 resistance thermal noise", "white"),
+                                       ("res", "end 2 parasitic shot noise", "other"),
+                                       ("r", "thermal", "white"), ("r", "1overf", "flicker")):
+            self.assertEqual(noise.component_group(src[kind], component), group, (kind, component))
+        with self.assertRaisesRegex(noise.BenchError, "not known"):
+            noise.component_group(src["r"], "shot")
+
     def test_parts_that_do_not_add_up_fail(self):
         with self.assertRaisesRegex(noise.BenchError, "add to"):
             noise.split_noise(case("noise_unbalanced.raw.txt"), self.design, self.owners)
@@ -167,6 +191,77 @@ class Logs(Unchanged, unittest.TestCase):
     def test_garbled_print_fails(self):
         with self.assertRaisesRegex(ngspice.SimulationError, "log line 2: .* is not a number"):
             ngspice.read_prints(self.read("prints_garbled.log.txt"), "fagim-phase")
+
+
+class Settling(Unchanged, unittest.TestCase):
+    """The measured transient starts where the settling run ended."""
+
+    def test_state_of_the_last_point(self):
+        lines = noise.settled_state(case("settle_ok.raw.txt"))
+        # every node but those held by sources and the models' internal nodes
+        self.assertEqual(lines, [".ic v(ifn)=0.7216", ".ic v(ifp)=0.7233", ".ic v(xdut.pcm)=0.5699",
+                                 ".ic v(xdut.xcore.csp)=0.3125"])
+
+    def test_a_run_that_ends_elsewhere_fails(self):
+        with self.assertRaisesRegex(noise.BenchError, "ends at 1.2e-07 s, not at 1.5e-07 s"):
+            noise.settled_state(case("settle_short.raw.txt"))
+
+    def test_not_a_transient_fails(self):
+        with self.assertRaisesRegex(noise.BenchError, "expected the settling transient"):
+            noise.settled_state(case("noise_ok.raw.txt"))
+        with self.assertRaisesRegex(ngspice.SimulationError, "cannot read raw file"):
+            noise.settled_state(case("absent.raw"))
+
+    def test_timing(self):
+        # the settling run ends with the LO and the RF tone both at phase 0,
+        # the phase of both sources at t = 0 of the measured run
+        for f in (noise.F_LO, noise.F_RF):
+            self.assertAlmostEqual(noise.SETTLE_STOP * f, round(noise.SETTLE_STOP * f), delta=1e-6)
+        self.assertAlmostEqual(noise.SETTLE_STOP, 150e-9, delta=1e-15)
+        # the figure window starts at LO phase 0 and spans one IF period
+        t0 = noise.T_STOP - noise.WINDOW_PERIODS / noise.F_LO
+        self.assertAlmostEqual(t0 * noise.F_LO, round(t0 * noise.F_LO), delta=1e-6)
+        self.assertAlmostEqual(noise.WINDOW_PERIODS / noise.F_LO * noise.F_IF_GAIN, 1.0, delta=1e-9)
+        # the two spans of the settling check lie in the run
+        self.assertLess(2 * noise.DRIFT_PERIODS / noise.F_LO, noise.T_STOP)
+
+    def test_decks(self):
+        env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "vdd": 1.2}
+        design = types.SimpleNamespace(top_file="fagim.spice", pcm="xdut.pcm", lop="xdut.lop", lon="xdut.lon",
+                                       lpg="xdut.lpg", lng="xdut.lng")
+        settle = noise.settle_deck(env, design)
+        self.assertIn("tran 10p 1.5e-07 1.49e-07 2e-11", settle)
+        self.assertIn("option reltol=0.001", settle)
+        self.assertIn("write settle.raw all", settle)
+        tran = noise.transient_deck(env, design, [".ic v(ifp)=0.7"])
+        self.assertIn(".ic v(ifp)=0.7", tran)
+        self.assertLess(tran.index(".ic v(ifp)=0.7"), tran.index(".control"))
+        self.assertIn(f"tran 2p {noise.T_STOP:.9g} 0 5p", tran)
+        sources = [line for line in settle if line.startswith("V") and "sin(" in line]
+        self.assertEqual(sources, [line for line in tran if line.startswith("V") and "sin(" in line])
+        self.assertEqual(len(sources), 4)
+
+
+class Averaged(unittest.TestCase):
+    """The noise left to a phase average, white and flicker apart."""
+
+    def test_white_and_flicker_by_block(self):
+        n = 4
+        load = noise.Source("xdut.xl", "load", "mos", "ifp", "vdd", "nsg13_lv_pmos")
+        gm = noise.Source("xdut.xg", "gm", "mos", "xdut.cs", "0", "nsg13_lv_nmos")
+        per_source = {"xdut.xl": {"white": np.full(n, 9.0), "flicker": np.full(n, 7.0),
+                                  "other": np.array([1.0, 2.0, 3.0, 6.0])},
+                      "xdut.xg": {"white": np.ones(n), "flicker": np.ones(n), "other": np.full(n, 50.0)}}
+        inside = [{"diff": {"other:cmfb": {"white": 0.0, "flicker": 4.0 * (j + 1), "other": 1.0}}} for j in range(n)]
+        ph = types.SimpleNamespace(n=n, noise=inside, densities=lambda key, output: per_source[key])
+        design = types.SimpleNamespace(sources=[load, gm])
+        other = noise.averaged_noise(design, ph)
+        # the load's other components are white (mean 3); gm's go with its drain noise
+        self.assertEqual(other, {"load": (3.0, 0.0), "cmfb": (1.0, 10.0)})
+
+    def test_the_common_source_path_is_flicker(self):
+        self.assertEqual(noise.with_common_source({"quad": (1.0, 2.0)}, -3.0),
+                         {"quad": (1.0, 2.0), "ccs": (0.0, -3.0)})
 
 
 class BenchPicks(unittest.TestCase):

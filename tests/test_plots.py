@@ -4,6 +4,7 @@ import importlib.util
 import os
 import subprocess
 import sys
+import types
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -33,6 +34,13 @@ class CommandLog(unittest.TestCase):
                                    "share_ccs": -0.002, "lo_amp_v": 0.4})
         self.assertEqual([n for n in figures if n.startswith("share_")], ["share_gm", "share_load", "share_ccs"])
         self.assertEqual(plots.need(figures, "share_ccs"), -0.002)
+
+    def test_noise_shares_without_their_parts(self):
+        # the noise bench prints each share's thermal and flicker parts beside it
+        log = plots.read_figures(case("noise_parts.log.txt"))
+        inputs = types.SimpleNamespace(log=lambda bench, corner: log)
+        data = plots.gather_noise_shares(inputs, None)
+        self.assertEqual(data, {"shares": {"gm": 2.5, "load": 7.0, "ccs": -0.002}, "nf_db": 11.25})
 
     def test_absent_figure_names_the_file(self):
         figures = plots.read_figures(case("command.log.txt"))

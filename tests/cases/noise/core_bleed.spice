@@ -1,0 +1,63 @@
+* mixer_core with the common-source bleeders, in the form of an extracted
+* layout (as core_fingers.spice, which it copies): the 12th port VBB after
+* VOCM; per common-source node a bleeder on VBB (two fingers, the second
+* listed source first) and a steered bleeder on PCM (one finger), PMOS from
+* VDD. The cells do not have them yet: the noise bench reads this with
+* fagim_bleed.spice as its top.
+.subckt mixer_core VDD VSS GP GN LOP LON OUTP OUTN VBP PCM VOCM VBB
+* gm: two fingers each, the second listed source first
+X0 CSP GP VSS VSS sg13_lv_nmos w=7.5u l=0.2u
+X1 VSS GP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X2 CSN GN VSS VSS sg13_lv_nmos w=7.5u l=0.2u
+X3 VSS GN CSN VSS sg13_lv_nmos w=7.5u l=0.2u
+* quad: the switch OUTP-LOP-CSP in 10 fingers, the others in two
+X4 OUTP LOP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X5 CSP LOP OUTP VSS sg13_lv_nmos w=7.5u l=0.2u
+X6 OUTP LOP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X7 CSP LOP OUTP VSS sg13_lv_nmos w=7.5u l=0.2u
+X8 OUTP LOP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X9 CSP LOP OUTP VSS sg13_lv_nmos w=7.5u l=0.2u
+X10 OUTP LOP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X11 CSP LOP OUTP VSS sg13_lv_nmos w=7.5u l=0.2u
+X12 OUTP LOP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X13 CSP LOP OUTP VSS sg13_lv_nmos w=7.5u l=0.2u
+X14 OUTN LON CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X15 CSP LON OUTN VSS sg13_lv_nmos w=7.5u l=0.2u
+X16 OUTN LOP CSN VSS sg13_lv_nmos w=7.5u l=0.2u
+X17 CSN LOP OUTN VSS sg13_lv_nmos w=7.5u l=0.2u
+X18 OUTP LON CSN VSS sg13_lv_nmos w=7.5u l=0.2u
+X19 CSN LON OUTP VSS sg13_lv_nmos w=7.5u l=0.2u
+* loads: fixed and steered, two fingers each side
+X20 OUTP VBP VDD VDD sg13_lv_pmos w=8u l=1u
+X21 VDD VBP OUTP VDD sg13_lv_pmos w=8u l=1u
+X22 OUTN VBP VDD VDD sg13_lv_pmos w=8u l=1u
+X23 VDD VBP OUTN VDD sg13_lv_pmos w=8u l=1u
+X24 OUTP PCM VDD VDD sg13_lv_pmos w=8u l=1u
+X25 OUTN PCM VDD VDD sg13_lv_pmos w=8u l=1u
+* bleeders: VBB on CSP and CSN, two fingers each, the second listed source
+* first; PCM (the steered part) one finger on each
+X40 CSP VBB VDD VDD sg13_lv_pmos w=4u l=0.5u
+X41 VDD VBB CSP VDD sg13_lv_pmos w=4u l=0.5u
+X42 CSN VBB VDD VDD sg13_lv_pmos w=4u l=0.5u
+X43 VDD VBB CSN VDD sg13_lv_pmos w=4u l=0.5u
+X44 CSP PCM VDD VDD sg13_lv_pmos w=4u l=0.5u
+X45 CSN PCM VDD VDD sg13_lv_pmos w=4u l=0.5u
+* bleeders' drain wiring on the common-source nodes
+C5 CSP VSS 2f
+C6 CSN VSS 2f
+* dummies
+X26 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u
+X27 CSP CSP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
+X28 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u
+* R_D halves, the second listed from the centre tap
+X29 OUTP VOCM VDD rppd w=1u l=5.4u b=0
+X30 VOCM OUTN VDD rppd w=1u l=5.4u b=0
+* wiring capacitance
+C0 CSP VSS 7.5f
+C1 CSN VSS 7.4f
+C2 OUTP VSS 21f
+C3 CSP LOP 1.1f
+* a floating conductor (a resistor's body) and the open that keeps it defined
+C4 OUTP body 0.09f
+Rfloat0 body 0 1e15
+.ends mixer_core
