@@ -8,6 +8,10 @@
 #                  specification's ranges, recorded in doc/runs/crossings.txt
 #   make injection the noise estimate's transfers beside transient injections
 #                  with the LO running, recorded in doc/runs/injection.txt
+#   make noise-corners  the noise estimate at the four CI corners, at the
+#                  crossings and at tt at 85 C, every figure (shares with
+#                  their thermal and flicker parts) recorded in
+#                  doc/runs/noise_corners.txt
 #   make model-records  the model's gain and IIP3 against LO drive and RF
 #                  frequency and its 1 dB compression point, at tt, ss_hot and
 #                  ss_cold, recorded in doc/runs/model_records.txt
@@ -20,7 +24,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff pending twotone crossings injection model-records
+.PHONY: run test unit signoff pending twotone crossings injection model-records noise-corners
 
 run: gds
 	$(SIGNOFF) sim signoff/mixer.toml conversion --corner tt
@@ -98,6 +102,44 @@ crossings: gds
 	   done; \
 	   exit $$status ) > build/crossings.txt; \
 	 status=$$?; mv build/crossings.txt doc/runs/crossings.txt; cat doc/runs/crossings.txt; exit $$status
+
+# The noise estimate (noise bench) at the four CI corners, at the crossings
+# of benches/crossings.toml and at tt at 85 C (a receiver runs hot); CI runs
+# it at tt alone. Each run is "name|configuration|corners|--at", run into
+# build/noise_corners/NAME; the record keeps signoff's summary and each
+# corner's whole command.log (every figure, the FAIL lines too). A run fails
+# where a corner has no command.log, no nf_dsb_db or a FAIL line; signoff's
+# own exit status is recorded but not judged, since it also counts the
+# nf_dsb row's 14 dB, which the specification asks at tt alone.
+NOISE_JOBS ?= 3
+NOISE_RUNS = \
+	"ci|signoff/mixer.toml|$(CI_CORNERS)|" \
+	"crossings|benches/crossings.toml|$(CROSSINGS)|" \
+	"tt85|signoff/mixer.toml|tt|temp=85"
+
+noise-corners: gds
+	@mkdir -p build doc/runs
+	@( echo "# make noise-corners: the noise bench at each set of corners below, in turn"; \
+	   $(TREE); \
+	   status=0; \
+	   for run in $(NOISE_RUNS); do \
+	     old_ifs=$$IFS; IFS='|'; set -- $$run; IFS=$$old_ifs; \
+	     name=$$1; config=$$2; corners=$$3; at=$${4:-}; \
+	     out=build/noise_corners/$$name; \
+	     cmd="$(SIGNOFF) sim $$config noise --corner $$corners$${at:+ --at $$at} -j $(NOISE_JOBS) --out $$out"; \
+	     echo; echo "## $$cmd"; \
+	     $$cmd 2>&1; rc=$$?; \
+	     want=$$(echo "$$corners" | tr ',' '\n' | wc -l); good=0; \
+	     for log in $$out/spec/noise/*/command.log; do \
+	       [ -f "$$log" ] || continue; \
+	       echo; echo "### $$log"; cat "$$log"; \
+	       if grep -q '^nf_dsb_db = ' "$$log" && ! grep -q 'FAIL' "$$log"; then good=$$((good + 1)); fi; \
+	     done; \
+	     echo; echo "## signoff exit status $$rc; $$good of $$want corners gave every figure"; \
+	     [ $$good -eq $$want ] || status=1; \
+	   done; \
+	   exit $$status ) > build/noise_corners.txt; \
+	 status=$$?; mv build/noise_corners.txt doc/runs/noise_corners.txt; cat doc/runs/noise_corners.txt; exit $$status
 
 # make plots: the datasheet's plots (doc/plots.py) in doc/img, from a
 # sign-off output folder and the model's records. PLOT_LABEL names the run
