@@ -51,17 +51,17 @@ XMQS2 CMB CMB CSB VSS sg13_lv_nmos w=4u l=0.2u ng=1
 XMQB2 CSB VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMXB CMB CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 *
-* VOCMREF: a string of its own at 20 uA, RO1 + RO2 = 22.4 kOhm (the old
-* RA + RB): VOCMREF = VDD - 0.45 V at tt where the clamp is off,
-* mid-window. MXO copies I_C into the tap between RO1 and RO2; RO1 = R_R/2
-* = 9.7 kOhm, so VOCMREF moves half as far as the quad gate CM: the
-* window's lower edge (the quad at the LO peak) moves with the gate CM and
+* VOCMREF: a string of its own at 20 uA, RO1 + RO2 = 21.8 kOhm:
+* VOCMREF = VDD - 0.44 V at tt where the clamp is off, 20 mV above the
+* middle of the window because the quad's headroom sets IIP3 at ss_cold.
+* MXO copies I_C into the tap between RO1 and RO2; RO1 = R_R/2 = 9.7 kOhm,
+* so VOCMREF moves half as far as the quad gate CM: the window's lower edge (the quad at the LO peak) moves with the gate CM and
 * its upper edge (the loads) with VDD. Two-tone runs at ff/85 C/1.08 V
 * with the gate CM moved 80 mV down gave IIP3 -6.0 dBm with VOCMREF
 * unmoved, -5.8 dBm with it moved 40 mV and -6.9 dBm with it moved 80 mV
 * (the runs are listed in doc/notes/iip3-fast-corner-headroom.md).
 XRO1 VDD TAPO VSS rppd w=0.5u l=18.6u b=0
-XRO2 TAPO VOCMREF VSS rppd w=0.5u l=24.4u b=0
+XRO2 TAPO VOCMREF VSS rppd w=0.5u l=23.4u b=0
 XMXO TAPO CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XM3 VOCMREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 *
@@ -83,10 +83,10 @@ XMQ VGCM VL CSR VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
 * 0.744 mA at the operating point at tt (conversion bench, op).
 XM7 CSR VGCM VSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
 *
-* VBP: M8 is one 8u x 1u finger of the fixed load (24 such fingers a side)
-* at 24 uA: 24 x 24 uA = 0.57 mA, 75 % of M1's 0.75 mA. The fixed load sits
-* at V_SD ~ 0.45 V against the replica's 0.62 V and carries slightly less:
-* steered share 0.25 at tt, 0.24-0.27 over the corners (conversion runs).
+* VBP: M8 is two 8u x 2u fingers of the fixed load (24 such fingers a side)
+* at 24 uA: 24 x 12 uA = 0.29 mA, 75 % of the half of M1's current that
+* the loads carry. The fixed load sits at V_SD ~ 0.45 V against the
+* replica's 0.6 V and carries slightly less.
 XM8 VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 * M2: 24 uA = 1.17 x IREF (W = 4.69u, L = 4u).
 XM2 VBP IREF VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
@@ -100,7 +100,10 @@ XM2 VBP IREF VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
 XM6 VLOCM PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 XM9 VLOCM VLOCM NL VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
 XR1 NL VSS VSS rppd w=0.5u l=25u b=0
-* VBB (trial)
+*
+* VBB: one 2u x 1u unit of the bleeders (14 a side in gm) as a diode at
+* 20 uA, a copy of IREF. VBB sits 0.23 V above VSS at ss_cold, where MB2
+* carries 8 % less than IREF; the steered loads and bleeders take it up.
 XMB1 VBB VBB VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMB2 VBB IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 .ends bias_gen
