@@ -55,11 +55,9 @@ XMXB CMB CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * VOCMREF = VDD - 0.44 V at tt where the clamp is off, 20 mV above the
 * middle of the window because the quad's headroom sets IIP3 at ss_cold.
 * MXO copies I_C into the tap between RO1 and RO2; RO1 = R_R/2 = 9.7 kOhm,
-* so VOCMREF moves half as far as the quad gate CM: the window's lower edge (the quad at the LO peak) moves with the gate CM and
-* its upper edge (the loads) with VDD. Two-tone runs at ff/85 C/1.08 V
-* with the gate CM moved 80 mV down gave IIP3 -6.0 dBm with VOCMREF
-* unmoved, -5.8 dBm with it moved 40 mV and -6.9 dBm with it moved 80 mV
-* (the runs are listed in doc/notes/iip3-fast-corner-headroom.md).
+* so VOCMREF moves half as far as the quad gate CM: the window's lower
+* edge (the quad at the LO peak) moves with the gate CM and its upper edge
+* (the loads) with VDD (doc/notes/iip3-fast-corner-headroom.md).
 XRO1 VDD TAPO VSS rppd w=0.5u l=18.6u b=0
 XRO2 TAPO VOCMREF VSS rppd w=0.5u l=23.4u b=0
 XMXO TAPO CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
