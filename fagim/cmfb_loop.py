@@ -1,21 +1,24 @@
 """Loop gain of the output common-mode feedback (python3 -m fagim.cmfb_loop).
 
-The loop is broken at PCM, between the cmfb amplifier's output (PCM_AMP)
-and the gates of the steered load PMOS (PCM), by Tian's method (Tian et
-al., "Striving for small-signal stability", IEEE Circuits and Devices
-Magazine, 2001): a 0 V source in series, VPRB (PCM_AMP to PCM), and a
-current source IPRB into PCM. Two .ac runs at the same operating point:
+The loop is broken at the gate of the cmfb amplifier's input device, the
+one MOS whose gate is the VOCM port: the bench derives a variant of the
+cmfb that the sign-off gives (fagim.netlist.split_gate) with that gate on a
+port of its own, VOCMG, and puts Tian's probe (Tian et al., "Striving for
+small-signal stability", IEEE Circuits and Devices Magazine, 2001) between
+VOCM and VOCMG: a 0 V source in series, VPRB (VOCM to VOCMG), and a current
+source IPRB into VOCMG. Every path of the loop passes through that gate,
+the Miller capacitor's local loop (VOCM, pair, PCM, C_c, VOCM) included, so
+T is the loop's own return ratio. Broken at PCM instead, that local loop
+stays closed and T is not the phase margin of the loop. Two .ac runs at the
+same operating point:
 
-  voltage injection (VPRB ac 1):  T_v = -V(PCM_AMP) / V(PCM)
+  voltage injection (VPRB ac 1):  T_v = -V(VOCM) / V(VOCMG)
   current injection (IPRB ac 1):  T_i = -I(VPRB) / (I(VPRB) + 1)
 
-I(VPRB) flows from PCM_AMP through the probe into PCM, so -I(VPRB) is the
-current into the amplifier's side and I(VPRB) + 1 the current into the load
-side. The loop gain is then T = (T_v T_i - 1) / (T_v + T_i + 2). Where the
-loads' side has no path back to the amplifier's side but the loop itself,
-T is the loop's return ratio; in any case 1 + T vanishes at the closed
-loop's natural frequencies. T is positive at low frequency for negative
-feedback.
+I(VPRB) flows from VOCM through the probe into VOCMG, so -I(VPRB) is the
+current into the loop's driving side and I(VPRB) + 1 the current into the
+gate. The loop gain is then T = (T_v T_i - 1) / (T_v + T_i + 2). T is
+positive at low frequency for negative feedback.
 
 The LO is held at DC behind lo_input, in two cases: the LO buffer's pair
 gates both at VLOCM (balanced quad; the residual V(LOP) - V(LON) is
@@ -29,8 +32,8 @@ Prints per case pm_CASE_deg, ugf_CASE_mhz, dc_gain_CASE_db, and the worst:
 phase_margin_deg (least of the cases), ugf_mhz (of that case), dc_gain_db
 (least of the cases). Exits non-zero if a simulation fails, its output
 cannot be read, the operating point came from ngspice's transient fallback,
-the quad is not switched as the case asks, or a loop gain never crosses
-0 dB.
+the quad is not switched as the case asks, the amplifier has not exactly
+one MOS with its gate on VOCM, or a loop gain never crosses 0 dB.
 """
 import math
 import os
@@ -59,10 +62,10 @@ class LoopError(Exception):
 def tian(va, vb, i_probe):
     """Loop gain from the two injections at one break point.
 
-    va, vb: voltages on the amplifier's and the loads' side of the probe
-    under voltage injection; i_probe: the probe's current, from the
-    amplifier's side into the loads' side, under a unit current injected
-    into the loads' side.
+    va, vb: voltages on the driving and the driven side of the probe under
+    voltage injection; i_probe: the probe's current, from the driving side
+    into the driven side, under a unit current injected into the driven
+    side.
     """
     t_v = -np.asarray(va) / np.asarray(vb)
     t_i = -np.asarray(i_probe) / (np.asarray(i_probe) + 1.0)
@@ -147,12 +150,14 @@ def logged(log, name):
     return value
 
 
-def top(root):
-    """The bench top: fagim with the cmfb output on PCM_AMP, and PCM, PCM_AMP,
-    the pair gates and VLOCM as ports."""
+def top(root, cells):
+    """The bench top: cmfb_loop, the cmfb of the netlist `cells` with its
+    input device's gate on VOCMG, and fagim_loop, fagim with that variant
+    and the LO buffer's pair gates, VLOCM, VOCM and VOCMG as ports."""
+    amplifier = netlist.split_gate(netlist.read(cells), "cmfb", "cmfb_loop", "VOCM", "VOCMG")
     text = netlist.read(os.path.join(root, TOP))
-    text = netlist.split(text, "xcmfb", "PCM", "PCM_AMP")
-    return netlist.expose(text, "fagim", "fagim_loop", ["LPG", "LNG", "VLOCM", "PCM_AMP", "PCM"])
+    text = netlist.replace_cell(text, "xcmfb", "cmfb", "cmfb_loop", ["VOCMG"])
+    return amplifier + netlist.expose(text, "fagim", "fagim_loop", ["LPG", "LNG", "VLOCM", "VOCM", "VOCMG"])
 
 
 def steering_lines(cells, root):
@@ -174,13 +179,13 @@ def steering_lines(cells, root):
 
 
 def deck(case, lo_diff, header, cells, top_path, steering):
-    return f"""cmfb_loop {case}: common-mode loop gain of fagim, broken at PCM (Tian's probe)
+    return f"""cmfb_loop {case}: common-mode loop gain of fagim, broken at the cmfb input gate (Tian's probe)
 .include {header}
 .include {cells}
 .include {top_path}
 VDD vdd 0 {{vdd}}
 IREF vdd iref 20u
-xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref lpg lng vlocm pcm_amp pcm fagim_loop
+xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref lpg lng vlocm vocm vocmg fagim_loop
 * RF and LO pins quiet on their 50 Ohm sources; 1 pF on each output.
 RRP rfp 0 50
 RRN rfn 0 50
@@ -193,23 +198,23 @@ ELP lpg lpd vlocm 0 1
 VLPD lpd 0 dc {lo_diff / 2:g}
 ELN lng lnd vlocm 0 1
 VLND lnd 0 dc {-lo_diff / 2:g}
-* Tian's probe: 0 V in series from the amplifier to the loads' gates, and a
-* current into the loads' side.
-VPRB pcm_amp pcm dc 0 ac 1
-IPRB 0 pcm dc 0 ac 0
+* Tian's probe: 0 V in series from VOCM to the input device's gate, and a
+* current into the gate.
+VPRB vocm vocmg dc 0 ac 1
+IPRB 0 vocmg dc 0 ac 0
 .control
 op
 let residual_mv = 1000 * (v(xdut.lop) - v(xdut.lon))
 {steering}
-let vocm_err_mv = 1000 * (v(xdut.vocm) - v(xdut.vocmref))
-let pcm_v = v(pcm)
+let vocm_err_mv = 1000 * (v(vocm) - v(xdut.vocmref))
+let pcm_v = v(xdut.pcm)
 echo "loop: residual_mv $&residual_mv steer_p $&steer_p steer_n $&steer_n vocm_err_mv $&vocm_err_mv pcm_v $&pcm_v"
 ac dec {PER_DECADE} {F_START:g} {F_STOP:g}
-wrdata vinj.dat v(pcm_amp) v(pcm) i(vprb)
+wrdata vinj.dat v(vocm) v(vocmg) i(vprb)
 alter @vprb[acmag]=0
 alter @iprb[acmag]=1
 ac dec {PER_DECADE} {F_START:g} {F_STOP:g}
-wrdata iinj.dat v(pcm_amp) v(pcm) i(vprb)
+wrdata iinj.dat v(vocm) v(vocmg) i(vprb)
 .endc
 .end
 """
@@ -307,7 +312,7 @@ def main():
             if not os.path.isfile(path):
                 raise LoopError(f"{path} is missing")
         with open(os.path.join(folder, "top_loop.spice"), "w") as handle:
-            handle.write(top(os.getcwd()))
+            handle.write(top(os.getcwd(), cells))
         steering = steering_lines(cells, os.getcwd())
         results = {case: run_case(folder, case, diff, header, cells, steering) for case, diff in CASES.items()}
         for name, value in figures(results).items():

@@ -2,14 +2,18 @@
 
 The frozen-LO-phase benches drive the LO buffer's pair gates at DC, which
 the coupling capacitors of lo_input keep from the LO pins, and the
-common-mode loop bench breaks the loop at PCM. Both derive their top from
-cells/fagim.spice itself, so that they can never drift from the circuit
-that the other benches simulate: `expose` adds inner nets of the top as
-ports, and `split` moves one instance's pin onto a net of its own, so that
-a probe can be put between the two. Each edit fails loudly where the text
-it expects is not there.
+common-mode loop bench breaks the loop at the gate of the cmfb amplifier's
+input device. Both derive their top from cells/fagim.spice itself, and the
+loop bench its amplifier from the cmfb that the sign-off gives, so that
+they can never drift from the circuit that the other benches simulate:
+`expose` adds inner nets of a subcircuit as ports, `split` moves one
+instance's pin onto a net of its own, `split_gate` does so for the gate of
+the one MOS on a port, and `replace_cell` points an instance at such a
+variant. Each edit fails loudly where the text it expects is not there.
 """
 import re
+
+from fagim.flatten import KIT_DEVICES
 
 
 class NetlistError(Exception):
@@ -92,4 +96,66 @@ def split(text, instance, net, new_net):
         raise NetlistError(f"instance {instance} has {len(pins)} pins on {net}, expected one")
     words[pins[0]] = new_net
     lines[hits[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def _gate(words):
+    """The index of the gate among a MOS line's words, or None for any other
+    element: an M element, or an instance of one of the kit's MOS."""
+    letter = words[0][0].lower()
+    if letter == "m":
+        if len(words) < 6:
+            raise NetlistError(f"MOS {words[0]} has fewer than four pins and a model")
+        return 2
+    if letter != "x":
+        return None
+    pins = [w for w in words[1:] if "=" not in w]
+    if len(pins) < 2:
+        raise NetlistError(f"instance {words[0]} names no cell")
+    device = KIT_DEVICES.get(pins[-1].lower())
+    if device is None or device[0] != "mos":
+        return None
+    if len(pins) - 1 != len(device[1]):
+        raise NetlistError(f"{words[0]} has {len(pins) - 1} pins, a {pins[-1]} has {len(device[1])}")
+    return 2
+
+
+def split_gate(text, name, new_name, port, new_port):
+    """Subcircuit `name` renamed `new_name`, with the gate of the one MOS
+    whose gate is its port `port` moved onto `new_port`, appended to its
+    ports; every other line as it was (continuations joined, comments
+    dropped)."""
+    lines = subckt(text, name)
+    ports = [w.upper() for w in lines[0].split()[2:]]
+    if port.upper() not in ports:
+        raise NetlistError(f"{port} is not a port of {name}")
+    if new_port.upper() in ports or new_port.upper() in _nets(lines):
+        raise NetlistError(f"{name} already has a net {new_port}")
+    found = []
+    for line in lines[1:-1]:
+        words = line.split()
+        k = _gate(words)
+        if k is not None and words[k].upper() == port.upper():
+            found.append(words[0])
+    if len(found) != 1:
+        names = ", ".join(found) if found else "none"
+        raise NetlistError(f"expected one MOS of {name} with its gate on {port}, found {len(found)} ({names})")
+    moved = split("\n".join(lines), found[0], port, new_port)
+    return expose(moved, name, new_name, [new_port])
+
+
+def replace_cell(text, instance, cell, new_cell, nets):
+    """The text (continuations joined, comments dropped) with `instance`, an
+    instance of `cell`, made an instance of `new_cell` with `nets` appended
+    to its pins."""
+    lines = _join(text)
+    hits = [k for k, line in enumerate(lines) if line.split()[0].lower() == instance.lower()]
+    if len(hits) != 1:
+        raise NetlistError(f"expected one instance {instance}, found {len(hits)}")
+    words = lines[hits[0]].split()
+    if words[0][0].lower() != "x" or len(words) < 2 or "=" in words[-1]:
+        raise NetlistError(f"{instance} is not a subcircuit instance without parameters")
+    if words[-1].lower() != cell.lower():
+        raise NetlistError(f"{instance} is an instance of {words[-1]}, not {cell}")
+    lines[hits[0]] = " ".join([*words[:-1], *nets, new_cell])
     return "\n".join(lines) + "\n"
