@@ -17,12 +17,13 @@ CWGN GN VSS 8f
 * pair gates from lo_input, ~30 um each.
 CWLPG LPG VSS 5f
 CWLNG LNG VSS 5f
-* bias lines (VGCM, VLOCM, VBP, VBN, VOCMREF), ~200 um each, and PCM, VOCM.
+* bias lines (VGCM, VLOCM, VBP, VBN, VOCMREF, VBB), ~200 um each, and PCM, VOCM.
 CWVGCM VGCM VSS 30f
 CWVLOCM VLOCM VSS 30f
 CWVBP VBP VSS 30f
 CWVBN VBN VSS 30f
 CWVREF VOCMREF VSS 30f
+CWVBB VBB VSS 30f
 CWPCM PCM VSS 20f
 CWVOCM VOCM VSS 20f
 .ends fagim

@@ -183,12 +183,14 @@ def groups(leaves, nets):
 
 def check_core(found):
     """Fail unless the core has the transistors that the benches rely on:
-    two gm devices, four quad switches in two pairs on the gm drains, and
-    fixed and steered loads on both outputs."""
-    counts = {role: len(found[role]) for role in ("gm", "quad", "fixed", "steered")}
-    if counts != {"gm": 2, "quad": 4, "fixed": 2, "steered": 2}:
-        raise DeviceError("the core does not have 2 gm, 4 quad, 2 fixed and 2 steered transistors: "
-                          + ", ".join(f"{n} {r}" for r, n in counts.items()))
+    two gm devices, four quad switches in two pairs on the gm drains, fixed
+    and steered loads on both outputs, and a bleeder and a steered bleeder
+    on each common-source net."""
+    roles = ("gm", "quad", "fixed", "steered", "bleed", "bleed_steered")
+    counts = {role: len(found[role]) for role in roles}
+    if counts != {"gm": 2, "quad": 4, "fixed": 2, "steered": 2, "bleed": 2, "bleed_steered": 2}:
+        raise DeviceError("the core does not have 2 gm, 4 quad, 2 fixed, 2 steered, 2 bleed and 2 bleed_steered "
+                          "transistors: " + ", ".join(f"{n} {r}" for r, n in counts.items()))
     pairs = {}
     for q in found["quad"]:
         pairs.setdefault(q.s, []).append(q)
@@ -199,6 +201,9 @@ def check_core(found):
     for role in ("fixed", "steered"):
         if len({g.d for g in found[role]}) != 2:
             raise DeviceError(f"the {role} loads do not reach both outputs")
+    for role in ("bleed", "bleed_steered"):
+        if sorted(g.d for g in found[role]) != sorted(pairs):
+            raise DeviceError(f"the {role} transistors' drains are not the two common-source nets")
     return pairs
 
 

@@ -84,6 +84,14 @@ class Roles(unittest.TestCase):
         with self.assertRaisesRegex(devices.DeviceError, "3 quad"):
             devices.check_core(short)
 
+    def test_a_core_short_of_a_bleeder_fails(self):
+        _, _, found = self.ext
+        with self.assertRaisesRegex(devices.DeviceError, "1 bleed_steered"):
+            devices.check_core(dict(found, bleed_steered=found["bleed_steered"][:1]))
+        both_on_csp = [g for g in found["bleed"] if g.d == "xdut.xcore.csp"] * 2
+        with self.assertRaisesRegex(devices.DeviceError, "bleed transistors' drains"):
+            devices.check_core(dict(found, bleed=both_on_csp))
+
     def test_form(self):
         for cells, form in (("cells_all.spice", "schematic"), ("cells_fingers.spice", "extracted layout")):
             subckts = flatten.read_subckts([os.path.join(CASES, cells), TOP])
@@ -109,7 +117,7 @@ class Design(unittest.TestCase):
         self.assertEqual(blocks["xdut.xcore.x24"], "load")
         self.assertEqual(blocks["xdut.xcore.x30"], "rd")
         self.assertEqual(blocks["xdut.xcore.x27"], "core_other")
-        self.assertAlmostEqual(ext.caps_on_cs["xdut.xcore.csp"], 8.6e-15, delta=1e-21)
+        self.assertAlmostEqual(ext.caps_on_cs["xdut.xcore.csp"], 10.6e-15, delta=1e-21)
 
 
 class SwitchInFingers(unittest.TestCase):

@@ -106,7 +106,7 @@ class MixerDesign(unittest.TestCase):
         self.assertEqual(blocks["xdut.xloin.xr1"], "lo")
         self.assertEqual(blocks["xdut.xrfin.xr1"], "rf_input")
         self.assertEqual(blocks["rrp"], "source")
-        self.assertTrue(all(s.ahead == (s.block in ("gm", "rf_input", "source")) for s in d.sources))
+        self.assertTrue(all(s.ahead == (s.block in ("gm", "bleed", "rf_input", "source")) for s in d.sources))
 
     def test_every_noise_source_sits_across_two_nodes(self):
         d = self.design

@@ -1,10 +1,8 @@
 """The noise bench with the common-source bleeders (PMOS from VDD into CSP
 and CSN, gate VBB, and the steered part on PCM): both are the block
 `bleed`, taken ahead of the switches like gm, and its share is printed
-with its thermal and flicker parts. The cells have no bleeders yet, so
-the case is a core in the form of the extracted layout with them
-(tests/cases/noise/core_bleed.spice) under a top with mixer_core's 12th
-port VBB (fagim_bleed.spice); the bench must read the current cells too."""
+with its thermal and flicker parts. Read from the cells and from a core in
+the form of the extracted layout (tests/cases/noise/core_fingers.spice)."""
 import math
 import os
 import types
@@ -23,7 +21,7 @@ def case(name):
 
 
 def bleed_design():
-    return noise.Design(ROOT, case("cells_bleed.spice"), top_file=case("fagim_bleed.spice"))
+    return noise.Design(ROOT, case("cells_fingers.spice"))
 
 
 class WithBleeders(unittest.TestCase):
@@ -69,7 +67,8 @@ class WithBleeders(unittest.TestCase):
         for cs in self.design.cs_nodes:
             self.assertIn("sidebands", self.design.inject[cs])
         self.assertNotIn("vdd", self.design.inject)
-        self.assertNotIn("xdut.vbb", self.design.inject)  # no source has a terminal there
+        # VBB carries bias_gen's diode, which is not ahead of the switches
+        self.assertEqual(self.design.inject["xdut.vbb"], {"if"})
 
     def test_drain_capacitance_counts_in_c_cs(self):
         params = noise.op_params(self.design)
@@ -159,18 +158,19 @@ class Shares(unittest.TestCase):
 
 
 class CurrentCells(unittest.TestCase):
-    """The cells as they are, without bleeders, in both forms."""
+    """The cells as they are, in both forms, and a core one port short."""
 
-    def test_no_bleed_sources(self):
+    def test_bleed_sources_in_both_forms(self):
         for cells in ("cells_all.spice", "cells_fingers.spice"):
             design = noise.Design(ROOT, case(cells))
-            self.assertEqual(design.bleed, [], cells)
-            self.assertFalse([s for s in design.sources if s.block == "bleed"], cells)
+            self.assertEqual(sorted(g.role for g in design.bleed),
+                             ["bleed", "bleed", "bleed_steered", "bleed_steered"], cells)
+            self.assertTrue(all(s.ahead for s in design.sources if s.block == "bleed"), cells)
 
-    def test_a_core_with_bleeders_under_the_cells_top_fails_on_its_ports(self):
-        # mixer_core with 12 ports under cells/fagim.spice's 11-node instance
-        with self.assertRaisesRegex(Exception, "12 ports, its instance 11 nodes|11 nodes, the subcircuit 12"):
-            noise.Design(ROOT, case("cells_bleed.spice"))
+    def test_a_core_without_vbb_under_the_cells_top_fails_on_its_ports(self):
+        # an 11-port mixer_core under cells/fagim.spice's 12-node instance
+        with self.assertRaisesRegex(Exception, "11 ports, its instance 12 nodes|12 nodes, the subcircuit 11"):
+            noise.Design(ROOT, case("cells_eleven_ports.spice"))
 
 
 if __name__ == "__main__":

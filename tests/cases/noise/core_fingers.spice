@@ -3,7 +3,7 @@
 * source first (shared diffusion), dummies tied wholly to one net, and
 * plain capacitors. Fewer fingers than the drawn core, except the switch
 * on CSP and LOP (10 fingers), which the known-answer tests split.
-.subckt mixer_core VDD VSS GP GN LOP LON OUTP OUTN VBP PCM VOCM
+.subckt mixer_core VDD VSS GP GN LOP LON OUTP OUTN VBP PCM VOCM VBB
 * gm: two fingers each, the second listed source first
 X0 CSP GP VSS VSS sg13_lv_nmos w=7.5u l=0.2u
 X1 VSS GP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
@@ -33,6 +33,17 @@ X22 OUTN VBP VDD VDD sg13_lv_pmos w=8u l=1u
 X23 VDD VBP OUTN VDD sg13_lv_pmos w=8u l=1u
 X24 OUTP PCM VDD VDD sg13_lv_pmos w=8u l=1u
 X25 OUTN PCM VDD VDD sg13_lv_pmos w=8u l=1u
+* bleeders: VBB on CSP and CSN, two fingers each, the second listed source
+* first; PCM (the steered part) one finger on each
+X40 CSP VBB VDD VDD sg13_lv_pmos w=4u l=0.5u
+X41 VDD VBB CSP VDD sg13_lv_pmos w=4u l=0.5u
+X42 CSN VBB VDD VDD sg13_lv_pmos w=4u l=0.5u
+X43 VDD VBB CSN VDD sg13_lv_pmos w=4u l=0.5u
+X44 CSP PCM VDD VDD sg13_lv_pmos w=4u l=0.5u
+X45 CSN PCM VDD VDD sg13_lv_pmos w=4u l=0.5u
+* bleeders' drain wiring on the common-source nodes
+C5 CSP VSS 2f
+C6 CSN VSS 2f
 * dummies
 X26 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u
 X27 CSP CSP CSP VSS sg13_lv_nmos w=7.5u l=0.2u

@@ -1,10 +1,6 @@
-* mixer_core with the common-source bleeders, in the form of an extracted
-* layout (as core_fingers.spice, which it copies): the 12th port VBB after
-* VOCM; per common-source node a bleeder on VBB (two fingers, the second
-* listed source first) and a steered bleeder on PCM (one finger), PMOS from
-* VDD. The cells do not have them yet: the noise bench reads this with
-* fagim_bleed.spice as its top.
-.subckt mixer_core VDD VSS GP GN LOP LON OUTP OUTN VBP PCM VOCM VBB
+* mixer_core as core_fingers.spice without the bleeders and without the
+* port VBB: 11 ports, one short of the instance in cells/fagim.spice.
+.subckt mixer_core VDD VSS GP GN LOP LON OUTP OUTN VBP PCM VOCM
 * gm: two fingers each, the second listed source first
 X0 CSP GP VSS VSS sg13_lv_nmos w=7.5u l=0.2u
 X1 VSS GP CSP VSS sg13_lv_nmos w=7.5u l=0.2u
@@ -34,17 +30,6 @@ X22 OUTN VBP VDD VDD sg13_lv_pmos w=8u l=1u
 X23 VDD VBP OUTN VDD sg13_lv_pmos w=8u l=1u
 X24 OUTP PCM VDD VDD sg13_lv_pmos w=8u l=1u
 X25 OUTN PCM VDD VDD sg13_lv_pmos w=8u l=1u
-* bleeders: VBB on CSP and CSN, two fingers each, the second listed source
-* first; PCM (the steered part) one finger on each
-X40 CSP VBB VDD VDD sg13_lv_pmos w=4u l=0.5u
-X41 VDD VBB CSP VDD sg13_lv_pmos w=4u l=0.5u
-X42 CSN VBB VDD VDD sg13_lv_pmos w=4u l=0.5u
-X43 VDD VBB CSN VDD sg13_lv_pmos w=4u l=0.5u
-X44 CSP PCM VDD VDD sg13_lv_pmos w=4u l=0.5u
-X45 CSN PCM VDD VDD sg13_lv_pmos w=4u l=0.5u
-* bleeders' drain wiring on the common-source nodes
-C5 CSP VSS 2f
-C6 CSN VSS 2f
 * dummies
 X26 VSS VSS VSS VSS sg13_lv_nmos w=7.5u l=0.2u
 X27 CSP CSP CSP VSS sg13_lv_nmos w=7.5u l=0.2u

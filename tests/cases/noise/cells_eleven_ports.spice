@@ -1,7 +1,7 @@
-* The leaf cells of the mixer with mixer_core in its extracted form with the
-* common-source bleeders (core_bleed.spice); read with fagim_bleed.spice as the top.
+* The leaf cells of the mixer with an 11-port mixer_core
+* (core_eleven_ports.spice), one port short of the top's instance.
 .include ../../../cells/rf_input.spice
-.include core_bleed.spice
+.include core_eleven_ports.spice
 .include ../../../cells/cmfb.spice
 .include ../../../cells/lo_buffer.spice
 .include ../../../cells/lo_input.spice

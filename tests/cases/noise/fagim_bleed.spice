@@ -1,32 +1,0 @@
-* fagim as cells/fagim.spice, with mixer_core's 12th port VBB (the bleeders'
-* gate) on a net of its own, for reading the design with the bleeders
-* (cells_bleed.spice); not simulated: VBB's source (bias_gen) is not drawn here.
-* fagim: the whole mixer. RF in at RFP/RFN, LO in at LOP_IN/LON_IN, IF out at
-* IFP/IFN (the quad outputs), bias from a 20 uA reference into IREF.
-.subckt fagim VDD VSS RFP RFN LOP_IN LON_IN IFP IFN IREF
-xrfin RFP RFN GP GN VGCM VSS rf_input
-xcore VDD VSS GP GN LOP LON IFP IFN VBP PCM VOCM VBB mixer_core
-xcmfb VDD VSS VOCM VOCMREF VBN PCM cmfb
-xloin LOP_IN LON_IN LPG LNG VLOCM VSS lo_input
-xlobuf VDD VSS LPG LNG VBN LOP LON lo_buffer
-xbias VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF bias_gen
-* Estimated wire loads of the blocks that are not drawn:
-* LO lines from the buffer to the quad gates, ~150 um of Metal2 each.
-CWLOP LOP VSS 25f
-CWLON LON VSS 25f
-* transconductor gates from the input network, ~50 um each.
-CWGP GP VSS 8f
-CWGN GN VSS 8f
-* pair gates from lo_input, ~30 um each.
-CWLPG LPG VSS 5f
-CWLNG LNG VSS 5f
-* bias lines (VGCM, VLOCM, VBP, VBN, VOCMREF), ~200 um each, and PCM, VOCM.
-CWVGCM VGCM VSS 30f
-CWVLOCM VLOCM VSS 30f
-CWVBP VBP VSS 30f
-CWVBN VBN VSS 30f
-CWVREF VOCMREF VSS 30f
-CWPCM PCM VSS 20f
-CWVOCM VOCM VSS 20f
-CWVBB VBB VSS 30f
-.ends fagim
