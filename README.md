@@ -41,43 +41,6 @@ clamp that keeps the four-high stack's window open at the fast corners),
 string), and the top `fagim` with the estimated wire loads of the blocks
 not drawn.
 
-## The drawn core
-
-`layout/mixer_core.py` draws `mixer_core` with the kit's PCells as a
-common-centroid array of unit fingers: the transconductor in two-finger
-units with VSS sources at the row ends, the quad cross-coupled in two
-mirrored rows, the loads' fixed and steered parts interleaved, the R_D
-halves matched, row-end dummies that LVS drops as shorted, substrate and
-n-well ties. `make gds` writes `build/gds/mixer_core.gds` (never committed);
-`make png` draws `doc/img/mixer_core.png`.
-
-![the drawn core](doc/img/mixer_core.png)
-
-Core area 3251.5 µm² (54.6 × 59.5 µm; signoff's figure
-mixer_core.area_um2), 321 fF of extracted wiring capacitance in all; on
-the balanced pairs CSP/CSN 45.48/45.53 fF and OUTP/OUTN 93.16/92.66 fF
-(balance 0.12 % and 0.54 %, own rows of `signoff/core.toml`, run A).
-`signoff run signoff/core.toml` passes DRC and LVS (132 extracted devices)
-and the core's own gain row on a bench of the core alone, biased by the
-schematic `bias_gen` and `cmfb`: 11.25 dB least (ss_hot) to 13.13 dB, run
-A. `make rules` measures on the drawn core two rules of the kit that its
-DRC deck does not (LU.b and the wide-metal spacing).
-
-## The model
-
-`model/fagim.va` is the core as its equations, for OpenVAF: per side the
-transconductor's i = (I0 + g1 v + g2 v² + g3 v³)(1 + λ1 w + λ2 w²) with
-its drain w; each quad device by the EKV interpolation, forward minus
-reverse, with a DIBL term; the loads' current against V_SD and the steered
-gate; R_D and the outputs' capacitance; the CMFB amplifier as its transfer
-from VOCM to PCM. The command bench `model` (`fagim.model`) fits every
-parameter at each corner from sweeps of the netlist that the sign-off
-gives (the extracted core), each fit against a bound on its residual,
-compiles the model, runs it behind the kit's `rf_input` with the LO buffer's
-own waveform at the quad gates, and runs the transistor conversion and
-two-tone on the same netlist beside it. The notes `doc/notes/model-*.md`
-record what each part of the model is there for.
-
 ## Results
 
 Figures of the whole mixer as transistors. Source says what was simulated:
@@ -129,6 +92,43 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the IP's pins,
 operating conditions and main curves. The aims of the plan still missed,
 each with its figure, stand in `signoff/pending`, which `make test` prints;
 none is a row of the specification.
+
+## The drawn core
+
+`layout/mixer_core.py` draws `mixer_core` with the kit's PCells as a
+common-centroid array of unit fingers: the transconductor in two-finger
+units with VSS sources at the row ends, the quad cross-coupled in two
+mirrored rows, the loads' fixed and steered parts interleaved, the R_D
+halves matched, row-end dummies that LVS drops as shorted, substrate and
+n-well ties. `make gds` writes `build/gds/mixer_core.gds` (never committed);
+`make png` draws `doc/img/mixer_core.png`.
+
+![the drawn core](doc/img/mixer_core.png)
+
+Core area 3251.5 µm² (54.6 × 59.5 µm; signoff's figure
+mixer_core.area_um2), 321 fF of extracted wiring capacitance in all; on
+the balanced pairs CSP/CSN 45.48/45.53 fF and OUTP/OUTN 93.16/92.66 fF
+(balance 0.12 % and 0.54 %, own rows of `signoff/core.toml`, run A).
+`signoff run signoff/core.toml` passes DRC and LVS (132 extracted devices)
+and the core's own gain row on a bench of the core alone, biased by the
+schematic `bias_gen` and `cmfb`: 11.25 dB least (ss_hot) to 13.13 dB, run
+A. `make rules` measures on the drawn core two rules of the kit that its
+DRC deck does not (LU.b and the wide-metal spacing).
+
+## The model
+
+`model/fagim.va` is the core as its equations, for OpenVAF: per side the
+transconductor's i = (I0 + g1 v + g2 v² + g3 v³)(1 + λ1 w + λ2 w²) with
+its drain w; each quad device by the EKV interpolation, forward minus
+reverse, with a DIBL term; the loads' current against V_SD and the steered
+gate; R_D and the outputs' capacitance; the CMFB amplifier as its transfer
+from VOCM to PCM. The command bench `model` (`fagim.model`) fits every
+parameter at each corner from sweeps of the netlist that the sign-off
+gives (the extracted core), each fit against a bound on its residual,
+compiles the model, runs it behind the kit's `rf_input` with the LO buffer's
+own waveform at the quad gates, and runs the transistor conversion and
+two-tone on the same netlist beside it. The notes `doc/notes/model-*.md`
+record what each part of the model is there for.
 
 ## Use
 
