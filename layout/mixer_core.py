@@ -1,4 +1,4 @@
-# mixer_core: gm + quad + load of Fagim, drawn with the kit's PCells.
+# mixer_core: gm + bleeders + quad + loads + R_D of Fagim, drawn with the kit's PCells.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixer_core.py
 # writes build/gds/mixer_core.gds (make gds). A script for this array alone:
 # each row is one SG13_dev nmos/pmos PCell whose fingers share diffusion; the
@@ -7,6 +7,8 @@
 # Units are um; x = 0 is the core's axis of symmetry.
 import os
 import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 ly = db.Layout()
 ly.technology_name = "sg13g2"  # makes the SG13_dev library's PCells available
@@ -53,21 +55,31 @@ def steps(lo, hi, pitch, size):  # centres of as many cuts as fit in [lo, hi], c
 # ---------------------------------------------------------------------------
 # Device rows. Finger geometry of the kit's PCells: column j (source/drain
 # contacts, a 0.16 um Metal1 strip over the whole finger width) has its centre
-# at x0 + 0.15 + j*pitch; finger j's poly starts at x0 + 0.34 + j*pitch.
-NMOS = dict(cell="nmos", wf=7.5, l=0.2, pitch=0.58)   # gm and quad fingers
-PMOS = dict(cell="pmos", wf=8.0, l=1.0, pitch=1.38)   # load fingers
+# at x0 + 0.15 + j*pitch; finger j's poly starts at x0 + 0.34 + j*pitch, and
+# the pitch is l + 0.38.
+GM = dict(cell="nmos", wf=7.5, l=0.2)     # M1, M2
+QUAD = dict(cell="nmos", wf=6.25, l=0.2)  # M3-M6
+BLEED = dict(cell="pmos", wf=2.0, l=1.0)  # XB1, XB2
+STEER = dict(cell="pmos", wf=8.0, l=1.0)  # M9, M10, XBS1, XBS2
+FIXED = dict(cell="pmos", wf=8.0, l=2.0)  # M7, M8
 
 BAND_GAP = 0.25  # Metal2 band spacing: M2.e asks 0.24 beside lines over 0.39 um
 
 
-def row(kind, x0, y0, cols, gates, bands, sides, dummy_sides, cell):
+def row(kind, x0, y0, cols, gates, bands, sides, dummy_sides):
     """One row: cols are the nets of the ng+1 contact columns, gates the nets
     of the ng fingers, bands the Metal2 band nets bottom to top, sides the
-    side ('top'/'bot') of each gate net's Metal1 bus, dummy_sides the side of
-    the left and right dummy's gate contact. Returns where things are."""
-    p, wf, l = kind["pitch"], kind["wf"], kind["l"]
+    side ('top', 'bot' or 'both') of each gate net's Metal1 bus, dummy_sides
+    the side of the left and right dummy's gate contact. Returns where
+    things are."""
+    wf, l = kind["wf"], kind["l"]
+    p = l + 0.38
     ng = len(gates)
     assert len(cols) == ng + 1
+    cell = pcell(kind["cell"], w="%gu" % (wf * ng), l="%gu" % l, ng=ng)
+    activ = cell.dbbox(ly.layer(*LAYERS["Activ"]))
+    assert abs(activ.width() - (0.3 + ng * p)) < 1e-6 and abs(activ.height() - wf) < 1e-6, \
+        "PCell geometry is not what the script assumes: %s" % activ
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(g(x0), g(y0)))))
     colx = [x0 + 0.15 + j * p for j in range(ng + 1)]
     polyx = [x0 + 0.34 + l / 2 + j * p for j in range(ng)]
@@ -118,25 +130,41 @@ def row(kind, x0, y0, cols, gates, bands, sides, dummy_sides, cell):
             box("Metal1", outer - 0.08, y0 + H / 2, outer + 0.08, c1 + 0.05 if side == "top" else c0 - 0.05)
             assert cols[0 if j == 0 else -1] == net == cols[1 if j == 0 else -2], "dummy not tied to its net"
             continue
-        side = sides[net]
-        xa, xb = head(j, side)
-        lo, hi = buses.get(net, (xa, xb))
-        buses[net] = (min(lo, xa), max(hi, xb))
+        for side in (("bot", "top") if sides[net] == "both" else (sides[net],)):
+            xa, xb = head(j, side)
+            lo, hi = buses.get((net, side), (xa, xb))
+            buses[(net, side)] = (min(lo, xa), max(hi, xb))
     bus = {}
-    for net, (xa, xb) in buses.items():
-        ya = y0 + H + 0.2 if sides[net] == "top" else y0 - 0.5
-        bus[net] = (xa - 0.05, ya, xb + 0.05, ya + 0.3)  # 0.3 um tall: no M1.e
-        box("Metal1", *bus[net])
-    return dict(x0=x0, x1=x0 + 0.3 + ng * p, y0=y0, y1=y0 + H, bands=band_y, bus=bus, colx=colx)
+    for (net, side), (xa, xb) in buses.items():
+        ya = y0 + H + 0.2 if side == "top" else y0 - 0.5
+        bus[(net, side)] = (xa - 0.05, ya, xb + 0.05, ya + 0.3)  # 0.3 um tall: no M1.e
+        box("Metal1", *bus[(net, side)])
+    return dict(x0=x0, x1=x0 + 0.3 + ng * p, y0=y0, y1=y0 + H, bands=band_y, bus=bus,
+                colx=colx, polyx=polyx)
 
 
-def extend_bus(r, net, x):
-    """Run a gate bus on to x and land a Via1 + Via2 there for a Metal3 strap."""
-    xa, ya, xb, yb = r["bus"][net]
+def extend_bus(r, net, side, x):
+    """Run a gate bus on to x in Metal1 and land a Via1 + Via2 there for a
+    Metal3 strap."""
+    xa, ya, xb, yb = r["bus"][(net, side)]
     box("Metal1", min(xa, x - 0.3), ya, max(xb, x + 0.3), yb)
     yc = (ya + yb) / 2
     box("Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
     box("Metal2", x - 0.3, yc - 0.15, x + 0.3, yc + 0.15)
+    box("Via2", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+    box("Metal3", x - 0.3, yc - 0.15, x + 0.3, yc + 0.15)
+    return yc
+
+
+def bus_to_strap(r, net, side, x):
+    """Take a gate bus out to a Metal3 strap at x on Metal2: a Via1 between
+    the two outermost fingers on that end, then Metal2 over the end dummy's
+    gate tie, which blocks the Metal1 way."""
+    xa, ya, xb, yb = r["bus"][(net, side)]
+    yc = (ya + yb) / 2
+    xv = (r["polyx"][1] + r["polyx"][2]) / 2 if x < xa else (r["polyx"][-2] + r["polyx"][-3]) / 2
+    box("Via1", xv - 0.095, yc - 0.095, xv + 0.095, yc + 0.095)
+    box("Metal2", min(xv - 0.15, x - 0.3), yc - 0.15, max(xv + 0.15, x + 0.3), yc + 0.15)
     box("Via2", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
     box("Metal3", x - 0.3, yc - 0.15, x + 0.3, yc + 0.15)
     return yc
@@ -156,14 +184,19 @@ def trunk(x, ya, yb, net, rows, w=1.0):
                     box("Via2", xv - 0.095, y - 0.095, xv + 0.095, y + 0.095)
 
 
+def tie_contacts(x1, y1, x2, y2, ptap):
+    """Activ and Metal1 of one tie strip (pSD over a substrate tie; an n-well
+    tie is bare Activ in the n-well)."""
+    box("Activ", x1, y1, x2, y2)
+    box("Metal1", x1, y1, x2, y2)
+    if ptap:
+        box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)  # pSD.c1
+
+
 def ring(x1, y1, x2, y2, w, ptap):
-    """A tie ring of Activ, Cont and Metal1 (pSD for substrate ties; an n-well
-    tie is bare Activ in the n-well). Contacts 0.2 um apart (Cnt.b1)."""
+    """A tie ring of Activ, Cont and Metal1. Contacts 0.2 um apart (Cnt.b1)."""
     for a in ((x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)):
-        box("Activ", *a)
-        box("Metal1", *a)
-        if ptap:
-            box("pSD", a[0] - 0.03, a[1] - 0.03, a[2] + 0.03, a[3] + 0.03)  # pSD.c1
+        tie_contacts(*a, ptap)
     offs = [0.12, 0.48]  # two rows of contacts across the 0.8 um ring
     for yb in (y1, y2 - w):
         for x in steps(x1 + 0.12, x2 - 0.12, 0.36, 0.16):
@@ -173,6 +206,14 @@ def ring(x1, y1, x2, y2, w, ptap):
         for y in steps(y1 + w + 0.2, y2 - w - 0.2, 0.36, 0.16):
             for o in offs:
                 box("Cont", xb + o, y - 0.08, xb + o + 0.16, y + 0.08)
+
+
+def crossbar(x1, x2, y, w):
+    """A 0.8 um n-well tie across a ring from side to side at y (its foot)."""
+    tie_contacts(x1, y, x2, y + w, ptap=False)
+    for x in steps(x1 + w + 0.2, x2 - w - 0.2, 0.36, 0.16):
+        for o in (0.12, 0.48):
+            box("Cont", x - 0.08, y + o, x + 0.08, y + o + 0.16)
 
 
 def ring_vias(xl, xr, lo, hi):
@@ -194,17 +235,15 @@ GM_COLS = ("VSS VSS CSP VSS CSN VSS CSN VSS CSP VSS CSP VSS CSN VSS CSN VSS CSP 
 GM_GATES = ("VSS GP GP GN GN GN GN GP GP GP GP GN GN GN GN GP GP VSS").split()
 
 # Quad rows: pair 1 (M3 OUTP/LOP, M4 OUTN/LON, sources CSP) and pair 2 (M5
-# OUTN/LOP, M6 OUTP/LON, sources CSN), 5 fingers of each device in a row.
+# OUTN/LOP, M6 OUTP/LON, sources CSN), 3 fingers of each device in a row.
 # Within a pair the fingers alternate drains OUTP/OUTN about shared CSP (or
 # CSN) sources; pair 1 lies left in the lower row and right in the upper,
 # pair 2 the other way: a cross-quad centroid for each pair. The upper row is
 # the lower with OUTP<->OUTN and CSP<->CSN exchanged, so OUTP and OUTN get the
-# same drain columns (11 each) and two end dummies each; within a pair the
-# M3 and M4 centroids differ by 0.2 finger pitches (0.12 um). Each end dummy
-# is tied wholly to the output that it abuts, so LVS drops it.
-Q1_COLS = ("OUTP OUTP CSP OUTN CSP OUTP CSP OUTN CSP OUTP CSP OUTN "
-           "CSN OUTP CSN OUTN CSN OUTP CSN OUTN CSN OUTP OUTP").split()
-SWAP = {"OUTP": "OUTN", "OUTN": "OUTP", "CSP": "CSN", "CSN": "CSP"}
+# same drain columns (6 each) and two end dummies each. Each end dummy is
+# tied wholly to the output that it abuts, so LVS drops it.
+Q1_COLS = ("OUTP OUTP CSP OUTN CSP OUTP CSP OUTN CSN OUTP CSN OUTN CSN OUTP OUTP").split()
+SWAP = {"OUTP": "OUTN", "OUTN": "OUTP", "CSP": "CSN", "CSN": "CSP", "VDD": "VDD"}
 Q2_COLS = [SWAP[n] for n in Q1_COLS]
 
 
@@ -219,126 +258,221 @@ def quad_gates(cols):  # M3, M5 take LOP; M4, M6 take LON (cells/quad.spice)
     return gates
 
 
-# Load rows (PMOS, one n-well): per row 16 two-finger units with VDD sources
-# at their ends (so the VDD-tied end dummies are shorted): 6 of M7 (OUTP,
-# VBP), 6 of M8 (OUTN, VBP), 2 of M9 (OUTP, PCM), 2 of M10 (OUTN, PCM).
-# Fixed and steered parts of each side interleave (7 8 7 8 9 10 7 8 ...).
-# The order turns into itself with OUTP and OUTN exchanged when mirrored
-# about x = 0, so the OUTP trunk sees what the OUTN trunk sees; the upper row
-# is the lower reversed, so each device's centroid over the two rows is the
-# array's centre (within a row M7 and M8 lie one unit apart, opposite ways).
-LOAD_UNITS = [7, 8, 7, 8, 9, 10, 7, 8, 7, 8, 9, 10, 7, 8, 7, 8]
-DRAIN = {7: "OUTP", 8: "OUTN", 9: "OUTP", 10: "OUTN"}
-GATE = {7: "VBP", 8: "VBP", 9: "PCM", 10: "PCM"}
+# PMOS rows: two-finger units with their VDD sources outside, so each drain
+# column serves two fingers and the row ends are VDD (the VDD-tied end
+# dummies are shorted). Every order below turns into itself with OUTP<->OUTN
+# and CSP<->CSN exchanged when mirrored about x = 0, so the OUTP trunk sees
+# the picture that the OUTN trunk sees, and CSP what CSN sees.
+#
+# Bleeder row: 7 units of XB1 (CSP) and 7 of XB2 (CSN), 2u x 1u fingers.
+# The XB1 and XB2 centroids lie 1/7 unit (0.39 um) apart, the least an odd
+# count allows under that mirror.
+BLEED_UNITS = "B1 B2 B2 B1 B1 B2 B2 B1 B1 B2 B2 B1 B1 B2".split()
+
+# Steered row: the loads' and the bleeders' PCM parts share the 8u x 1u
+# finger, so one row holds 2 units each of M9 (OUTP), M10 (OUTN), XBS1
+# (CSP) and XBS2 (CSN); the loads in the middle, the bleeders outside. Each
+# pair's centroids lie one unit apart (2.76 um).
+STEER_UNITS = "S1 S2 M9 M10 M9 M10 S1 S2".split()
+
+# Fixed rows: M7 (OUTP) and M8 (OUTN), 8u x 2u, in three alike rows of 8
+# units (4 of each); their 2u length keeps them out of the steered row's
+# PCell. The order 7 8 8 7 8 7 7 8 is both common centroid and
+# mirror-symmetric, so no row needs another to balance it.
+FIXED_UNITS = "M7 M8 M8 M7 M8 M7 M7 M8".split()
+
+DRAIN = {"B1": "CSP", "B2": "CSN", "S1": "CSP", "S2": "CSN", "M7": "OUTP", "M8": "OUTN",
+         "M9": "OUTP", "M10": "OUTN"}
+GATE = {"B1": "VBB", "B2": "VBB", "S1": "PCM", "S2": "PCM", "M7": "VBP", "M8": "VBP",
+        "M9": "PCM", "M10": "PCM"}
 
 
-def load_nets(units):
+def unit_nets(units):
     return (["VDD", "VDD"] + [n for u in units for n in (DRAIN[u], "VDD")] + ["VDD"],
             ["VDD"] + [GATE[u] for u in units for _ in (0, 1)] + ["VDD"])
 
 
-L1_COLS, L_GATES = load_nets(LOAD_UNITS)
-L2_COLS, L2_GATES = load_nets(LOAD_UNITS[::-1])
+B_COLS, B_GATES = unit_nets(BLEED_UNITS)
+S_COLS, S_GATES = unit_nets(STEER_UNITS)
+F_COLS, F_GATES = unit_nets(FIXED_UNITS)
+for units in (BLEED_UNITS, STEER_UNITS, FIXED_UNITS):
+    cols = unit_nets(units)[0]
+    assert cols[::-1] == [SWAP[n] for n in cols], "order is not mirror-symmetric"
 
 
-
-def fingers(cols, gates):  # {(gate, drain/source pair): fingers}, dummies left out
+def fingers(cols, gates, kind):  # {(model, gate, drain/source pair, wf, l): fingers}, dummies left out
     found = {}
     for a, gate, b in zip(cols, gates, cols[1:]):
         if not a == b == gate:
-            key = (gate, tuple(sorted((a, b))))
+            key = ("sg13_lv_" + kind["cell"], gate, tuple(sorted((a, b))), kind["wf"], kind["l"])
             found[key] = found.get(key, 0) + 1
     return found
 
 
-# The sizes of cells/gm.spice, quad.spice and load.spice, finger by finger.
-_want = {("GP", ("CSP", "VSS")): 8, ("GN", ("CSN", "VSS")): 8}
-assert fingers(GM_COLS, GM_GATES) == _want, fingers(GM_COLS, GM_GATES)
-_q = {}
-for c in (Q1_COLS, Q2_COLS):
-    for k, v in fingers(c, quad_gates(c)).items():
-        _q[k] = _q.get(k, 0) + v
-assert _q == {("LOP", ("CSP", "OUTP")): 10, ("LON", ("CSP", "OUTN")): 10,
-              ("LOP", ("CSN", "OUTN")): 10, ("LON", ("CSN", "OUTP")): 10}, _q
-assert fingers(L1_COLS, L_GATES) == fingers(L2_COLS, L2_GATES) == {("VBP", ("OUTP", "VDD")): 12, ("VBP", ("OUTN", "VDD")): 12,
-                                    ("PCM", ("OUTP", "VDD")): 4, ("PCM", ("OUTN", "VDD")): 4}
+def dummies(cols, gates, kind):  # (model, net, wf, l) of each shorted end finger
+    return [("sg13_lv_" + kind["cell"], gate, kind["wf"], kind["l"])
+            for a, gate, b in zip(cols, gates, cols[1:]) if a == b == gate]
 
-gm_cell = pcell("nmos", w="%gu" % (7.5 * len(GM_GATES)), l="0.2u", ng=len(GM_GATES))
-q_cell = pcell("nmos", w="%gu" % (7.5 * (len(Q1_COLS) - 1)), l="0.2u", ng=len(Q1_COLS) - 1)
-l_cell = pcell("pmos", w="%gu" % (8 * len(L_GATES)), l="1u", ng=len(L_GATES))
-r_cell = pcell("rppd", w="1u", l="5.4u", b="0")
+
+# The sizes of cells/gm.spice, quad.spice and load.spice, finger by finger,
+# with the nets that mixer_core gives them, and its row-end dummies.
+def spice_lines(name):
+    lines = []
+    for raw in open(os.path.join(ROOT, "cells", name + ".spice")):
+        text = raw.split("$")[0].strip()
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+    return lines
+
+
+def um(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+def schematic():
+    want, ends, resistors = {}, [], []
+    for line in spice_lines("mixer_core"):
+        f = line.split()
+        if f[0][0] not in "xX":
+            continue
+        if f[-1] in ("gm", "quad", "load"):
+            sub = spice_lines(f[-1])
+            ports = next(s for s in sub if s.lower().startswith(".subckt")).split()[2:]
+            net = dict(zip(ports, f[1:-1]))
+            for s in sub:
+                d = s.split()
+                if d[0][0] not in "xX":
+                    continue
+                par = dict(x.split("=") for x in d if "=" in x)
+                if d[5].startswith("sg13_lv_"):
+                    ng = int(par.get("ng", "1"))
+                    key = (d[5], net[d[2]], tuple(sorted((net[d[1]], net[d[3]]))), um(par["w"]) / ng, um(par["l"]))
+                    want[key] = want.get(key, 0) + ng
+                elif d[4] == "rppd":
+                    resistors.append((par["w"], par["l"], par["b"]))
+        elif f[5].startswith("sg13_lv_"):
+            par = dict(x.split("=") for x in f if "=" in x)
+            assert f[1] == f[2] == f[3] and par.get("ng", "1") == "1", line
+            ends.append((f[5], f[1], um(par["w"]), um(par["l"])))
+    return want, ends, resistors
+
+
+WANT, ENDS, R_D = schematic()
+ROWS = [(GM_COLS, GM_GATES, GM), (Q1_COLS, quad_gates(Q1_COLS), QUAD), (Q2_COLS, quad_gates(Q2_COLS), QUAD),
+        (B_COLS, B_GATES, BLEED), (S_COLS, S_GATES, STEER)] + [(F_COLS, F_GATES, FIXED)] * 3
+_drawn, _ends = {}, []
+for cols, gates, kind in ROWS:
+    for k, v in fingers(cols, gates, kind).items():
+        _drawn[k] = _drawn.get(k, 0) + v
+    _ends += dummies(cols, gates, kind)
+assert _drawn == WANT, (sorted(_drawn.items()), sorted(WANT.items()))
+assert sorted(_ends) == sorted(ENDS), "row-end dummies differ from cells/mixer_core.spice"
+assert len(set(R_D)) == 1 and len(R_D) == 2, R_D
+R_W, R_L, R_B = R_D[0]
+r_cell = pcell("rppd", w=R_W, l=R_L, b=R_B)
 
 
 def centred(kind, ng):
-    return -(0.3 + ng * kind["pitch"]) / 2
+    return -(0.3 + ng * (kind["l"] + 0.38)) / 2
 
 
-# Rows bottom to top. Gate buses sit 0.2-0.5 um beyond the diffusion, 0.4 um
-# from the next row's. Bands: the CSP and CSN bands are alike placed (each
-# beside VSS and a gate bus in the gm row; the quad's upper row swaps them).
-gm = row(NMOS, centred(NMOS, 18), 2.0, GM_COLS, GM_GATES, ["CSP", "VSS", "CSN"],
-         {"GP": "bot", "GN": "top"}, ("top", "bot"), gm_cell)
-q1 = row(NMOS, centred(NMOS, 22), 10.9, Q1_COLS, quad_gates(Q1_COLS), ["OUTP", "CSP", "CSN", "OUTN"],
-         {"LON": "bot", "LOP": "top"}, ("bot", "top"), q_cell)
-q2 = row(NMOS, centred(NMOS, 22), 19.8, Q2_COLS, quad_gates(Q2_COLS), ["OUTP", "CSN", "CSP", "OUTN"],
-         {"LON": "bot", "LOP": "top"}, ("bot", "top"), q_cell)
+# ---------------------------------------------------------------------------
+# NMOS rows bottom to top: gm, then the two quad rows. Gate buses sit
+# 0.2-0.5 um beyond the diffusion, 0.4 um from the next row's. Bands: the CSP
+# and CSN bands are alike placed (each beside VSS and a gate bus in the gm
+# row; the quad's upper row swaps them).
+gm = row(GM, centred(GM, 18), 2.0, GM_COLS, GM_GATES, ["CSP", "VSS", "CSN"],
+         {"GP": "bot", "GN": "top"}, ("top", "bot"))
+q1 = row(QUAD, centred(QUAD, 14), 10.9, Q1_COLS, quad_gates(Q1_COLS), ["OUTP", "CSP", "CSN", "OUTN"],
+         {"LON": "bot", "LOP": "top"}, ("bot", "top"))
+q2 = row(QUAD, centred(QUAD, 14), 18.55, Q2_COLS, quad_gates(Q2_COLS), ["OUTP", "CSN", "CSP", "OUTN"],
+         {"LON": "bot", "LOP": "top"}, ("bot", "top"))
 
 # Substrate ties: a ring round the NMOS rows, every N+ area within 8 um of it
 # (LU.b asks 20 um). The gm row's VSS band runs out onto its sides.
-PX = 9.83
-ring(-PX, 0.0, PX, 29.4, 0.8, ptap=True)
+PX, PY = 8.3, 26.9
+ring(-PX, 0.0, PX, PY, 0.8, ptap=True)
 for lo, hi in gm["bands"]["VSS"]:
     box("Metal2", -PX, lo, PX, hi)
     ring_vias(-PX, PX - 0.8, lo, hi)
 
 # The quad's gate buses: LOP leaves both rows to the left (the left dummies
 # take their gate contacts below), LON to the right; one Metal3 strap each.
-yl1, yl2 = extend_bus(q1, "LOP", -8.0), extend_bus(q2, "LOP", -8.0)
-strap(-8.0, yl1, yl2)
-yr1, yr2 = extend_bus(q1, "LON", 8.0), extend_bus(q2, "LON", 8.0)
-strap(8.0, yr1, yr2)
+XLO = 6.6
+yl1, yl2 = extend_bus(q1, "LOP", "top", -XLO), extend_bus(q2, "LOP", "top", -XLO)
+strap(-XLO, yl1, yl2)
+yr1, yr2 = extend_bus(q1, "LON", "bot", XLO), extend_bus(q2, "LON", "bot", XLO)
+strap(XLO, yr1, yr2)
 
-# Loads in one n-well with an n-well tie ring to VDD (LU.a: every P+ area
-# within 20 um of it); R_D above the ring, in the same n-well.
-# The upper row is the lower mirrored in y (VBP buses inside, PCM buses
-# outside) with OUTP and OUTN bands exchanged, and the tie ring runs as
-# close above it as below the lower row: each output has one band beside a
-# VBP bus and one beside a PCM bus and the ring.
-L1 = row(PMOS, centred(PMOS, 34), 32.4, L1_COLS, L_GATES, ["OUTP", "VDD", "OUTN"],
-         {"VBP": "top", "PCM": "bot"}, ("bot", "top"), l_cell)
-L2 = row(PMOS, centred(PMOS, 34), 41.8, L2_COLS, L2_GATES, ["OUTP", "VDD", "OUTN"],
-         {"VBP": "bot", "PCM": "top"}, ("top", "bot"), l_cell)
-NX = 26.91
-ring(-NX, 30.6, NX, 51.6, 0.8, ptap=False)
-box("NWell", -NX - 0.4, 30.2, NX + 0.4, 59.5)  # NW.e: 0.24 round the tie; R_D above
-for r in (L1, L2):
+# PMOS rows in one n-well above, bottom to top: the bleeder row, the steered
+# row and three fixed rows. The bleeders sit next to the quad, so the CSP
+# and CSN trunks end at the steered row and never cross the fixed loads.
+# Every PMOS gate is contacted at both ends, so each row has a bus of its
+# own gate net on either side and the band pairs (OUTP/OUTN, CSP/CSN) at the
+# bottom and top of a row see alike surroundings. An n-well tie crosses the
+# ring between the steered and the fixed rows: without it the middle of the
+# fixed rows lay 21.4 um from an n-well tie (LU.a asks 20 um), with it 14.4 um.
+# The steered row has CSN's band beside OUTP's and CSP's beside OUTN's: the
+# trunks couple each common-source net more to the output on its own side,
+# and the bands turn most of that round.
+NY = PY + 1.2  # n-well ring; its NWell starts 0.8 um above the substrate ring
+yb = NY + 1.8
+bleed = row(BLEED, centred(BLEED, len(B_GATES)), yb, B_COLS, B_GATES, ["CSP", "VDD", "CSN"],
+            {"VBB": "both"}, ("bot", "top"))
+ys = bleed["y1"] + 1.4
+steer = row(STEER, centred(STEER, len(S_GATES)), ys, S_COLS, S_GATES, ["OUTP", "CSN", "VDD", "CSP", "OUTN"],
+            {"PCM": "both"}, ("bot", "top"))
+YBAR = steer["y1"] + 0.9
+fixed = []
+yf = YBAR + 0.8 + 0.9
+for _ in range(3):
+    fixed.append(row(FIXED, centred(FIXED, len(F_GATES)), yf, F_COLS, F_GATES, ["OUTP", "VDD", "OUTN"],
+                     {"VBP": "both"}, ("bot", "top")))
+    yf = fixed[-1]["y1"] + 1.4
+NTOP = fixed[-1]["y1"] + 1.0 + 0.8
+XS = fixed[0]["x1"] + 1.0  # gate straps, beside the widest row
+NX = XS + 0.3 + 0.7 + 0.8
+ring(-NX, NY, NX, NTOP, 0.8, ptap=False)
+crossbar(-NX, NX, YBAR, 0.8)
+for r in [bleed, steer] + fixed:
     for lo, hi in r["bands"]["VDD"]:
         box("Metal2", -NX, lo, NX, hi)
         ring_vias(-NX, NX - 0.8, lo, hi)
-# VBP leaves both load rows to the left, PCM to the right.
-yv1, yv2 = extend_bus(L1, "VBP", -25.0), extend_bus(L2, "VBP", -25.0)
-strap(-25.0, yv1, yv2)
-yp1, yp2 = extend_bus(L1, "PCM", 25.0), extend_bus(L2, "PCM", 25.0)
-strap(25.0, min(yp1, yp2), max(yp1, yp2))
+
+# VBB and VBP leave their rows to the left, PCM to the right, each bus on
+# Metal2 to a Metal3 strap beside the rows.
+vbb = [bus_to_strap(bleed, "VBB", side, -XS) for side in ("bot", "top")]
+strap(-XS, *vbb)
+pcm = [bus_to_strap(steer, "PCM", side, XS) for side in ("bot", "top")]
+strap(XS, *pcm)
+vbp = [bus_to_strap(r, "VBP", side, -XS) for r in fixed for side in ("bot", "top")]
+strap(-XS, vbp[0], vbp[-1])
 
 # R_D: two rppd halves side by side, same orientation, over the n-well (so
 # their third terminal is VDD, as in cells/load.spice), above the tie ring.
 # Their lower heads take OUTP and OUTN from the trunks below; the upper
 # heads join as VOCM.
-YR = 52.7
+YR = NTOP + 1.1
+RL = um(R_L)
 XO = 1.1  # OUTP at -XO, OUTN at +XO: the axis of symmetry between them
 for x in (-XO, XO):
     top.insert(db.DCellInstArray(r_cell.cell_index(), db.DTrans(db.DVector(g(x - 0.5), g(YR)))))
-box("Metal1", -XO - 0.48, YR + 5.53, XO + 0.48, YR + 5.83)  # centre tap VOCM
-label("Metal1", "VOCM", 0.0, YR + 5.68)
+box("Metal1", -XO - 0.48, YR + RL + 0.13, XO + 0.48, YR + RL + 0.43)  # centre tap VOCM
+label("Metal1", "VOCM", 0.0, YR + RL + 0.28)
+box("NWell", -NX - 0.4, NY - 0.4, NX + 0.4, YR + RL + 1.2)  # NW.e: 0.24 round the tie; R_D above
 
 # Trunks (Metal3), each pair mirror-symmetric about x = 0 and of equal
 # length, so OUTP/OUTN and CSP/CSN cross the same bands and see the same
-# capacitance (DR-14).
-rows = [gm, q1, q2, L1, L2]
-cs_lo, cs_hi = gm["bands"]["CSP"][0][0], max(q2["bands"]["CSP"][0][1], q2["bands"]["CSN"][0][1])
-trunk(-3.5, cs_lo, cs_hi, "CSP", rows)
-trunk(3.5, cs_lo, cs_hi, "CSN", rows)
+# capacitance (DR-14). The CSP/CSN trunks lie within the quad rows
+# (x = +-4.2 um), outside the OUTP/OUTN trunks.
+rows = [gm, q1, q2, bleed, steer] + fixed
+XC = 3.2
+cs_lo, cs_hi = gm["bands"]["CSP"][0][0], max(steer["bands"]["CSP"][0][1], steer["bands"]["CSN"][0][1])
+trunk(-XC, cs_lo, cs_hi, "CSP", rows)
+trunk(XC, cs_lo, cs_hi, "CSN", rows)
 out_lo, out_hi = q1["bands"]["OUTP"][0][0], YR - 0.13
 trunk(-XO, out_lo, out_hi, "OUTP", rows)
 trunk(XO, out_lo, out_hi, "OUTN", rows)
@@ -350,20 +484,20 @@ for x in (-XO, XO):  # down from the trunk onto the resistor's lower head
 
 # Port and net labels on metal in the top cell.
 label("Metal1", "VSS", 0.0, 0.4)
-label("Metal1", "VDD", 0.0, 31.0)
-label("Metal1", "GP", 0.0, (gm["bus"]["GP"][1] + gm["bus"]["GP"][3]) / 2)
-label("Metal1", "GN", 0.0, (gm["bus"]["GN"][1] + gm["bus"]["GN"][3]) / 2)
-label("Metal3", "LOP", -8.0, (yl1 + yl2) / 2)
-label("Metal3", "LON", 8.0, (yr1 + yr2) / 2)
-label("Metal3", "VBP", -25.0, (yv1 + yv2) / 2)
-label("Metal3", "PCM", 25.0, (yp1 + yp2) / 2)
-label("Metal3", "CSP", -3.5, (cs_lo + cs_hi) / 2)
-label("Metal3", "CSN", 3.5, (cs_lo + cs_hi) / 2)
-label("Metal3", "OUTP", -XO, 30.0)
-label("Metal3", "OUTN", XO, 30.0)
+label("Metal1", "VDD", 0.0, NY + 0.4)
+label("Metal1", "GP", 0.0, (gm["bus"][("GP", "bot")][1] + gm["bus"][("GP", "bot")][3]) / 2)
+label("Metal1", "GN", 0.0, (gm["bus"][("GN", "top")][1] + gm["bus"][("GN", "top")][3]) / 2)
+label("Metal3", "LOP", -XLO, (yl1 + yl2) / 2)
+label("Metal3", "LON", XLO, (yr1 + yr2) / 2)
+label("Metal3", "VBB", -XS, sum(vbb) / 2)
+label("Metal3", "PCM", XS, sum(pcm) / 2)
+label("Metal3", "VBP", -XS, (vbp[0] + vbp[-1]) / 2)
+label("Metal3", "CSP", -XC, (cs_lo + cs_hi) / 2)
+label("Metal3", "CSN", XC, (cs_lo + cs_hi) / 2)
+label("Metal3", "OUTP", -XO, (PY + NY) / 2)
+label("Metal3", "OUTN", XO, (PY + NY) / 2)
 
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-out = os.path.join(root, "build", "gds", "mixer_core.gds")
+out = os.path.join(ROOT, "build", "gds", "mixer_core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
 print("wrote", out, "%.1f x %.1f um" % (top.dbbox().width(), top.dbbox().height()))

@@ -27,5 +27,5 @@ while not it.at_end():
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(png), exist_ok=True)
-view.save_image(png, 640, 700)
+view.save_image(png, 440, 700)
 print("wrote", png, os.path.getsize(png), "bytes")
