@@ -59,7 +59,7 @@ class Roles(unittest.TestCase):
         _, _, found = self.ext
         self.assertEqual(len(found["dummy"]), 3)
         _, _, sch = self.sch
-        self.assertEqual(sum(len(g.fingers) for g in sch["dummy"]), 10)
+        self.assertEqual(sum(len(g.fingers) for g in sch["dummy"]), 16)
 
     def test_the_open_on_a_floating_conductor_is_no_device(self):
         _, _, found = self.ext
