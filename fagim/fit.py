@@ -1,11 +1,13 @@
 """Least-squares fits of the behavioural model of the mixer core to DC
 sweeps of its transistors, one set a corner.
 
-The model has three parts: each side's transconductor, i = I0 + g1 v + g3 v^3
-about its gate bias; each quad device, as the EKV interpolation of one NMOS;
-and each PMOS load, a polynomial in its source-drain voltage about the
-output common mode. Each fit returns its parameters and a residual;
-check_residual fails where a residual exceeds its bound.
+The core's parts as the model carries them: each side's transconductor, a
+cubic in its gate offset whose coefficients follow its drain voltage; each
+quad device, as the EKV interpolation of one NMOS; the PMOS loads, a
+polynomial in their source-drain voltage and the steered gate about the
+output common mode; and each side's bleeders, a polynomial in the
+common-source voltage and the steered gate. Each fit returns its parameters
+and a residual; check_residual fails where a residual exceeds its bound.
 """
 import math
 import numbers
@@ -39,6 +41,27 @@ def read_sweep(path, names):
     out = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
     out["sweep"] = x
     return out
+
+
+def read_stepped_sweeps(paths, steps, name, center):
+    """DC sweeps of one current `name`, one file for each step of a second
+    source (paths and steps in one order). Returns (x, step, i),
+    concatenated: the swept voltage less `center`, the step and the
+    current. Fails as read_sweep does, where files and steps differ in
+    number or are fewer than 3, and where the sweeps do not share one grid."""
+    if len(paths) != len(steps) or len(paths) < 3:
+        raise FitError(f"{len(paths)} sweeps for {len(steps)} steps: need one a step, at least 3")
+    x, step, i, grid = [], [], [], None
+    for path, value in zip(paths, steps):
+        data = read_sweep(path, [name])
+        if grid is None:
+            grid = data["sweep"]
+        elif len(data["sweep"]) != len(grid) or not np.allclose(data["sweep"], grid, rtol=0, atol=1e-9):
+            raise FitError(f"sweep: {path}: not on the grid of {paths[0]}")
+        x.append(data["sweep"] - center)
+        step.append(np.full(len(grid), float(value)))
+        i.append(data[name])
+    return np.concatenate(x), np.concatenate(step), np.concatenate(i)
 
 
 def _arrays(least, **named):
@@ -91,6 +114,43 @@ def fit_transconductor(v, i):
     return {"i0": i0, "g1": float(c[0] / reach), "g2": float(e[0] / reach ** 2), "g3": float(c[1] / reach ** 3),
             "g4": float(e[1] / reach ** 4), "g5": float(c[2] / reach ** 5),
             "residual": float(np.sqrt(np.mean(misfit ** 2)) / peak)}
+
+
+COEFFICIENTS = ("i0", "g1", "g2", "g3")
+
+
+def fit_transconductor_drain(v, w, i):
+    """One side's current i against its gate offset v, swept at several
+    drain offsets w (V_DS - V_DS0), as i = c0(w) + c1(w) v + c2(w) v^2 +
+    c3(w) v^3: each sweep fitted by fit_transconductor, and each of its
+    coefficients i0, g1, g2, g3 then as a quadratic in w by least squares.
+    Returns {"i0", "g1", "g2", "g3"} at w = 0, their drain terms {"i0_w1",
+    "i0_w2", "g1_w1", ...} (per V and per V^2), "residual" (the largest of
+    the sweeps' residuals) and "drain_residual" (the largest rms misfit of
+    a quadratic over the largest magnitude of its coefficient)."""
+    v, w, i = _arrays(35, v=v, w=w, i=i)
+    steps = np.unique(w)
+    if len(steps) < 5:
+        raise FitError(f"{len(steps)} drain voltages, fewer than 5")
+    if not (steps[0] < 0 < steps[-1]):
+        raise FitError(f"the drain offset spans {steps[0]:g} .. {steps[-1]:g} V, not both signs")
+    rows, residual = [], 0.0
+    for step in steps:
+        at = w == step
+        order = np.argsort(v[at])
+        r = fit_transconductor(v[at][order], i[at][order])
+        rows.append([r[name] for name in COEFFICIENTS])
+        residual = max(residual, r["residual"])
+    rows = np.array(rows)
+    basis = np.column_stack([np.ones_like(steps), steps, steps ** 2])
+    out = {"residual": residual, "drain_residual": 0.0}
+    for k, name in enumerate(COEFFICIENTS):
+        c = np.linalg.lstsq(basis, rows[:, k], rcond=None)[0]
+        misfit = rows[:, k] - basis @ c
+        out.update({name: float(c[0]), f"{name}_w1": float(c[1]), f"{name}_w2": float(c[2])})
+        out["drain_residual"] = max(out["drain_residual"],
+                                    float(np.sqrt(np.mean(misfit ** 2)) / np.max(np.abs(rows[:, k]))))
+    return out
 
 
 DIBL_SMOOTH = 0.01        # V: |vd - vs| is taken as sqrt((vd - vs)^2 + d^2) - d, smooth at vd = vs
@@ -266,6 +326,34 @@ def fit_load_gate(u, p, i, degree, cross_degree):
     return {"coeffs": coeffs, "cross": cross, "p2": p2,
             "residual": float(np.sqrt(np.mean((i - fitted) ** 2)) / scale),
             "u_min": float(u.min()), "u_max": float(u.max()), "p_min": float(p.min()), "p_max": float(p.max())}
+
+
+BLEED_DEGREE, BLEED_CROSS_DEGREE = 2, 1
+
+
+def fit_bleeder(w, p, i):
+    """One side's bleeders as one current from VDD into the common-source
+    node, against w = V_CS - V_CS0 and the steered gate's move p = V_PCM -
+    V_PCM0: i = ib0 + ib1 w + ib2 w^2 + p (nb0 + nb1 w) + nb_p2 p^2, by
+    least squares (fit_load_gate). Fails where the current does not flow
+    from VDD at every point, or where it rises with the node voltage or
+    with the gate at the middle (a PMOS's current falls with both). Returns
+    {"ib0", "ib1", "ib2", "nb0", "nb1", "nb_p2", "residual", "w_min",
+    "w_max", "p_min", "p_max"}."""
+    w, p, i = _arrays(12, w=w, p=p, i=i)
+    if not np.all(i > 0):
+        raise FitError(f"the bleeder current is {i.min():.3g} A at least: it does not flow from VDD at every point")
+    r = fit_load_gate(w, p, i, BLEED_DEGREE, BLEED_CROSS_DEGREE)
+    (ib0, ib1, ib2), (nb0, nb1) = r["coeffs"], r["cross"]
+    if not ib1 < 0:
+        raise FitError(f"the bleeder current rises {ib1 * 1e3:.3g} mA/V with the common-source voltage: "
+                       "node and current the wrong way round?")
+    if not nb0 < 0:
+        raise FitError(f"the bleeder current rises {nb0 * 1e3:.3g} mA/V with the steered gate: "
+                       "the gate's move the wrong way round?")
+    return {"ib0": ib0, "ib1": ib1, "ib2": ib2, "nb0": nb0, "nb1": nb1, "nb_p2": r["p2"],
+            "residual": r["residual"], "w_min": r["u_min"], "w_max": r["u_max"],
+            "p_min": r["p_min"], "p_max": r["p_max"]}
 
 
 def fit_rational(f, h, zeros=2, poles=2, iterations=20):

@@ -8,20 +8,24 @@ In order, at one corner:
 1. The transistor conversion run (fagim.conversion's deck: RF 2.44 GHz at
    -40 dBm, LO 2.42 GHz): circuit_gain_db, and the operating point that the
    model is fitted about, settled with the LO running: the gate bias VGCM,
-   the loads' gate biases VBP and PCM, the mean common-source voltage, the
-   output common mode, and the LO's amplitude and common mode at the quad
-   gates (the buffer's, at this corner).
+   the loads' gate biases VBP and PCM, the bleeders' gate bias VBB, the
+   mean common-source voltage, the output common mode, and the LO's
+   amplitude and common mode at the quad gates (the buffer's, at this
+   corner).
 2. The fit (fagim.fit) from sweeps of the core with ideal sources on its
-   ports and on its common-source nets: one M1 about VGCM (i0, g1, g2, g3)
-   and against its drain (lam1, lam2); one quad device over the gate,
-   source and drain voltages that it sees (EKV: ispec, vt0, n, and the DIBL
-   terms sigma, sigma2); the loads against V_SD and the steered gate PCM
-   about the output common mode (k0..k5, m0..m3, m_p2); R_D with every
-   device off; an .ac of the core at the operating point with the LO
-   balanced (the common-source capacitance and M1's gate capacitance at
-   2.44 GHz, the outputs' capacitance at the IF); and an .ac of the cmfb
-   cell on the core's VOCM and PCM (its transfer, b0..b2 over t1, t2).
-   Each fit prints its residual and fails the run over its bound.
+   ports and on its common-source nets: one M1 about VGCM at drain
+   voltages across the common-source node's swing (i0, g1, g2, g3, each
+   with its drain terms _w1, _w2); one quad device over the gate, source
+   and drain voltages that it sees (EKV: ispec, vt0, n, and the DIBL terms
+   sigma, sigma2); the loads against V_SD and the steered gate PCM about
+   the output common mode (k0..k5, m0..m3, m_p2); the bleeders of one
+   common-source node against its voltage and PCM (ib0..ib2, nb0, nb1,
+   nb_p2); R_D with every device off; an .ac of the core at the operating
+   point with the LO balanced (the common-source capacitance, the
+   bleeders' drains included, and M1's gate capacitance at 2.44 GHz, the
+   outputs' capacitance at the IF); and an .ac of the cmfb cell on the
+   core's VOCM and PCM (its transfer, b0..b2 over t1, t2). Each fit prints
+   its residual and fails the run over its bound.
 3. model/fagim.va compiled by OpenVAF, and the model's conversion run and
    two-tone at -40 and -37 dBm per tone, behind the kit's rf_input (the
    coupling capacitors, bias resistors and bottom plates of the real input)
@@ -59,9 +63,10 @@ MARKER = "fit-deck-done"
 K_B_Q = 8.617333262e-5      # V/K, Boltzmann's constant over the electron charge
 
 # Sweep ranges about the operating point.
-M1_DRAIN_SPAN = 0.1               # V about the mean common-source voltage
 M1_SPAN, M1_STEP = 0.1, 0.002      # V: gate +-100 mV (the -37 dBm tones move it +-13 mV;
                                    # the wider span sets g3 apart from g5)
+M1_DRAIN = tuple(k / 100 for k in range(-10, 11))   # V about the mean common-source voltage,
+                                   # which the LO moves +-60 mV at the slow corners
 QUAD_VG_MARGIN, QUAD_VG_STEP = 0.1, 0.01  # V: the gate swept over the LO's swing and 0.1 V beyond
 QUAD_VS = (-0.06, 0.0, 0.06)       # V about the mean common-source voltage
 QUAD_VD = (0.15, 0.25, 0.35, 0.45)  # V above the source: the quad's V_DS runs from 0.23 V (the on
@@ -73,12 +78,14 @@ LOAD_SPAN, LOAD_STEP = 0.15, 0.005  # V about the output common mode: the -37 dB
 LOAD_DEGREE = 5
 LOAD_GATE = (-0.03, -0.015, 0.0, 0.015, 0.03)   # V about the settled PCM
 LOAD_CROSS_DEGREE = 3
+BLEED_SPAN, BLEED_STEP = 0.1, 0.005     # V about the mean common-source voltage
+BLEED_GATE = LOAD_GATE
 CMFB_F, CMFB_PER_DECADE = (1e5, 1e9), 10      # Hz: the IF beat (5 MHz) and its products well inside
 CMFB_WIRES = ("CWPCM", "CWVOCM")
 RD_SPAN = 0.05                     # V, differential, every device off
 
 # Bounds on the fits' residuals (fagim.fit): relative rms.
-BOUNDS = {"transconductor": 0.001, "drain": 0.005, "quad": 0.04, "load": 0.002, "cmfb": 0.05}
+BOUNDS = {"transconductor": 0.001, "drain": 0.03, "quad": 0.04, "load": 0.002, "bleed": 0.001, "cmfb": 0.05}
 
 # The model runs.
 SLOPE_MIN, SLOPE_MAX = 2.7, 3.3              # the third-order product's slope, dB/dB
@@ -102,13 +109,17 @@ MODEL_RELTOL = 1e-7
 def op_probes():
     """Nodes of fagim whose operating-point values the model needs beside
     those that the conversion bench saves."""
-    return ["xdut.vgcm", "xdut.vbp", "xdut.vbn"]
+    return ["xdut.vgcm", "xdut.vbp", "xdut.vbn", "xdut.vbb"]
 
 
 def transistor_conversion(root, header, net_path, folder):
     """The conversion bench's run; its figures and the operating point."""
     _, nets, found = devices.read([net_path, os.path.join(root, TOP)], "fagim", "xdut", conversion.TOP_NODES)
     devices.check_core(found)
+    bleeders = {role: len(found[role]) for role in ("bleed", "bleed_steered")}
+    if bleeders != {"bleed": 2, "bleed_steered": 2}:
+        raise BenchError("the model carries a bleeder on VBB and a steered one on PCM on each common-source "
+                         f"net; the core has {bleeders['bleed']} and {bleeders['bleed_steered']}")
     text = conversion.deck(root, header, net_path, found, nets, probes=op_probes())
     log = conversion.run(folder, text)
     check_operating_point(log)
@@ -120,6 +131,7 @@ def transistor_conversion(root, header, net_path, folder):
         "vgcm": logged_value(log, "xdut.vgcm_v"),
         "vbp": logged_value(log, "xdut.vbp_v"),
         "vbn": logged_value(log, "xdut.vbn_v"),
+        "vbb": logged_value(log, "xdut.vbb_v"),
         "vocmref": tones.mean(t, w["vocmref"], t0, t1),
         "pcm": tones.mean(t, w["pcm"], t0, t1),
         "v_cs": (tones.mean(t, w["csp"], t0, t1) + tones.mean(t, w["csn"], t0, t1)) / 2,
@@ -176,7 +188,7 @@ def fit_deck(title, header, net_path, core, sources, control):
     node -> DC volts; a node given as None is left to the core)."""
     lines = [f"model fit: {title} (written by fagim.model)", f".include {header}", f".include {net_path}",
              core.rstrip(),
-             "xc vdd 0 gp gn lop lon outp outn vbp pcm vocm csp csn mixer_core_fit"]
+             "xc vdd 0 gp gn lop lon outp outn vbp pcm vocm vbb csp csn mixer_core_fit"]
     for node, volts in sources.items():
         if volts is not None:
             lines.append(f"v{node} {node} 0 dc {volts:.6g}")
@@ -199,37 +211,34 @@ def run_deck(folder, name, text):
 
 def base_sources(op):
     return {"vdd": op["vdd"], "gp": op["vgcm"], "gn": op["vgcm"], "lop": op["lo_cm"], "lon": op["lo_cm"],
-            "outp": op["out_cm"], "outn": op["out_cm"], "vbp": op["vbp"], "pcm": op["pcm"],
+            "outp": op["out_cm"], "outn": op["out_cm"], "vbp": op["vbp"], "pcm": op["pcm"], "vbb": op["vbb"],
             "csp": op["v_cs"], "csn": op["v_cs"]}
 
 
 def fit_transconductor(folder, header, net_path, core, op):
-    """M1 about VGCM, its drain held at the mean common-source voltage, the
-    quad off; then its drain swept at VGCM. M1's current is the current
-    that vcsp sinks."""
+    """M1 about VGCM at drain voltages about the mean common-source voltage,
+    the quad and the bleeders off. M1's current is the current that vcsp
+    sinks."""
     src = base_sources(op)
-    src.update(lop=0.0, lon=0.0)
+    src.update(lop=0.0, lon=0.0, vbb=op["vdd"], pcm=op["vdd"])
     lo, hi = op["vgcm"] - M1_SPAN, op["vgcm"] + M1_SPAN
-    d_lo, d_hi = op["v_cs"] - M1_DRAIN_SPAN, op["v_cs"] + M1_DRAIN_SPAN
-    control = [f"dc vgp {lo:.6g} {hi + M1_STEP / 2:.6g} {M1_STEP:g}", "let id = -i(vcsp)",
-               "wrdata m1_sweep.dat id",
-               f"dc vcsp {d_lo:.6g} {d_hi + M1_STEP / 2:.6g} {M1_STEP:g}", "let id = -i(vcsp)",
-               "wrdata m1_drain.dat id"]
+    control, paths = [], []
+    for k, dw in enumerate(M1_DRAIN):
+        control += [f"alter vcsp dc = {op['v_cs'] + dw:.6g}",
+                    f"dc vgp {lo:.6g} {hi + M1_STEP / 2:.6g} {M1_STEP:g}", "let id = -i(vcsp)",
+                    f"wrdata m1_{k}.dat id"]
+        paths.append(os.path.join(folder, f"m1_{k}.dat"))
     run_deck(folder, "m1", fit_deck("one transconductor device", header, net_path, core, src, control))
-    data = fit.read_sweep(os.path.join(folder, "m1_sweep.dat"), ["id"])
-    result = fit.fit_transconductor(data["sweep"] - op["vgcm"], data["id"])
-    data = fit.read_sweep(os.path.join(folder, "m1_drain.dat"), ["id"])
-    drain = fit.fit_load(data["sweep"] - op["v_cs"], data["id"] / result["i0"], 2)
-    result.update(lam1=drain["coeffs"][1] / drain["coeffs"][0], lam2=drain["coeffs"][2] / drain["coeffs"][0],
-                  drain_residual=drain["residual"])
-    return result
+    v, w, i = fit.read_stepped_sweeps(paths, M1_DRAIN, "id", op["vgcm"])
+    return fit.fit_transconductor_drain(v, w, i)
 
 
 def fit_quad(folder, header, net_path, core, op, ut, i_m1):
-    """M3 (OUTP, LOP, CSP) with M1/M2 off, M4 off (LON at 0), the loads off
-    (their gates at VDD): its current is what vcsp takes from CSP."""
+    """M3 (OUTP, LOP, CSP) with M1/M2 off, M4 off (LON at 0), the loads and
+    the bleeders off (their gates at VDD): its current is what vcsp takes
+    from CSP."""
     src = base_sources(op)
-    src.update(gp=0.0, gn=0.0, lon=0.0, vbp=op["vdd"], pcm=op["vdd"])
+    src.update(gp=0.0, gn=0.0, lon=0.0, vbp=op["vdd"], pcm=op["vdd"], vbb=op["vdd"])
     span = op["lo_amp"] / 2 + QUAD_VG_MARGIN
     lo = max(op["lo_cm"] - span, 0.0)
     hi = min(op["lo_cm"] + span, op["vdd"])
@@ -295,6 +304,24 @@ def fit_loads(folder, header, net_path, core, op):
         raise BenchError(f"R_D reads as a slope of {slope:g} A/V between the outputs")
     result["r_d"] = 1 / slope
     return result
+
+
+def fit_bleeders(folder, header, net_path, core, op):
+    """The bleeders of CSP at VBB, against the common-source voltage and the
+    steered gate PCM about its settled value, M1 and the quad off: their
+    current is what vcsp takes from CSP."""
+    src = base_sources(op)
+    src.update(gp=0.0, gn=0.0, lop=0.0, lon=0.0)
+    lo, hi = op["v_cs"] - BLEED_SPAN, op["v_cs"] + BLEED_SPAN
+    control, paths = [], []
+    for k, dp in enumerate(BLEED_GATE):
+        control += [f"alter vpcm dc = {op['pcm'] + dp:.6g}",
+                    f"dc vcsp {lo:.6g} {hi + BLEED_STEP / 2:.6g} {BLEED_STEP:g}", "let ib = i(vcsp)",
+                    f"wrdata bleed_{k}.dat ib"]
+        paths.append(os.path.join(folder, f"bleed_{k}.dat"))
+    run_deck(folder, "bleed", fit_deck("the bleeders", header, net_path, core, src, control))
+    w, p, i = fit.read_stepped_sweeps(paths, BLEED_GATE, "ib", op["v_cs"])
+    return fit.fit_bleeder(w, p, i)
 
 
 def fit_cmfb(folder, header, net_path, core, op, root):
@@ -406,14 +433,16 @@ def compile_model(root, folder):
     return osdi
 
 
-def model_parameters(op, m1, quad, load, caps, cmfb):
-    p = {"vgs0": op["vgcm"], "i0": m1["i0"], "g1": m1["g1"], "g2": m1["g2"], "g3": m1["g3"],
-         "vds0": op["v_cs"], "lam1": m1["lam1"], "lam2": m1["lam2"],
+def model_parameters(op, m1, quad, load, bleed, caps, cmfb):
+    p = {"vgs0": op["vgcm"], "vds0": op["v_cs"],
+         **{f"{name}{term}": m1[f"{name}{term}"] for name in fit.COEFFICIENTS for term in ("", "_w1", "_w2")},
          "c_in": caps["c_in_f"], "c_cs": caps["c_cs_f"],
          "ispec": quad["ispec"], "vt0": quad["vt0"], "n": quad["n"], "sigma": quad["sigma"],
          "sigma2": quad["sigma2"],
          "vds_smooth": fit.DIBL_SMOOTH,
          "vsd0": load["vsd0"], "u_min": load["u_min"], "u_max": load["u_max"],
+         "ib0": bleed["ib0"], "ib1": bleed["ib1"], "ib2": bleed["ib2"], "nb0": bleed["nb0"],
+         "nb1": bleed["nb1"], "nb_p2": bleed["nb_p2"],
          "r_d": load["r_d"], "c_out": caps["c_out_f"], "vocm": op["out_cm"], "pcm0": op["pcm"],
          "m_p2": load["p2"], "b0": cmfb["b"][0], "b1": cmfb["b"][1], "b2": cmfb["b"][2], "t1": cmfb["t"][0],
          "t2": cmfb["t"][1]}
@@ -588,7 +617,7 @@ def characterise(root, header, net_path, folder):
     point, each fit's residual against its bound, and the parameters."""
     ut = thermal_voltage()
     circuit, op = transistor_conversion(root, header, net_path, folder)
-    for k in ("vdd", "vgcm", "vbp", "vbn", "pcm", "vocmref", "v_cs", "out_cm", "lo_cm", "lo_amp"):
+    for k in ("vdd", "vgcm", "vbp", "vbn", "vbb", "pcm", "vocmref", "v_cs", "out_cm", "lo_cm", "lo_amp"):
         print(f"op: {k} {op[k]:.6g}")
     for n, a in op["lo_diff"].items():
         print(f"op: lo differential harmonic {n}: {abs(a):.4g} V at {math.degrees(np.angle(a)):.1f} deg")
@@ -599,16 +628,18 @@ def characterise(root, header, net_path, folder):
     m1 = fit_transconductor(folder, header, net_path, core, op)
     quad = fit_quad(folder, header, net_path, core, op, ut, m1["i0"])
     load = fit_loads(folder, header, net_path, core, op)
+    bleed = fit_bleeders(folder, header, net_path, core, op)
     caps = fit_capacitances(folder, header, net_path, core, op)
     cmfb = fit_cmfb(folder, header, net_path, core, op, root)
     print(fit.check_residual("transconductor (odd part)", m1["residual"], BOUNDS["transconductor"]))
     print(fit.check_residual("transconductor (drain)", m1["drain_residual"], BOUNDS["drain"]))
     print(fit.check_residual("quad device (EKV)", quad["residual"], BOUNDS["quad"]))
     print(fit.check_residual("loads", load["residual"], BOUNDS["load"]))
+    print(fit.check_residual("bleeders", bleed["residual"], BOUNDS["bleed"]))
     print(fit.check_residual("CMFB amplifier", cmfb["residual"], BOUNDS["cmfb"]))
     print(f"fit: common-source conductance at 2.44 GHz {caps['g_cs_s'] * 1e3:.3f} mS, "
           f"outputs' conductance at the IF {caps['g_out_s'] * 1e3:.3f} mS (transistors, LO balanced)")
-    params = model_parameters(op, m1, quad, load, caps, cmfb)
+    params = model_parameters(op, m1, quad, load, bleed, caps, cmfb)
     for k, v in params.items():
         print(f"param: {k} {v:.6g}")
     return circuit, op, params, compile_model(root, folder)

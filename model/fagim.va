@@ -1,14 +1,16 @@
-// fagim_core: the mixer core (transconductor, switching quad, loads and
-// R_D) as its equations, for OpenVAF. Continuous time only. Every
+// fagim_core: the mixer core (transconductor, bleeders, switching quad,
+// loads and R_D) as its equations, for OpenVAF. Continuous time only. Every
 // parameter is fitted, at the corner that the bench runs, from sweeps of
 // the transistors of the netlist that the bench is given (fagim.model,
 // fagim.fit), under the names used here.
 //
 // Nodes as in mixer_core: gp/gn transconductor gates, lop/lon quad gates,
 // outp/outn the outputs (the IF), vdd and vss the supplies. csp/csn are the
-// common-source nodes and pcm the steered loads' gate, solved by the
-// simulator; pd and ed carry ts times the rates of change of the steered
-// gate's move and of the common-mode error, for the CMFB's transfer.
+// common-source nodes and pcm the steered gate of loads and bleeders,
+// solved by the simulator; the bleeders' other gate, VBB, is held at its
+// bias and is no node here. pd and ed carry ts times the rates of change
+// of the steered gate's move and of the common-mode error, for the CMFB's
+// transfer.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -17,22 +19,28 @@ module fagim_core(vdd, vss, gp, gn, lop, lon, outp, outn);
     electrical vdd, vss, gp, gn, lop, lon, outp, outn;
     electrical csp, csn, pcm, pd, ed;
 
-    // Transconductor M1/M2, per side: i = (i0 + g1*v + g2*v^2 + g3*v^3)*(1 + lam1*w + lam2*w^2),
-    // v = V_GS - vgs0 (g1 and g3 from the odd part of a DC sweep about the
-    // gate bias, g2 from its even part: common to both sides, it leaves the
-    // differential output, but it makes the two tones' common-mode beat,
-    // which the CMFB answers through the steered loads),
-    // w = V_DS - vds0: near its V_DSsat at the slow corners M1's current
-    // still follows the common-source node (its drain conductance takes
-    // part of the signal current from the quad).
+    // Transconductor M1/M2, per side: i = c0 + c1 v + c2 v^2 + c3 v^3,
+    // v = V_GS - vgs0, each coefficient a quadratic in the drain, w = V_DS -
+    // vds0: c0 = i0 + i0_w1 w + i0_w2 w^2, c1 = g1 + g1_w1 w + g1_w2 w^2, ...
+    // Each coefficient takes its own drain terms because near V_DSsat (slow
+    // corners) g3 changes sign within the drain's swing with the LO.
+    // g2 is common to both sides and leaves the differential output, but it
+    // makes the two tones' common-mode beat, which the CMFB answers through
+    // the steered loads and bleeders.
     parameter real vgs0 = 0.5 from (0:inf);      // V, gate bias (VGCM)
     parameter real vds0 = 0.35 from (0:inf);     // V, mean common-source voltage, LO running
-    parameter real lam1 = 0;                     // 1/V
-    parameter real lam2 = 0;                     // 1/V^2
-    parameter real i0 = 0.75e-3 from [0:inf);     // A, drain current at the bias
-    parameter real g1 = 8e-3 from (0:inf);        // A/V
+    parameter real i0 = 0.75e-3 from [0:inf);    // A, drain current at the bias
+    parameter real g1 = 8e-3 from (0:inf);       // A/V
     parameter real g2 = 0;                       // A/V^2
     parameter real g3 = 0;                       // A/V^3
+    parameter real i0_w1 = 0;                    // A/V, the drain's conductance
+    parameter real i0_w2 = 0;                    // A/V^2
+    parameter real g1_w1 = 0;                    // A/V^2
+    parameter real g1_w2 = 0;                    // A/V^3
+    parameter real g2_w1 = 0;                    // A/V^3
+    parameter real g2_w2 = 0;                    // A/V^4
+    parameter real g3_w1 = 0;                    // A/V^4
+    parameter real g3_w2 = 0;                    // A/V^5
     parameter real c_in = 60e-15 from [0:inf);    // F, gate to vss (C_gs + Miller)
     parameter real c_cs = 0.3e-12 from [0:inf);   // F, common-source node to vss
 
@@ -70,9 +78,21 @@ module fagim_core(vdd, vss, gp, gn, lop, lon, outp, outn);
     parameter real u_min = -0.3;                 // V
     parameter real u_max = 0.3;                  // V
 
+    // Bleeders, per side: the PMOS on VBB and the steered one on PCM as one
+    // current from vdd into the common-source node, against its voltage,
+    // w = V_CS - vds0 as for M1, and the steered gate's move p:
+    // i = ib0 + ib1 w + ib2 w^2 + p*(nb0 + nb1 w) + nb_p2 p^2.
+    // Their drain capacitance is part of c_cs.
+    parameter real ib0 = 0.37e-3 from [0:inf);   // A, at the mean common-source voltage
+    parameter real ib1 = -15e-6 from (-inf:0];   // A/V: minus the output conductance
+    parameter real ib2 = 0;                      // A/V^2
+    parameter real nb0 = -0.7e-3 from (-inf:0];  // A/V: the steered bleeder's transconductance
+    parameter real nb1 = 0;                      // A/V^2
+    parameter real nb_p2 = 0;                    // A/V^2
+
     // R_D (both halves) and the capacitance of each output to vss (the
     // pair-to-pair capacitance counted twice, as a differential signal sees it).
-    parameter real r_d = 2.9e3 from (0:inf);     // Ohm
+    parameter real r_d = 3.1e3 from (0:inf);     // Ohm
     parameter real c_out = 0.2e-12 from [0:inf); // F
 
     // The CMFB amplifier, from the output common mode to the steered gate,
@@ -80,8 +100,8 @@ module fagim_core(vdd, vss, gp, gn, lop, lon, outp, outn);
     // load (the steered gates, the Miller capacitor): e = V_CM - vocm, vocm
     // the output common mode that the transistors settle to at this corner.
     // Its response at the even-order products of the IF tones (5 MHz and
-    // 40-50 MHz) moves the steered loads, which turns them into third-order
-    // products at the output.
+    // 40-50 MHz) moves the steered loads and bleeders, which turns them
+    // into third-order products at the output.
     parameter real vocm = 0.75;                  // V
     parameter real b0 = 70;                      // V/V
     parameter real b1 = 0;                       // s
@@ -92,6 +112,14 @@ module fagim_core(vdd, vss, gp, gn, lop, lon, outp, outn);
 
     real ut, vp, e, p;
     real v_p, v_n, u_p, u_n, w_p, w_n;
+
+    analog function real quadratic;
+        input x, a0, a1, a2;
+        real x, a0, a1, a2;
+        begin
+            quadratic = a0 + x * (a1 + x * a2);
+        end
+    endfunction
 
     // ln(1 + e^x), safe for large x
     analog function real softplus;
@@ -141,8 +169,10 @@ module fagim_core(vdd, vss, gp, gn, lop, lon, outp, outn);
         v_n = V(gn, vss) - vgs0;
         w_p = V(csp, vss) - vds0;
         w_n = V(csn, vss) - vds0;
-        I(csp, vss) <+ (i0 + v_p * (g1 + v_p * (g2 + v_p * g3))) * (1 + lam1 * w_p + lam2 * w_p * w_p);
-        I(csn, vss) <+ (i0 + v_n * (g1 + v_n * (g2 + v_n * g3))) * (1 + lam1 * w_n + lam2 * w_n * w_n);
+        I(csp, vss) <+ quadratic(w_p, i0, i0_w1, i0_w2) + v_p * (quadratic(w_p, g1, g1_w1, g1_w2)
+                       + v_p * (quadratic(w_p, g2, g2_w1, g2_w2) + v_p * quadratic(w_p, g3, g3_w1, g3_w2)));
+        I(csn, vss) <+ quadratic(w_n, i0, i0_w1, i0_w2) + v_n * (quadratic(w_n, g1, g1_w1, g1_w2)
+                       + v_n * (quadratic(w_n, g2, g2_w1, g2_w2) + v_n * quadratic(w_n, g3, g3_w1, g3_w2)));
         I(gp, vss) <+ c_in * ddt(V(gp, vss));
         I(gn, vss) <+ c_in * ddt(V(gn, vss));
         I(csp, vss) <+ c_cs * ddt(V(csp, vss));
@@ -168,6 +198,10 @@ module fagim_core(vdd, vss, gp, gn, lop, lon, outp, outn);
         u_n = V(vdd, outn) - vsd0;
         I(vdd, outp) <+ load(u_p, p, k0, k1, k2, k3, k4, k5, m0, m1, m2, m3, m_p2, u_min, u_max);
         I(vdd, outn) <+ load(u_n, p, k0, k1, k2, k3, k4, k5, m0, m1, m2, m3, m_p2, u_min, u_max);
+
+        // Bleeders
+        I(vdd, csp) <+ ib0 + w_p * (ib1 + w_p * ib2) + p * (nb0 + nb1 * w_p) + nb_p2 * p * p;
+        I(vdd, csn) <+ ib0 + w_n * (ib1 + w_n * ib2) + p * (nb0 + nb1 * w_n) + nb_p2 * p * p;
 
         // R_D and the output capacitance
         I(outp, outn) <+ V(outp, outn) / r_d;

@@ -287,6 +287,107 @@ class LoadGate(unittest.TestCase):
             fit.fit_load_gate(u, np.zeros_like(u), 1e-3 + 1e-4 * u, 3, 1)
 
 
+class TransconductorDrain(unittest.TestCase):
+    # Each coefficient of the gate cubic as a quadratic in the drain: i0, g1,
+    # g2, g3 at w = 0, then the w and w^2 terms (ss_cold's shape: g3 changes
+    # sign within +-60 mV of drain).
+    TRUTH = {"i0": (0.729e-3, 0.786e-3, -1.64e-3), "g1": (9.3e-3, 9.4e-3, -37.7e-3),
+             "g2": (36e-3, 52e-3, -318e-3), "g3": (11.5e-3, 182e-3, -985e-3)}
+
+    def sweep(self, drains=np.linspace(-0.1, 0.1, 11)):
+        v, w = (a.ravel() for a in np.meshgrid(np.linspace(-0.1, 0.1, 101), drains))
+        c = {name: a0 + a1 * w + a2 * w * w for name, (a0, a1, a2) in self.TRUTH.items()}
+        return v, w, c["i0"] + v * (c["g1"] + v * (c["g2"] + v * c["g3"]))
+
+    def test_reads_back(self):
+        r = fit.fit_transconductor_drain(*self.sweep())
+        for name, terms in self.TRUTH.items():
+            for suffix, value in zip(("", "_w1", "_w2"), terms):
+                self.assertAlmostEqual(r[name + suffix], value, delta=1e-6 * abs(value))
+        self.assertLess(r["residual"], 1e-9)
+        self.assertLess(r["drain_residual"], 1e-9)
+
+    def test_product_form_misses_g3(self):
+        # A common drain factor (1 + lam1 w) puts g3's drain term at g3 lam1:
+        # here 11.5e-3 x 1.08 = 12.4 mA/V^4 against the 182 that the sweep has.
+        r = fit.fit_transconductor_drain(*self.sweep())
+        self.assertGreater(abs(r["g3_w1"] - r["g3"] * r["i0_w1"] / r["i0"]), 0.9 * 182e-3)
+
+    def test_drain_on_one_side_or_too_few_fails(self):
+        with self.assertRaisesRegex(fit.FitError, "not both signs"):
+            fit.fit_transconductor_drain(*self.sweep(np.linspace(0.0, 0.1, 6)))
+        with self.assertRaisesRegex(fit.FitError, "fewer than 5"):
+            fit.fit_transconductor_drain(*self.sweep(np.linspace(-0.1, 0.1, 4)))
+
+
+class Bleeder(unittest.TestCase):
+    # One side's bleeders at tt: 0.372 mA, 15.3 uA/V of output conductance
+    # with a curvature of -14.8 uA/V^2, -0.685 mA/V on the steered gate.
+    TRUTH = {"ib0": 0.372e-3, "ib1": -15.3e-6, "ib2": -14.8e-6, "nb0": -0.685e-3, "nb1": 25.7e-6,
+             "nb_p2": 1.24e-3}
+    CENTER = 0.3574
+    FILES = [os.path.join(CASES, f"bleed_{k}.dat") for k in range(3)]
+    STEPS = (-0.03, 0.0, 0.03)
+
+    def current(self, w, p, **change):
+        c = dict(self.TRUTH, **change)
+        return c["ib0"] + c["ib1"] * w + c["ib2"] * w ** 2 + p * (c["nb0"] + c["nb1"] * w) + c["nb_p2"] * p ** 2
+
+    def grid(self):
+        w, p = np.meshgrid(np.linspace(-0.1, 0.1, 41), np.linspace(-0.03, 0.03, 5))
+        return w.ravel(), p.ravel()
+
+    def close(self, r):
+        """Every term within 0.1 % of the known one."""
+        return all(abs(r[k] - v) <= max(1e-3 * abs(v), 1e-10) for k, v in self.TRUTH.items())
+
+    def test_reads_back(self):
+        w, p = self.grid()
+        r = fit.fit_bleeder(w, p, self.current(w, p))
+        self.assertTrue(self.close(r), r)
+        self.assertLess(r["residual"], 1e-9)
+        self.assertEqual((r["w_min"], r["w_max"], r["p_min"], r["p_max"]), (-0.1, 0.1, -0.03, 0.03))
+
+    def test_factor_two_and_sign_swaps_are_caught(self):
+        # A fit that halves or doubles a slope, or turns its sign, is told
+        # apart by the bound; a sweep read the wrong way round fails the fit.
+        w, p = self.grid()
+        r = fit.fit_bleeder(w, p, self.current(w, p))
+        for key in ("ib1", "ib2", "nb0"):
+            self.assertFalse(self.close(dict(r, **{key: 2 * r[key]})), key)
+            self.assertFalse(self.close(dict(r, **{key: -r[key]})), key)
+        doubled = fit.fit_bleeder(w, p, self.current(w, p, ib1=2 * self.TRUTH["ib1"]))
+        self.assertAlmostEqual(doubled["ib1"], 2 * self.TRUTH["ib1"], delta=1e-3 * abs(self.TRUTH["ib1"]))
+        self.assertFalse(self.close(doubled))
+        with self.assertRaisesRegex(fit.FitError, "rises .* with the common-source voltage"):
+            fit.fit_bleeder(-w, p, self.current(w, p))
+        with self.assertRaisesRegex(fit.FitError, "rises .* with the steered gate"):
+            fit.fit_bleeder(w, -p, self.current(w, p))
+        with self.assertRaisesRegex(fit.FitError, "does not flow from VDD"):
+            fit.fit_bleeder(w, p, -self.current(w, p))
+
+    def test_sweep_files_read_back(self):
+        w, p, i = fit.read_stepped_sweeps(self.FILES, self.STEPS, "ib", self.CENTER)
+        self.assertEqual(len(w), 3 * 21)
+        self.assertAlmostEqual(float(w.min()), -0.1, delta=1e-9)
+        r = fit.fit_bleeder(w, p, i)
+        self.assertTrue(self.close(r), r)
+        self.assertLess(r["residual"], 1e-8)
+
+    def test_missing_or_garbled_sweep_fails(self):
+        for name, message in (("absent.dat", "cannot read"), ("bleed_garbled.dat", "not a number"),
+                              ("bleed_other_grid.dat", "not on the grid")):
+            files = self.FILES[:2] + [os.path.join(CASES, name)]
+            with self.assertRaisesRegex(fit.FitError, f"^sweep: .*{message}"):
+                fit.read_stepped_sweeps(files, self.STEPS, "ib", self.CENTER)
+        with self.assertRaisesRegex(fit.FitError, "need one a step"):
+            fit.read_stepped_sweeps(self.FILES[:2], self.STEPS, "ib", self.CENTER)
+        w, p, i = fit.read_stepped_sweeps(self.FILES, self.STEPS, "ib", self.CENTER)
+        i[5] = np.nan
+        with self.assertRaisesRegex(fit.FitError, "not finite"):
+            fit.fit_bleeder(w, p, i)
+
+
 class Rational(unittest.TestCase):
     def transfer(self, f):
         # The CMFB amplifier's transfer: 70 V/V, poles at 170 kHz and 58 MHz,

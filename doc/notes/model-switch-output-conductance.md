@@ -23,3 +23,10 @@ M1's current times (1 + lam1 w + lam2 w^2) with w its V_DS about the mean
 common-source voltage, fitted from a drain sweep. The frozen-LO output
 conductance at the balanced LO then agrees within 0.5 % and the model's gain
 within 0.12 dB of the transistors' at every corner (model bench).
+
+With the bleeders in the core, M1's drain term is no longer one factor on
+its whole current: each coefficient of its gate cubic follows the drain by
+a quadratic of its own (doc/notes/model-transconductor-drain.md). The
+model's gain is then within 0.10, 0.14, 0.13 and 0.21 dB of the
+transistors' at tt, ss_hot, ff_cold and ss_cold (model bench, schematic
+core, `--samples 0`).
