@@ -2,8 +2,11 @@ Fagim design review record
 ==========================
 
 One table of every finding of the reviews of the plan: DR-1 to DR-11 (the
-first review), the three cases of the second reading, and DR-12 to DR-17
-(the review of the layout and model plan). Each row gives the case that
+first review), the three cases of the second reading, DR-12 to DR-17
+(the review of the layout and model plan), DR-18 to DR-22 (the review of
+the plan beyond the specification), and two faults found while building
+the bleeders (the CMFB's break point and the drawn core's common-source
+coupling). Each row gives the case that
 failed or would have failed, its severity, the fix or the reason for none,
 and the bench, test or recorded run that covers it. The first review gave
 no severities; those of DR-1 to DR-11 and of the three cases are the
@@ -26,6 +29,10 @@ Runs named below:
   transistor conversion and two-tone on the same netlist.
 - **G**: ``make model-records`` (doc/runs/model_records.txt), the model
   fitted on the extracted core.
+- **H**: ``make noise-corners`` (doc/runs/noise_corners.txt), the noise
+  estimate at the four corners, the crossings and tt at 85 C.
+- **T**: the trials of doc/notes/current-bleeding.md, one bench at one
+  corner on the schematic core with the drawn core's wiring as estimates.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +217,60 @@ Runs named below:
        f_LO + 1 MHz 566 against 536 Ohm (all within 0.5 dB);
        tests/test_noise_frozen.py (known answer, smooth charge sharing
        leaves nothing at the IF)
+   * - DR-18 a bleeder mirrored from IREF breaks the steered share
+     - beta 0.5: M1's error lands doubled on the steered loads; ss_hot
+       worst sample 0.05, at IREF +20 % about -0.07 (PCM at its rail)
+     - high
+     - a steered quarter of each bleeder on PCM, the steered load's unit,
+       so that the CMFB shares M1's error between the steered load and
+       the steered bleeder (cells/gm.spice, doc/notes/current-bleeding.md)
+     - own row steered_share at every corner over 10 samples, A; at
+       ss_hot and ss_cold with IREF +20 % over 10 samples, 0.154 least
+       (T) and C
+   * - DR-19 power-down with VBN at VSS turns the LO clamp fully on
+     - EN low at tt: the sinks draw about 2.3 mA
+     - high
+     - not built yet: power-down is not in this design (pending
+       power-down); the series switches of R_R, RA + RC and RO1 + RO2 and
+       the pull-downs of CSS and CSB go in with it
+     - the power-down bench (off current by branch), not built yet
+   * - DR-20 a narrower quad lowers the common-source pole
+     - half the quad current: the node passes 0.78 of M1's current, not
+       0.89
+     - medium
+     - an .ac of the core at 2.44 GHz for beta 0, 0.4, 0.5 and 0.6 in the
+       note (0.858, 0.799, 0.773, 0.729 at the balanced LO); beta 0.5,
+       the bleeders drawn with shared drains beside CSP and CSN
+     - T; noise shares and conversion gain on the extracted core, A
+   * - DR-21 the degeneration trial decided where it cannot fail
+     - I R_S = 0.1 V leaves -24 mV of load margin at ss_hot_bcs
+     - medium
+     - trial at tt (I R_S 42 mV: loads 3.54 to 2.38 of F - 1, with 0.33
+       from R_S); the least load margin without it is 36 mV (ss_hot_bcs,
+       10 samples), too little for a useful I R_S, so no degeneration
+     - load_headroom over 10 samples at ss_hot_bcs and ff_hot_lv, T and
+       C; at IREF +-20 %, C
+   * - DR-22 the power-down bench and the drawn blocks overrun CI's time
+     - a wake-up transient of 175 s a corner, its fault as long again
+     - medium
+     - not built yet (pending power-down, drawn-blocks); the bleeders add
+       4 s to the noise bench's settled start and nothing else
+     - CI's time in the README, A
+   * - CMFB phase margin read at PCM (found while building)
+     - the Miller capacitor's local loop stays closed at a PCM break: af1589b
+       reads 75-101 deg there and 42.3 deg at ff_cold with the loop broken at
+       the pair's gate, confirmed by a closed-loop step (29 % overshoot)
+     - high
+     - cmfb_loop breaks the loop at the input pair's gate; a 2.5 kOhm
+       nulling resistor in series with C_c and a 2u x 2u NMOS mirror in
+       cmfb (doc/notes/cmfb-phase-margin-break-point.md)
+     - cmfb_phase_margin at every corner, A; tests/test_netlist.py,
+       tests/test_cmfb_loop.py
+   * - Common-source nets coupled to one output (found while building)
+     - first drawing with bleeders: CSP 12.9 fF to OUTP and 7.1 fF to OUTN
+       with balanced totals
+     - low
+     - steered row's bands reordered (OUTP, CSN, VDD, CSP, OUTN): 3.5 fF
+       of difference left, from the mirrored trunks
+       (doc/notes/layout-cs-output-coupling.md)
+     - own rows cs_cap_balance and out_cap_balance, A; lo_if_isolation, A
