@@ -8,8 +8,13 @@ coefficient near 1, where the quad's flicker-noise gain falls against its
 conversion gain while its common-source capacitance stays small (Enz,
 "Low-power Radio Design for the IoT", 9. Mixers, "LO Gain" and "Input
 Referred DSB Noise"): that keeps the quad's flicker noise out of a 1 MHz IF.
+PMOS bleeders feed half of the transconductor's current into the
+common-source nodes, so the quad and the loads carry the other half: the
+quad is half as wide at the same inversion coefficient, and the loads and
+the LO buffer make half the noise and draw half the current.
 PMOS current-source loads with a centre-tapped differential resistor are
-held by a common-mode feedback amplifier; a resistively loaded CML buffer
+held by a common-mode feedback amplifier, which steers a quarter of both
+the loads and the bleeders; a resistively loaded CML buffer
 drives the quad from the LO pins; a bias generator mirrors a 20 µA reference
 and sets every common mode through replicas. RF 2.40–2.4835 GHz in from a
 100 Ω differential source, a differential IF of 1–20 MHz out into 1 pF per
@@ -24,22 +29,22 @@ code in `fagim/`.
         │ load: fixed PMOS (VBP) ∥ steered PMOS (PCM), per side
  IFP ◄──┼── OUTP ──R_D/2──┬──R_D/2── OUTN ──► IFN           │
         │                 └ VOCM ──► cmfb ◄── VOCMREF       │
-        │                            │ PCM (Miller C_c to VOCM)
+        │                            │ PCM (C_c + R_z to VOCM)
         │        quad M3–M6, IC ≈ 1  │                       │
  LOP_IN ┤├─┐ LPG  lo_buffer  LOP ─┐ ┌─ LON (DC-coupled)      │
- LON_IN ┤├─┴ LNG  (CML, R_L) ─────┴─┤ CSP         CSN        │
+ LON_IN ┤├─┴ LNG  (CML, R_L) ─────┴─┤ CSP         CSN ◄─ bleeders (VBB ∥ PCM)
   lo_input (VLOCM)                  │ gm: M1      M2         │
  RFP ─┤├─ GP ──────────────────────►┘                        │
  RFN ─┤├─ GN   rf_input (VGCM)          VSS                  │
- IREF ─► bias_gen ─► VGCM  VLOCM  VBN  VBP  VOCMREF ─────────┘
+ IREF ─► bias_gen ─► VGCM  VLOCM  VBN  VBP  VBB  VOCMREF ────┘
 ```
 
-Cells: `gm`, `quad`, `load` (with their row dummies, `mixer_core`, the
-drawn array), `rf_input`, `cmfb`, `lo_buffer` (with the LO common-mode
-clamp that keeps the four-high stack's window open at the fast corners),
-`lo_input`, `bias_gen` (with the clamp's replica twin and the VOCMREF
-string), and the top `fagim` with the estimated wire loads of the blocks
-not drawn.
+Cells: `gm` (with the bleeders), `quad`, `load` (with their row dummies,
+`mixer_core`, the drawn array), `rf_input`, `cmfb`, `lo_buffer` (with the
+LO common-mode clamp that keeps the four-high stack's window open at the
+fast corners), `lo_input`, `bias_gen` (with the clamp's replica twin, the
+bleeders' VBB diode and the VOCMREF string), and the top `fagim` with the
+estimated wire loads of the blocks not drawn.
 
 ## Results
 
@@ -98,10 +103,13 @@ none is a row of the specification.
 `layout/mixer_core.py` draws `mixer_core` with the kit's PCells as a
 common-centroid array of unit fingers: the transconductor in two-finger
 units with VSS sources at the row ends, the quad cross-coupled in two
-mirrored rows, the loads' fixed and steered parts interleaved, the R_D
-halves matched, row-end dummies that LVS drops as shorted, substrate and
-n-well ties. `make gds` writes `build/gds/mixer_core.gds` (never committed);
-`make png` draws `doc/img/mixer_core.png`.
+mirrored rows, then in one n-well the bleeders (their CSP and CSN halves
+interleaved, two-finger units with the drains inside, so that the
+common-source nets carry the least drain area), a row of the PCM fingers
+(steered bleeders and steered loads), three rows of fixed loads, and the
+R_D halves matched above them; row-end dummies that LVS drops as shorted,
+substrate and n-well ties. `make gds` writes `build/gds/mixer_core.gds`
+(never committed); `make png` draws `doc/img/mixer_core.png`.
 
 ![the drawn core](doc/img/mixer_core.png)
 
@@ -118,17 +126,19 @@ DRC deck does not (LU.b and the wide-metal spacing).
 ## The model
 
 `model/fagim.va` is the core as its equations, for OpenVAF: per side the
-transconductor's i = (I0 + g1 v + g2 v² + g3 v³)(1 + λ1 w + λ2 w²) with
-its drain w; each quad device by the EKV interpolation, forward minus
-reverse, with a DIBL term; the loads' current against V_SD and the steered
-gate; R_D and the outputs' capacitance; the CMFB amplifier as its transfer
-from VOCM to PCM. The command bench `model` (`fagim.model`) fits every
-parameter at each corner from sweeps of the netlist that the sign-off
-gives (the extracted core), each fit against a bound on its residual,
-compiles the model, runs it behind the kit's `rf_input` with the LO buffer's
-own waveform at the quad gates, and runs the transistor conversion and
-two-tone on the same netlist beside it. The notes `doc/notes/model-*.md`
-record what each part of the model is there for.
+transconductor's i = c0 + c1 v + c2 v² + c3 v³, each coefficient a
+quadratic in its drain voltage w; the bleeder's current into the
+common-source node against that node and the steered gate; each quad
+device by the EKV interpolation, forward minus reverse, with a DIBL term;
+the loads' current against V_SD and the steered gate; R_D and the outputs'
+capacitance; the CMFB amplifier as its transfer from VOCM to PCM. The
+command bench `model` (`fagim.model`) fits every parameter at each corner
+from sweeps of the netlist that the sign-off gives (the extracted core),
+each fit against a bound on its residual, compiles the model, runs it
+behind the kit's `rf_input` with the LO buffer's own waveform at the quad
+gates, and runs the transistor conversion and two-tone on the same netlist
+beside it. The notes `doc/notes/model-*.md` record what each part of the
+model is there for.
 
 ## Use
 
