@@ -105,3 +105,38 @@ The quad's V_DS at the LO peak matters most, the loads a little, the
 bleeders not at all. We kept the quad at IC ≈ 1 (6 × 6.25u, as wide as
 5 × 7.5u) rather than 0.81 and took the rest: trial 5 gives −7.12 dBm at
 ss_cold and −5.45 dBm at tt.
+
+## On the drawn core
+
+Drawn and extracted (tree 0d45fce, one bench at one corner, extracted
+core), the common-source nets carry 63 fF of wiring each instead of the
+45 fF estimated, since the bleeder rows lengthen their trunks:
+
+| figure | value | aim |
+|---|---|---|
+| gain, tt | 13.19 dB | at least 13.3 dB |
+| NF estimate, tt | 10.09 dB | at most 10.5 dB |
+| loads' share of F − 1 | 3.79 (2.89 thermal, 0.90 flicker) | at most 3.6 |
+| bleeders' share | 0.91 | 0.6 (plan's budget) |
+| power, tt | 3.51 mW | at most 4.0 mW |
+| transistor IIP3, ss_cold | −7.04 dBm | at least −7 dBm |
+
+Three aims are missed by little, and they pull against each other: gain
+and IIP3 trade dB for dB through R_D, so 0.11 dB more gain at tt costs
+the 0.04 dB that IIP3 lacks at ss_cold. What was tried after the drawing
+(schematic core with 63 fF and 104 fF of wiring estimates, which reads
+0.22 dB more gain and 0.15 dB less NF than the extraction):
+
+| change | result |
+|---|---|
+| LO tail 1.1 mA (extracted) | gain tt 13.19 dB, LO 0.426 V; IIP3 ss_cold −7.34 dBm (the gate CM 43 mV lower takes M1 into triode there) |
+| LO tail 1.2 mA into 790 Ω (extracted) | gain tt 13.27 dB, 3.70 mW; IIP3 ss_cold −7.35 dBm |
+| steered loads 8 × 8u × 2u | loads 3.30; CMFB phase margin at ff_cold 54 deg (from 67) |
+| fixed loads 24 × 8u × 3u | loads 3.15; load margin at tt 40 mV lower (V_SDsat up), which ss_hot_bcs does not have |
+| fixed loads 36 × 8u × 3u (W/L kept) | loads 3.45, NF 0.10 dB lower; IIP3 ss_cold −7.03 dBm; about 1000 µm² more array |
+| loads degenerated, I R_S = 42 mV (tt) | loads 2.38 and R_S 0.33, NF 9.48 dB; the least load margin is 36 mV (ss_hot_bcs, 10 samples), so no room for it |
+
+The 36-finger loads would bring the loads' share just under 3.6 on the
+drawn core for a quarter more area and a tenth of a dB of NF; we left the
+array as drawn. The three aims stand in signoff/pending with these
+figures.
