@@ -59,7 +59,9 @@ injection: gds
 	@mkdir -p build doc/runs
 	@{ echo "# make injection: $(SIGNOFF) sim signoff/mixer.toml noise --corner tt, then injection --corner tt"; \
 	   $(TREE); \
-	   $(SIGNOFF) sim signoff/mixer.toml noise --corner tt 2>&1; s1=$$?; \
+	   $(SIGNOFF) sim signoff/mixer.toml noise --corner tt --out build/injection_noise 2>&1; s1=$$?; \
+	   echo "# the estimate's transfers (noise bench, h_*), which the line above leaves out:"; \
+	   grep '^h_' build/injection_noise/spec/noise/tt/command.log || s1=1; \
 	   $(SIGNOFF) sim signoff/mixer.toml injection --corner tt 2>&1; s2=$$?; \
 	   echo "# exit: noise $$s1, injection $$s2"; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]; } > build/injection.txt; \
 	 status=$$?; mv build/injection.txt doc/runs/injection.txt; cat doc/runs/injection.txt; exit $$status
