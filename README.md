@@ -156,7 +156,10 @@ bench at the crossings of the specification's ranges and at IREF ±20 %,
 doc/runs/crossings.txt), `make injection` (the noise estimate's transfers
 beside transient injections with the LO running, doc/runs/injection.txt),
 `make model-records` (the model's gain and IIP3 against LO drive and RF
-frequency, and its 1 dB compression point, doc/runs/model_records.txt).
+frequency, and its 1 dB compression point, doc/runs/model_records.txt),
+`make noise-corners` (the noise estimate with its shares, thermal and
+flicker apart, at the four corners, the crossings and tt at 85 °C,
+doc/runs/noise_corners.txt).
 `make plots PLOT_LABEL=...` draws the datasheet's plots from a sign-off
 run's folder and those records (it needs matplotlib, which CI does not).
 
