@@ -80,7 +80,7 @@ LOAD_GATE = (-0.03, -0.015, 0.0, 0.015, 0.03)   # V about the settled PCM
 LOAD_CROSS_DEGREE = 3
 BLEED_SPAN, BLEED_STEP = 0.1, 0.005     # V about the mean common-source voltage
 BLEED_GATE = LOAD_GATE
-CMFB_F, CMFB_PER_DECADE = (1e5, 1e9), 10      # Hz: the IF beat (5 MHz) and its products well inside
+CMFB_F, CMFB_PER_DECADE = (1e5, 1.5e8), 10    # Hz: the IF beat (5 MHz) and its products well inside
 CMFB_WIRES = ("CWPCM", "CWVOCM")
 RD_SPAN = 0.05                     # V, differential, every device off
 
@@ -192,10 +192,13 @@ def fit_deck(title, header, net_path, core, sources, control):
     for node, volts in sources.items():
         if volts is not None:
             lines.append(f"v{node} {node} 0 dc {volts:.6g}")
-    # 10 TOhm from every node to ground: where a sweep turns every device on
-    # a node off, its DC solution needs a path (ss_hot: gmin and source
-    # stepping failed in the quad sweep without it); 0.1 pA per volt.
-    lines += [".control", "option rshunt=1e13", *control, f"echo {MARKER}", ".endc", ".end"]
+    # 1 TOhm from every node to ground and 200 Newton iterations a sweep
+    # point: where a sweep turns every device on a node off, its DC solution
+    # needs a path, and on the extracted core one point of the quad sweep at
+    # ss_cold took ngspice into its transient fallback with 10 TOhm and 50
+    # iterations (doc/notes/model-extracted-core.md). 1 pA per volt is far
+    # under the fits' floor of 1 % of M1's current.
+    lines += [".control", "option rshunt=1e12 itl2=200", *control, f"echo {MARKER}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -331,7 +334,10 @@ def fit_cmfb(folder, header, net_path, core, op, root):
     sits at its settled value (the servo's 1 GOhm and 1 F leave every .ac
     frequency alone). Its transfer from VOCM to PCM over CMFB_F as two zeros
     over two poles (its low pole, and the pole and zeros near 50 MHz where
-    the Miller capacitor takes over)."""
+    the Miller capacitor takes over). Above about 150 MHz the nulling
+    resistor and the extracted PCM net add a pole and a zero that two over
+    two do not follow (doc/notes/model-extracted-core.md); nothing that the
+    model's runs carry lies there."""
     src = base_sources(op)
     src.update(csp=None, csn=None, pcm=None)
     control = ["op", "let pcm_op = v(pcm)", 'echo "fit: pcm_servo_v $&pcm_op"',
