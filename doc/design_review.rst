@@ -78,8 +78,9 @@ Runs named below:
    * - DR-5 CMFB loop unstable or inaccurate
      - a 1 % split error moves VOCM 20-110 mV; a faster loop is unstable
      - high
-     - symmetrical OTA with a 1.73 pF Miller capacitor; steered share at
-       least 10 % everywhere (doc/cmfb-loop.md)
+     - symmetrical OTA with a 1.73 pF Miller capacitor and a 2.5 kOhm
+       nulling resistor; steered share at least 10 % everywhere
+       (doc/cmfb-loop.md)
      - cmfb_phase_margin and own row cmfb_dc_gain at every corner, A;
        own rows steered_share and vocm_error at every corner over 10
        mismatch samples, A; at the crossings and IREF +-20 % with samples,
@@ -107,14 +108,15 @@ Runs named below:
      - medium
      - sized with L_eff (W L_eff 10.6 um^2); the common-source term in the
        noise figure (DR-17)
-     - conversion prints quad_ic (0.91-1.04 at the four corners, E); noise
-       prints the shares and nf_dsb_qs_db beside nf_dsb_db, A
+     - conversion prints quad_ic (0.91-1.04 at the four corners before the
+       bleeders, E; 0.93-0.96 with them at tt and ff_cold, C); noise prints
+       the shares and nf_dsb_qs_db beside nf_dsb_db, A
    * - DR-9 power counted without the real buffer current
      - 1.8 mA buffer with a 1.7 mA core: 4.6-4.8 mW
      - medium
      - core 1.5 mA, buffer 1.8 mA; the LO clamp adds its sinks (0.12 mA a
-       side at tt)
-     - power row at tt, A; 5.29 mW at IREF +20 % (pending iref-high), C
+       side at tt). With the bleeders the buffer runs at 1.0 mA
+     - power row at tt, A; 4.00 mW at IREF +20 %, C
    * - DR-10 model without the RF-side losses its gain row compares
      - a DC-fitted model reads 0.7-1.3 dB high
      - high
@@ -136,11 +138,12 @@ Runs named below:
      - R_D 2.7 to 3.6 kOhm moves the transistor IIP3 from -6.3 to -8.2 dBm
        at tt with 1.6 dB more gain (doc/notes/iip3-output-limit.md)
      - high
-     - R_D 2.9 kOhm; the model's loads as current against V_SD (and the
+     - R_D 2.9 kOhm, 3.1 kOhm with the bleeders; the model's loads as
+       current against V_SD (and the
        steered gate), and its bench held within 1 dB of the transistor
        two-tone by the own row model_iip3_agreement
-     - B; F: model against transistors 0.27, 0.44, 0.10 and 0.30 dB at
-       tt, ss_hot, ff_cold and ss_cold
+     - B; F: model against transistors at every corner
+       (model_iip3_agreement)
    * - Second reading, case 2: gain and isolation taken before the output
        CM settles
      - figures after 20 ns with the CM still moving
@@ -165,11 +168,10 @@ Runs named below:
        every corner; at ff_cold that took the CMFB's answer to the
        transconductor's even-order beat into the model
        (doc/notes/model-cmfb-even-order.md)
-     - B: -4.92, -5.77, -3.86 and -6.08 dBm at tt, ss_hot, ff_cold and
-       ss_cold; C at the crossings; gain 12.78 dB at tt and at least 11.43
-       dB at the corners, E (the 1 dB gain aim at tt is missed on the
-       extracted core: pending gain-margin-extracted); iip3 from the model
-       -6.21 dBm least (ss_hot) and model_iip3_agreement 0.44 dB at most, F
+     - B: -5.24, -5.99, -5.04 and -7.04 dBm at tt, ss_hot, ff_cold and
+       ss_cold with the bleeders (the -7 dBm aim is missed at ss_cold by
+       0.04 dB: pending iip3-aim); C at the crossings (-5.45 to -6.31
+       dBm); iip3 from the model and model_iip3_agreement, F
    * - DR-13 the extracted core breaks the noise and conversion benches
      - the noise bench stops without 4 quad and 2 gm transistors; the
        common-source term per finger grows 10 times; device currents by
@@ -195,10 +197,11 @@ Runs named below:
      - an M1 replica slip moves model and transistors together
      - medium
      - tests/faults/vocmref_string_length.patch: XRO2 of the VOCMREF
-       string at 42.4u for 24.4u; the output common mode falls about
-       0.17 V and the model, fitted at it, gives IIP3 -10.9 to -13.3 dBm
-       (transistors -9.4 to -13.1 dBm)
-     - the fault fails the iip3 row at every corner (faults check), A
+       string at 32.4u for 23.4u; the output common mode falls about
+       90 mV and the model, fitted at it, gives IIP3 -8.27, -9.33 and
+       -9.29 dBm at tt, ss_hot and ss_cold (schematic core; -5.91 dBm at
+       ff_cold, which holds)
+     - the fault fails the iip3 row (faults check), A
    * - DR-16 nothing holds the core-alone bench's output CM
      - about 5 kOhm of CM resistance: 2 % of current error moves the
        outputs 150 mV
@@ -213,10 +216,13 @@ Runs named below:
      - the path computed over the frozen phases with the node's own
        transfer, added to the direct path before c_0
        (frozen.common_source_weight)
-     - D: gate 1.483 against 1.529 V/V, load 1044 against 1006 Ohm, M1 at
-       f_LO + 1 MHz 566 against 536 Ohm (all within 0.5 dB);
-       tests/test_noise_frozen.py (known answer, smooth charge sharing
-       leaves nothing at the IF)
+     - D: on the core with the bleeders the load (1296 against 1228 Ohm)
+       and M1 at f_LO + 1 MHz (610 against 581 Ohm) agree within 0.5 dB,
+       the gate does not (1.000 against 1.192 V/V, the estimate 1.5 dB
+       low: pending noise-estimate-gate,
+       doc/notes/noise-gate-transfer-bled-core.md); before them all three
+       within 0.3 dB; tests/test_noise_frozen.py (known answer, smooth
+       charge sharing leaves nothing at the IF)
    * - DR-18 a bleeder mirrored from IREF breaks the steered share
      - beta 0.5: M1's error lands doubled on the steered loads; ss_hot
        worst sample 0.05, at IREF +20 % about -0.07 (PCM at its rail)
