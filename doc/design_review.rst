@@ -139,9 +139,9 @@ Runs named below:
        at tt with 1.6 dB more gain (doc/notes/iip3-output-limit.md)
      - high
      - R_D 2.9 kOhm, 3.1 kOhm with the bleeders; the model's loads as
-       current against V_SD (and the
-       steered gate), and its bench held within 1 dB of the transistor
-       two-tone by the own row model_iip3_agreement
+       current against V_SD (and the steered gate), and its bench held
+       within 1 dB of the transistor two-tone by the own row
+       model_iip3_agreement
      - B; F: model against transistors at every corner
        (model_iip3_agreement)
    * - Second reading, case 2: gain and isolation taken before the output

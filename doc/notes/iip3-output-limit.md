@@ -18,3 +18,9 @@ tt (row 12 dB; the 14 dB aim is missed) and IIP3 as recorded by
 `make twotone` in doc/runs/twotone.txt. The model's loads must carry this
 distortion (current against V_SD at the real output common mode), and the
 model bench must fail where its IM3 disagrees with the transistor two-tone.
+
+**With the bleeders.** The loads and the quad carry half the current, and
+R_D is 3.1 kΩ. The trade holds: gain + IIP3 is about 8.0 dB at tt and 7.4
+dB at ss_cold on the extracted core (13.19 dB and −5.24 dBm, 14.42 dB and
+−7.04 dBm; make twotone and make crossings, tree 0d45fce), and the quad's
+V_DS at the LO peak sets it at ss_cold (doc/notes/current-bleeding.md).
