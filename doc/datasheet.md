@@ -68,57 +68,66 @@ analysis). Runs:
 
 ## Design points for a new user
 
-**The quad at IC ≈ 1.** Each quad device is 75 µm × 0.2 µm (L_eff
-0.141 µm) and carries half of its side's 0.75 mA at the balanced LO: an
-inversion coefficient of 0.91–1.04 over the corners. In moderate inversion
-the quad's flicker-noise gain falls against its conversion gain while the
-common-source capacitance stays at about 0.24 pF (the model's fit, run A),
-so the quad's share of F − 1 at a 1 MHz IF is 2.15 (C. Enz,
-"Low-power Radio Design for the IoT", 9. Mixers, "LO Gain" and "Input
-Referred DSB Noise").
+**The quad at IC ≈ 1, with bleeders.** M1 and M2 carry 0.75 mA each, and
+PMOS bleeders from VDD put half of it straight into the common-source
+nodes, so the quad and the loads carry the other half. Each quad device
+is 37.5 µm × 0.2 µm (L_eff 0.141 µm) and carries a quarter of its side's
+current at the balanced LO: an inversion coefficient near 1 (0.93–0.96
+at tt and ff_cold, run C). In moderate inversion the quad's flicker-noise
+gain falls against its conversion gain while the common-source
+capacitance stays small (C. Enz, "Low-power Radio Design for the IoT",
+9. Mixers, "LO Gain" and "Input Referred DSB Noise"). Half the quad is
+half the gate capacitance, so the LO buffer runs at 1.0 mA instead of
+1.8 mA. The bleeders cost the common-source node some of its bandwidth:
+it passes 0.77 of M1's current at 2.44 GHz instead of 0.86
+(doc/notes/current-bleeding.md).
 
 **Linearity is set at the output.** At the −37 dBm tones each output swings
-about ±56 mV inside a window of the four-high stack (M1, the quad, the
-loads): the load PMOS's and the switches' drain conductances bend with the
-output voltage, and the common-mode feedback answers the transconductor's
-even-order beat through the steered loads. Gain and IIP3 trade dB for dB
-through R_D (2.9 kΩ; 2.7 kΩ gave 12.8 dB and −6.3 dBm at tt, 3.6 kΩ 14.4 dB
-and −8.2 dBm: doc/notes/iip3-output-limit.md). The output common mode
-must stay in the middle of its window: a VOCMREF 0.17 V low (the planted
-fault) takes IIP3 to −10.9 to −13.3 dBm (model, run A). The model carries
-each of these (doc/notes/model-*.md), and its IIP3 stays within 0.44 dB of
-the transistor two-tone at every corner (run A).
+inside a window of the four-high stack (M1, the quad, the loads): the
+load PMOS's and the switches' drain conductances bend with the output
+voltage, and the common-mode feedback answers the transconductor's
+even-order beat through the steered loads and bleeders. Gain and IIP3
+trade dB for dB through R_D (3.1 kΩ): gain + IIP3 is about 8.0 dB at tt
+and 7.4 dB at ss_cold on the transistors (runs B and C), and the quad's
+V_DS at the LO peak sets it at ss_cold. The output common mode must stay
+in its window: a VOCMREF 90 mV low (the planted fault) takes the model's
+IIP3 under −8 dBm at three corners. The model carries each of these
+(doc/notes/model-*.md).
 
 ![two-tone fundamental and third-order product against input power](img/im3_power.png)
 
-**Noise shares.** At tt (estimate, run A) the shares of F − 1 are: loads
-7.24, transconductor 2.38, quad with its common-source path 2.15, R_D
-0.36, the rest under 0.03; the loads' share is over the plan's budget of
-4.0 (signoff/pending, noise-budget), and the noise figure is 11.19 dB.
+**Noise.** At tt (estimate, run A) the loads make 3.79 of F − 1 (2.89
+thermal, 0.90 flicker), the transconductor 2.39, the quad 1.62 (0.68 and
+0.94), the bleeders 0.91 (thermal), R_D 0.47. Over the corners and
+crossings (run H) the estimate runs from 8.5 dB (ff_cold with slow
+passives) to 12.3 dB (ss_hot with fast passives):
+
+| corner | NF estimate | corner | NF estimate |
+|---|---|---|---|
+| tt | 10.09 dB | ss_cold_hv | 8.71 dB |
+| tt, 85 °C | 11.75 dB | ff_hot_lv | 11.96 dB |
+| ss_hot | 12.18 dB | ss_hot_bcs | 12.25 dB |
+| ff_cold | 8.77 dB | ss_cold_bcs | 9.26 dB |
+| ss_cold | 9.18 dB | ff_cold_wcs | 8.55 dB |
+
+A transient injection with the LO running reads the quad gate's transfer
+1.5 dB above the estimate (run D); scaled by it, the estimate at tt would
+be 10.25 dB (doc/notes/noise-gate-transfer-bled-core.md).
 
 ![noise shares by block](img/noise_shares.png)
 
 **Common-mode feedback.** A symmetrical OTA drives the steered quarter of
-the load PMOS from VOCM, the centre tap of R_D, with a 1.73 pF Miller
-capacitor from PCM to VOCM; the loop has 75.5° of phase margin at least
-and more than 40 dB of gain at DC (doc/cmfb-loop.md).
+the loads and of the bleeders from VOCM, the centre tap of R_D, with a
+1.73 pF Miller capacitor and a 2.5 kΩ nulling resistor from PCM to VOCM.
+The loop is broken at the amplifier's input gate, where every path of the
+loop passes (doc/cmfb-loop.md).
 
 ![CMFB loop gain and phase](img/cmfb_loop.png)
 
 **LO drive and RF frequency.** The model's gain and IIP3 against the LO
 drive (the transistor buffer rerun at each drive, the model refitted) and
 across 2.40–2.48 GHz (the LO 20 MHz below, its waveform at the quad gates
-kept as at 2.42 GHz), run G. More LO drive buys gain and costs IIP3: from
-200 to 400 mV the gain at tt rises from 11.7 to 13.0 dB and IIP3 falls from
-−4.4 to −7.2 dBm; at ss_hot 400 mV gives −8.1 dBm, under the −8 dBm of the
-specification, which holds at the 300 mV drive it states. Across the band
-the gain moves 0.06 dB and IIP3 0.04 dB.
-
-**Compression.** The model's gain falls 1 dB at −16.0 dBm at tt (−16.3 at
-ss_hot, −16.9 at ss_cold, run G). There each output swings 0.22–0.29 V
-peak, past the ±0.15 V over which the loads are fitted; beyond it the model
-carries the loads on with their edge slope, so the figure leans on that and
-is no more than the model's (p1db_within_fit = 0 in the record).
+kept as at 2.42 GHz), run G.
 
 ![gain and IIP3 against LO drive](img/gain_lo_drive.png)
 
