@@ -60,6 +60,7 @@ SIZE_IN, DPI = (6.4, 4.0), 100                  # 640 x 400 px
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (.*)")
 RECORD_HEAD = re.compile(r"([a-z][a-z0-9_]*) ([a-z][a-z0-9_]*)((?: \S+)*): (.*)")
 CUT_TAIL = re.compile(r"(.*) and (\d+) more")    # signoff lists at most 30 figures a line
+FAILED_RUN = re.compile(r"the command( of bench \S+)? exited with (status )?\d+\b.*")
 
 
 class PlotError(Exception):
@@ -74,6 +75,14 @@ class Figures(dict):
         super().__init__()
         self.source = source
         self.cut = cut
+
+
+class Failed:
+    """A records line of a run that gave no figures, with its reason."""
+
+    def __init__(self, source, reason):
+        self.source = source
+        self.reason = reason
 
 
 def need(figures, name):
@@ -129,9 +138,10 @@ def read_records(path):
     param is the words between corner and colon, None where there are none.
     A value `none` (a figure that was not a number) is kept as None. Lines
     starting with '#' are comments; mismatch summaries (`... mismatch:`,
-    ranges) and every other line are skipped. A result line whose
-    parameters or figures cannot be read (a failed run prints its fault
-    there), and a run given twice, fail."""
+    ranges) and every other line are skipped. A run that failed (`the
+    command ... exited with N: ...` in place of its figures) is kept as
+    Failed, for a plot to leave out and name. A result line whose
+    parameters or figures cannot be read, and a run given twice, fail."""
     records = {}
     for number, line in enumerate(read_text(path, "the records file").splitlines(), 1):
         line = line.strip()
@@ -142,11 +152,23 @@ def read_records(path):
         if not match:
             continue
         bench, corner, words, body = match.groups()
+        if FAILED_RUN.fullmatch(body) is None and ": the command" in line:
+            head, _, body = line.partition(": the command")
+            match = RECORD_HEAD.fullmatch(head + ": x")
+            bench, corner, words, _ = match.groups()
+            body = "the command" + body
         words = words.split()
         if words[-1:] == ["mismatch"]:
             continue
         if not all(re.fullmatch(r"\w+=\S+", w) for w in words):
             raise PlotError(f"{where}: cannot read the run's parameters {' '.join(words)!r}")
+        key = (bench, corner, " ".join(words) or None)
+        if FAILED_RUN.fullmatch(body):
+            if key in records:
+                raise PlotError(f"{where}: {' '.join(k for k in key if k)} is given twice, also at "
+                                f"{records[key].source}")
+            records[key] = Failed(where, body)
+            continue
         items = body.split(", ")
         cut = CUT_TAIL.fullmatch(items[-1])
         if cut:
@@ -231,11 +253,21 @@ class Inputs:
                 raise PlotError(f"{self.records_path}: no {RECORD_BENCH} line")
         return self._records
 
+    def failed(self, corner):
+        """The LO drives (V) of the model records at a corner whose runs
+        failed, with their lines."""
+        out = {}
+        for key, run in self.records().items():
+            if key[0] == RECORD_BENCH and key[1] == corner and isinstance(run, Failed):
+                out[lo_drive(key, Figures(run.source))] = run
+        return out
+
     def drives(self, corner):
-        """{lo_emf: Figures} of the model records at a corner."""
+        """{lo_emf: Figures} of the model records at a corner that gave
+        figures (a failed run is left out: Inputs.failed)."""
         out = {}
         for key, figures in self.records().items():
-            if key[0] == RECORD_BENCH and key[1] == corner:
+            if key[0] == RECORD_BENCH and key[1] == corner and not isinstance(figures, Failed):
                 drive = lo_drive(key, figures)
                 if drive in out:
                     raise PlotError(f"{figures.source}: lo_emf {drive:g} V at {corner} also at {out[drive].source}")
@@ -246,6 +278,10 @@ class Inputs:
         for drive, figures in self.drives(corner).items():
             if abs(drive - NOMINAL_LO_EMF) < 1e-6:
                 return figures
+        for drive, run in self.failed(corner).items():
+            if abs(drive - NOMINAL_LO_EMF) < 1e-6:
+                raise PlotError(f"{run.source}: the {RECORD_BENCH} run at {corner} with lo_emf={NOMINAL_LO_EMF:g} "
+                                f"failed: {run.reason[:120]}")
         raise PlotError(f"{self.records_path}: no {RECORD_BENCH} line at {corner} with lo_emf={NOMINAL_LO_EMF:g}")
 
     def record_corners(self):
@@ -325,10 +361,13 @@ def gather_im3_power(inputs, options):
 
 
 def gather_gain_lo_drive(inputs, options):
-    out = {}
+    out, missing = {}, []
     for corner in inputs.record_corners():
         runs = inputs.drives(corner)
         out[corner] = [(d, need(runs[d], "gain_db"), need(runs[d], "iip3_dbm")) for d in sorted(runs)]
+        missing += [f"{corner} at {d:g} V" for d in sorted(inputs.failed(corner))]
+    if missing:
+        out[None] = missing
     return out
 
 
@@ -466,6 +505,10 @@ def draw_im3_power(data, label, path):
 
 def draw_two_panels(data, label, path, xlabel, title, xscale=1.0):
     fig, (gain_ax, iip3_ax) = figure(2)
+    data = dict(data)
+    missing = data.pop(None, [])
+    if missing:
+        label = f"{label}; run failed, no point: {', '.join(missing)}"
     for k, (corner, rows) in enumerate(data.items()):
         x = [r[0] * xscale for r in rows]
         gain_ax.plot(x, [r[1] for r in rows], "o-", color=f"C{k}", markersize=3, label=corner)

@@ -117,9 +117,24 @@ class Records(unittest.TestCase):
         with self.assertRaisesRegex(plots.PlotError, r"records_garbled\.txt:3: cannot read 'gain_db=12\.1; "):
             plots.read_records(case("records_garbled.txt"))
 
-    def test_failed_run(self):
-        with self.assertRaisesRegex(plots.PlotError, r"records_failed\.txt:1: cannot read 'the command exited"):
-            plots.read_records(case("records_failed.txt"))
+    def test_failed_run_is_kept_as_failed(self):
+        records = plots.read_records(case("records_failed.txt"))
+        run = records["model_records", "ss_cold", "lo_emf=0.4"]
+        self.assertIsInstance(run, plots.Failed)
+        self.assertTrue(run.reason.startswith("the command exited with status 1"))
+
+    def test_failed_run_left_out_and_named(self):
+        inputs = plots.Inputs([], case("records_one_failed.txt"))
+        data = plots.gather_gain_lo_drive(inputs, None)
+        self.assertEqual(data["ss_cold"], [(0.3, 14.3, -7.1)])
+        self.assertEqual(data["tt"], [(0.2, 10.5, -7.25), (0.3, 12.1, -5.2)])
+        self.assertEqual(data[None], ["ss_cold at 0.2 V"])
+
+    def test_failed_nominal_run_fails_its_plots(self):
+        inputs = plots.Inputs([], case("records_nominal_failed.txt"))
+        with self.assertRaisesRegex(plots.PlotError, r"records_nominal_failed\.txt:3: the model_records run at "
+                                    r"ss_cold with lo_emf=0\.3 failed: the command of bench"):
+            plots.gather_rf_sweep(inputs, None)
 
     def test_run_given_twice(self):
         with self.assertRaisesRegex(plots.PlotError, r"records_twice\.txt:2: model_records tt lo_emf=0\.3 is given twice"):
