@@ -51,47 +51,59 @@ estimated wire loads of the blocks not drawn.
 Figures of the whole mixer as transistors. Source says what was simulated:
 *extracted* is the whole mixer with `mixer_core` from its extracted layout
 (devices and wiring capacitance) and the other blocks from `cells/` with
-estimated wire loads; *schematic* is the same mixer with `mixer_core` from
-`cells/`; *estimate* is the quasi-static frozen-LO-phase noise estimate on
-the extracted mixer (ngspice has no periodic noise analysis), checked
-against transient injections with the LO running (run D). The circuit has
-not changed since tree 21e339e. Runs:
+estimated wire loads; *estimate* is the quasi-static frozen-LO-phase noise
+estimate on the extracted mixer (ngspice has no periodic noise analysis),
+checked against transient injections with the LO running (run D); *model*
+is `model/fagim.va` fitted on the extracted core. The circuit has not
+changed since tree 0d45fce. Runs:
 
 - **A**: `bash .ci/run` on a clean clone (signoff run of both
   configurations; the rows and spec/table.md), on the commit that the CI
   section names.
-- **B**: `make twotone` (doc/runs/twotone.txt), tree 21e339e.
-- **C**: `make crossings` (doc/runs/crossings.txt), tree 88fe229.
-- **D**: `make injection` (doc/runs/injection.txt), tree 21e339e.
-- **E**: `signoff sim signoff/mixer.toml conversion --corner
-  tt,ss_hot,ff_cold,ss_cold --samples 0`, tree 21e339e, once with the
-  core extracted and once with `mixer_core`'s layout key removed
-  (schematic).
+- **B**: `make twotone` (doc/runs/twotone.txt), tree 0d45fce.
+- **C**: `make crossings` (doc/runs/crossings.txt), tree 0d45fce.
+- **D**: `make injection` (doc/runs/injection.txt), tree 93c9cf0.
+- **H**: `make noise-corners` (doc/runs/noise_corners.txt), tree fbedbb0.
 
 | figure | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, 2.44 GHz → 20 MHz | conv_gain_tt | ≥ 12 dB, tt | 12.78 dB (13.32 dB schematic) | tt | extracted (schematic) | A (E) |
-| Voltage conversion gain | conv_gain | ≥ 9 dB, every corner | 11.43 dB (least); 14.31 dB (most) | ss_hot; ss_cold | extracted | A |
-| Voltage conversion gain at the crossings | — | (≥ 9 dB) | 10.00 dB (least) | ss, 85 °C, bcs passives | extracted | C |
-| DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 11.19 dB | tt | estimate | A, D |
-| DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 11.19 dB, missed by 0.19 dB | tt | estimate | A |
-| IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | −6.21 dBm (least); −5.19; −3.96; −5.78 dBm | ss_hot; tt; ff_cold; ss_cold | model fitted on the extracted core | A |
-| IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −4.92; −5.77; −3.86; −6.08 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
-| IIP3 of the transistors at the crossings | — | — | −5.07 to −5.76 dBm | five crossings | extracted | C |
-| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 49.38 dB | ff_cold, sample 7 | extracted | A |
-| CMFB phase margin, worst of balanced and switched LO | cmfb_phase_margin | ≥ 50°, every corner | 75.5° | ff_cold | extracted | A |
-| CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 54.5 dB; 53.2 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
-| Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 4.65 mW | tt | extracted | A |
-| Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | 0.11 dB (largest) | ss_cold | model against extracted | A |
-| Model IIP3 against the transistor two-tone | model_iip3_agreement (own) | ≤ 1 dB | 0.44 dB (largest) | ss_hot | model against extracted | A |
-| Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs (inside 10 mV 0.55–0.85 µs after the ramp starts) | all four, and the crossings | extracted | A, C |
-| LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.376–0.407 V | all four | extracted | A |
-| Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 121.4 mV (least) | ss_hot, sample 10 | extracted | A |
-| Load headroom, above V_SDsat + 50 mV, 10 samples | load_headroom (own) | ≥ 0 mV | 136.0 mV (least); 75.9 mV at the crossings | tt; ss_hot_bcs | extracted | A, C |
-| Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.169 (least); 0.125 at IREF ±20 % | ss_hot | extracted | A, C |
-| Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −2.8 to 6.4 mV | ff_cold, sample 9 (largest) | extracted | A |
-| Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.91–1.04 | all four | extracted | E |
-| Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 11.25 dB (least) | ss_hot | extracted | A |
+| Voltage conversion gain, 2.44 GHz → 20 MHz | conv_gain_tt | ≥ 12 dB, tt | 13.19 dB | tt | extracted | A |
+| Voltage conversion gain | conv_gain | ≥ 9 dB, every corner | 11.50 dB (least); 14.42 dB (most) | ss_hot; ss_cold | extracted | A |
+| Voltage conversion gain at the crossings | — | (≥ 9 dB) | 10.32 dB (least) | ss, 85 °C, bcs passives | extracted | C |
+| DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 10.09 dB | tt | estimate | A, D |
+| DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 10.09 dB, met with 0.91 dB | tt | estimate | A |
+| DSB noise figure over the corners and crossings | — | — | 8.55–12.25 dB; 11.75 dB at tt and 85 °C | ff_cold_wcs to ss_hot_bcs | estimate | H |
+| IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | −7.10 dBm (least); −5.34; −6.05; −5.28 dBm | ss_cold; tt; ss_hot; ff_cold | model | A |
+| IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −5.24; −5.99; −5.04; −7.04 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
+| IIP3 of the transistors at the crossings | — | — | −5.45 to −6.31 dBm | five crossings | extracted | C |
+| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 39.75 dB | ff_cold, sample 4 | extracted | A |
+| CMFB phase margin, worst of balanced and switched LO, loop broken at the amplifier's input | cmfb_phase_margin | ≥ 50°, every corner | 67.6° | ff_cold | extracted | A |
+| CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 57.5 dB; 57.0 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
+| Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 3.51 mW (4.00 mW with IREF 20 % high) | tt | extracted | A (C) |
+| Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | 0.10 dB (largest) | ss_cold | model against extracted | A |
+| Model IIP3 against the transistor two-tone | model_iip3_agreement (own) | ≤ 1 dB | 0.24 dB (largest) | ff_cold | model against extracted | A |
+| Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs | all four, and the crossings | extracted | A, C |
+| LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.371–0.413 V | all four | extracted | A |
+| Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 184.5 mV (least) | ss_hot, sample 6 | extracted | A |
+| Load headroom, above V_SDsat + 50 mV, 10 samples | load_headroom (own) | ≥ 0 mV | 132.7 mV (least); 70.6 mV at the crossings | tt; ss_hot_bcs | extracted | A, C |
+| Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.148 (least); 0.113 at IREF +20 % | tt; ss_cold | extracted | A, C |
+| Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −3.5 to 4.3 mV | ff_cold, sample 7 (largest) | extracted | A |
+| Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.96 at tt | tt | extracted | C |
+| Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 12.02 dB (least) | ss_hot | extracted | A |
+
+Against the plan's aims beyond the specification (extracted core): the
+noise figure at tt is 10.09 dB against 10.5 dB and 11.75 dB at 85 °C
+against 12 dB, the power 3.51 mW against 4.0 mW (4.00 mW with IREF 20 %
+high against 5 mW), the gain at every corner and crossing at least
+10.32 dB against 10 dB, the LO at the quad gates at least 0.37 V against
+0.3 V, and the steered share at least 0.113 against 0.10, all met. Missed,
+each by little and each in `signoff/pending` with its attempts: the gain
+at tt, 13.19 dB against 13.3 dB (11.92 dB with IREF 20 % low against
+12 dB); the loads' share of F − 1, 3.79 against 3.6; the transistor IIP3
+at ss_cold, −7.04 dBm against −7 dBm. The LO-to-IF isolation lost 9.6 dB
+of its margin to the bleeders and the lighter quad (39.75 dB against
+49.38 dB before) and sits under the project's 40 dB aim
+(doc/notes/isolation-aim.md).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the IP's pins,
 operating conditions and main curves. The aims of the plan still missed,
@@ -113,15 +125,15 @@ substrate and n-well ties. `make gds` writes `build/gds/mixer_core.gds`
 
 ![the drawn core](doc/img/mixer_core.png)
 
-Core area 3251.5 µm² (54.6 × 59.5 µm; signoff's figure
-mixer_core.area_um2), 321 fF of extracted wiring capacitance in all; on
-the balanced pairs CSP/CSN 45.48/45.53 fF and OUTP/OUTN 93.16/92.66 fF
-(balance 0.12 % and 0.54 %, own rows of `signoff/core.toml`, run A).
-`signoff run signoff/core.toml` passes DRC and LVS (132 extracted devices)
-and the core's own gain row on a bench of the core alone, biased by the
-schematic `bias_gen` and `cmfb`: 11.25 dB least (ss_hot) to 13.13 dB, run
-A. `make rules` measures on the drawn core two rules of the kit that its
-DRC deck does not (LU.b and the wide-metal spacing).
+Core area 3994.4 µm² (49.5 × 80.6 µm; signoff's figure
+mixer_core.area_um2), 451 fF of extracted wiring capacitance in all; on
+the balanced pairs CSP/CSN 63.3/63.6 fF and OUTP/OUTN 103.9/103.4 fF
+(balance 0.51 % and 0.47 %, own rows of `signoff/core.toml`, run A).
+`signoff run signoff/core.toml` passes DRC and LVS and the core's own gain
+row on a bench of the core alone, biased by the schematic `bias_gen` and
+`cmfb`: 12.02 dB least (ss_hot) to 14.17 dB, run A. `make rules` measures
+on the drawn core two rules of the kit that its DRC deck does not (LU.b
+and the wide-metal spacing).
 
 ## The model
 
@@ -211,19 +223,15 @@ the model in its bench; `.ci/run` installs what a registry gives and calls
 
 ## CI
 
-`bash .ci/run` on a clean clone of commit 179c635 with an empty HOME, 8
-cores, nothing else running: 1613 s (26 min 53 s) in all. `signoff run
-signoff/mixer.toml` took 1180 s for its spec check (every whole-mixer bench
+`bash .ci/run` on a clean clone of commit 423d77f with an empty HOME,
+8 cores, nothing else running: 1141 s (19 min 1 s) in all. `signoff run
+signoff/mixer.toml` took 827 s for its spec check (every whole-mixer bench
 on the extracted core, the mismatch rows over 10 samples at four corners,
 and the model bench at four corners, each with its transistor conversion
-and two-tone) and 353 s for its faults check (the swapped CMFB inputs
-caught by startup, the VOCMREF string at the wrong length caught by iip3:
-−10.9 to −13.3 dBm from the model); `signoff run signoff/core.toml` ran
-DRC, LVS, the extraction, its spec check (65 s) and the layout fault. Verdicts: core SIGNOFF PASS; mixer SIGNOFF PASS. This is run A of
-the results table and of the datasheet; the datasheet's plots were drawn
-from its folder (`make plots`).
-
-Run B, the same on commit 832b7e6 (the model benches' error handling only
-changed since 179c635): 1683 s (28 min 3 s) in all; mixer spec 17 of 17 in
-1197 s, faults 2 of 2 in 394 s; core spec 74 s. Verdicts: core SIGNOFF
-PASS; mixer SIGNOFF PASS. The figures of the tables stay run A's.
+and two-tone) and 254 s for its faults check (the swapped CMFB inputs
+caught by startup, 7 µs at every corner; the VOCMREF string at the wrong
+length caught by iip3, −8.99 dBm from the model at ss_hot); `signoff run
+signoff/core.toml` ran DRC, LVS, the extraction, its spec check (50 s)
+and the layout fault. 289 unit tests. Verdicts: core SIGNOFF PASS; mixer
+SIGNOFF PASS. This is run A of the results table and of the datasheet; the
+datasheet's plots were drawn from its folder (`make plots`).

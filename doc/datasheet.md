@@ -20,7 +20,11 @@ analysis). Runs:
   `signoff/mixer.toml`, every row at every corner.
 - **B**: `make twotone` (doc/runs/twotone.txt), the transistor two-tone.
 - **C**: `make crossings` (doc/runs/crossings.txt).
+- **D**: `make injection` (doc/runs/injection.txt), the noise estimate's
+  transfers beside transient injections.
 - **G**: `make model-records` (doc/runs/model_records.txt), the model.
+- **H**: `make noise-corners` (doc/runs/noise_corners.txt), the noise
+  estimate over the corners and crossings.
 
 ## Pins
 
@@ -29,7 +33,7 @@ analysis). Runs:
 | VDD, VSS | supply | 1.2 V ± 10 %; VSS is the substrate |
 | RFP, RFN | in | RF, 2.40–2.4835 GHz, from a 100 Ω differential source; AC coupled on chip (1 pF MIM) |
 | LOP_IN, LON_IN | in | LO, 20 MHz below the channel, 300 mV differential peak EMF from 2 × 50 Ω; AC coupled on chip |
-| IFP, IFN | out | IF, differential, 1–20 MHz; common mode set on chip (0.72 V at tt, 0.59–0.83 V over the corners, run A), load 1 pF per side |
+| IFP, IFN | out | IF, differential, 1–20 MHz; common mode set on chip (0.73 V at tt, run A), load 1 pF per side |
 | IREF | in | 20 µA reference current into the pin (sunk to VSS by the bias generator's diode) |
 
 ## Operating conditions
@@ -48,21 +52,22 @@ analysis). Runs:
 
 | figure | specification | value | corner | source | run |
 |---|---|---|---|---|---|
-| Conversion gain, 2.44 GHz → 20 MHz | ≥ 12 dB at tt | 12.78 dB | tt | extracted | A |
-| Conversion gain | ≥ 9 dB every corner | 11.43 dB least; 13.60, 14.31 dB | ss_hot; ff_cold, ss_cold | extracted | A |
-| DSB noise figure, 1 MHz IF | ≤ 14 dB at tt | 11.19 dB | tt | estimate | A |
-| DSB noise figure, stretch | ≤ 11 dB (gates nothing) | 11.19 dB, missed by 0.19 dB | tt | estimate | A |
-| IIP3, tones at 2.44 and 2.445 GHz | ≥ −8 dBm every corner | −6.21 dBm least; −5.19, −3.96, −5.78 dBm | ss_hot; tt, ff_cold, ss_cold | model | A |
-| IIP3 of the transistors, same tones | — | −5.77 dBm least; −4.92, −3.86, −6.08 dBm | ss_hot; tt, ff_cold, ss_cold | extracted | A (and B) |
-| Model gain against the transistors | ≤ 1 dB every corner | 0.11 dB largest | ss_cold | model, extracted | A |
-| LO-to-IF isolation, worst of 10 mismatch samples | ≥ 35 dB every corner | 49.38 dB | ff_cold | extracted | A |
-| CMFB phase margin | ≥ 50° every corner | 75.5° least | ff_cold | extracted | A |
-| Power, LO buffer and IREF included | ≤ 5 mW at tt | 4.65 mW | tt | extracted | A |
+| Conversion gain, 2.44 GHz → 20 MHz | ≥ 12 dB at tt | 13.19 dB | tt | extracted | A |
+| Conversion gain | ≥ 9 dB every corner | 11.50 dB least; 14.01, 14.42 dB | ss_hot; ff_cold, ss_cold | extracted | A |
+| DSB noise figure, 1 MHz IF | ≤ 14 dB at tt | 10.09 dB | tt | estimate | A |
+| DSB noise figure, stretch | ≤ 11 dB (gates nothing) | 10.09 dB, met | tt | estimate | A |
+| DSB noise figure over the corners and crossings | — | 8.55–12.25 dB | ff_cold_wcs to ss_hot_bcs | estimate | H |
+| IIP3, tones at 2.44 and 2.445 GHz | ≥ −8 dBm every corner | −7.10 dBm least; −5.34, −6.05, −5.28 dBm | ss_cold; tt, ss_hot, ff_cold | model | A |
+| IIP3 of the transistors, same tones | — | −7.04 dBm least; −5.24, −5.99, −5.04 dBm | ss_cold; tt, ss_hot, ff_cold | extracted | A (and B) |
+| Model gain against the transistors | ≤ 1 dB every corner | 0.10 dB largest | ss_cold | model, extracted | A |
+| LO-to-IF isolation, worst of 10 mismatch samples | ≥ 35 dB every corner | 39.75 dB | ff_cold | extracted | A |
+| CMFB phase margin | ≥ 50° every corner | 67.6° least | ff_cold | extracted | A |
+| Power, LO buffer and IREF included | ≤ 5 mW at tt | 3.51 mW | tt | extracted | A |
 | Start-up after a 1 µs supply ramp | ≤ 5 µs | 0 µs | every corner | extracted | A |
-| Input 1 dB compression point | — | −16.0 dBm; −16.3, −16.9 dBm (the output swings past the loads' fit range there: see below) | tt; ss_hot, ss_cold | model | G |
-| Quad inversion coefficient, balanced LO | (≈ 1) | 0.91–1.04 | every corner | extracted | A |
-| LO at the quad gates, differential peak | — | 0.376–0.407 V | every corner | extracted | A |
-| Core area (transconductor, quad, loads, R_D, dummies) | — | 3251.5 µm² (54.6 × 59.5 µm) | — | layout | A |
+| Input 1 dB compression point | — | −15.8 dBm; −16.0, −16.8 dBm (the output swings past the loads' fit range there) | tt; ss_hot, ss_cold | model | G |
+| Quad inversion coefficient, balanced LO | (≈ 1) | 0.96 | tt | extracted | C |
+| LO at the quad gates, differential peak | — | 0.371–0.413 V | every corner | extracted | A |
+| Core area (transconductor, bleeders, quad, loads, R_D, dummies) | — | 3994.4 µm² (49.5 × 80.6 µm) | — | layout | A |
 
 ![conversion gain over the corners](img/gain_corners.png)
 
@@ -129,6 +134,14 @@ drive (the transistor buffer rerun at each drive, the model refitted) and
 across 2.40–2.48 GHz (the LO 20 MHz below, its waveform at the quad gates
 kept as at 2.42 GHz), run G.
 
+**Compression.** The model's gain falls 1 dB at −15.8 dBm at tt (−16.0 at
+ss_hot, −16.8 at ss_cold, run G). There each output swings 0.23–0.29 V
+peak, past the ±0.15 V over which the loads are fitted; beyond it the model
+carries the loads on with their edge slope, so the figure leans on that
+(p1db_within_fit = 0 in the record). At ss_cold with 0.2 V of LO drive the
+model's fit of M1's drain missed its bound, so that point is missing from
+the LO-drive plot.
+
 ![gain and IIP3 against LO drive](img/gain_lo_drive.png)
 
 ![gain and IIP3 against RF frequency](img/rf_sweep.png)
@@ -139,7 +152,8 @@ kept as at 2.42 GHz), run G.
 
 The core is a common-centroid array of unit fingers drawn by
 `layout/mixer_core.py`; DRC clean and LVS matched by `signoff run
-signoff/core.toml` (run A). Its extracted wiring is 321 fF in all.
+signoff/core.toml` (run A). Its extracted wiring is 451 fF in all, 63 fF
+on each common-source net and 104 fF on each output.
 
 ## What the figures rest on
 
