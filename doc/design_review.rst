@@ -49,7 +49,7 @@ Runs named below:
      - R_L 430 Ohm, tail 1.8 mA (cells/lo_buffer.spice); the gate CM is
        clamped lower at the fast corners (DR-12)
      - own row lo_swing (at least 0.25 V) on conversion at every corner,
-       A; 0.375 V least at the crossings, C
+       A; 0.358 V least at the crossings, C
    * - DR-2 headroom of the four-high stack at hot and fast corners
      - ss_hot and ff/85 C/1.08 V with +-0.1 V of IF: the window closes
      - high
@@ -192,7 +192,7 @@ Runs named below:
        a side (pending extraction-dummy-area)
      - LVS of the core and the layout fault m1_drain_on_csn, A
        (core.toml); own rows cs_cap_balance and out_cap_balance (CSP/CSN
-       0.12 %, OUTP/OUTN 0.54 %), A
+       0.51 %, OUTP/OUTN 0.47 %), A
    * - DR-15 the planned model fault is caught by no model row
      - an M1 replica slip moves model and transistors together
      - medium
