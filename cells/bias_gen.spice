@@ -7,10 +7,9 @@
 * so the IREF mirror uses L = 4u (within 2 % from 0.25 to 0.7 V) and the
 * VBN diode sits at the LO tail's V_DS. PMOS fingers are at
 * most 8u: the kit's model gives one 32u finger about the V_SG of an 8u one.
-* Supply current 173 uA at tt, 159-193 uA over the corners and crossings
-* (.op of the test bed with a 0 V probe in bias_gen's supply; 147 uA at tt
-* before the clamp twin and the VOCMREF string of its own; IREF's own 20 uA
-* not counted).
+* Supply current 173 uA at tt before the VBB diode, which adds a 20 uA copy
+* of IREF (.op of the test bed with a 0 V probe in bias_gen's supply; IREF's
+* own 20 uA not counted).
 .subckt bias_gen VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF VBB
 *
 * Reference. IREF diode W = 4u, L = 4u (V_GS ~ 0.55 V); its copies match it
@@ -23,10 +22,10 @@ XM1 PB IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 * the slow corners at 1.08 V).
 XM4 PB PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 *
-* VBN: 20 uA into a diode of the 4u x 1u unit that the LO tail (90 fingers)
+* VBN: 20 uA into a diode of the 4u x 1u unit that the LO tail (50 fingers)
 * and the CMFB tail (1 finger) copy. 60u, not 64u: its V_SD (0.78 V at tt)
 * is 0.37 V above the PB diode's, which adds ~6 %; 60u gives 19.9 uA and a
-* 1.79 mA tail at tt.
+* 0.99 mA tail at tt (0.92-1.04 mA at the four corners, run A's netlists).
 XM11 VBN PB VDD VDD sg13_lv_pmos w=60u l=1u ng=8
 * RS = 6.2 kOhm at 20 uA puts the diode's drain 0.125 V under its gate, at
 * ~0.29 V: the LO tail's V_DS, so that the 90:1 ratio holds at L = 1u.
@@ -35,8 +34,8 @@ XM10 D10 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 *
 * LO common-mode replica VL: a twin of the LO buffer's replica and clamp
 * (lo_buffer), so that VL and VOCMREF follow the clamped quad gate CM.
-* RA + RC = 19.4 kOhm = 45 R_L at one VBN unit (I_T/90, at V_DS = CSB like
-* the tail's): CMB = VDD - I_T*R_L/2, the quad gate CM; CMB equals the
+* RA + RC = 19.4 kOhm = 22.6 R_L at one VBN unit (I_T/50, at V_DS = CSB
+* like the tail's): CMB = VDD - I_T*R_L/2, the quad gate CM; CMB equals the
 * buffer's replica CMR within 1 mV over the corners and crossings
 * (bias_op of make crossings, doc/runs/crossings.txt).
 * VL sits RC*20 uA = 0.07 V above it: the rise of the mean common-source
@@ -90,11 +89,11 @@ XM8 VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XM2 VBP IREF VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
 *
 * VLOCM: a replica of one buffer pair device over a resistor.
-* M6 (PB copy) feeds 20 uA into M9, 1/45 of a 40u pair device (W = 0.89u,
-* L = 0.13u, 22.5 uA/um as the pair at the crossing), over R1 = 12.8 kOhm
-* (NL ~ 0.26 V, with the pair's body effect). The narrow replica reads
-* 32-41 mV above the pair, so the LO tail gets V_DS = 0.26-0.29 V, 46-116 mV
-* above its V_DSsat over the corners (most at the cold ones).
+* M6 (PB copy) feeds 20 uA into M9 (W = 0.89u, L = 0.13u, 22.5 uA/um
+* against the 20u pair's 25 uA/um at the crossing), over R1 = 12.8 kOhm
+* (NL ~ 0.26 V, with the pair's body effect). The LO tail gets
+* V_DS = 0.26-0.28 V, 59-106 mV above its V_DSsat over the four corners
+* (least at ss_hot; .op of run A's netlists).
 XM6 VLOCM PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 XM9 VLOCM VLOCM NL VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
 XR1 NL VSS VSS rppd w=0.5u l=25u b=0

@@ -43,7 +43,7 @@ NAMES = ["vdd", "idd", "ifp", "ifn", "rfp", "rfn", "lop", "lon", "vocm", "vocmre
          "ifix", "isteer"]
 QUAD_VDS_MIN = 0.1        # V: least quad V_DS at the LO peak (architecture, operating point)
 PMOS_EXTRA = 0.05         # V: PMOS V_SD above V_SDsat
-# Quad device: W = 75 um, L_eff = 0.2 - 0.059 um; sEKV specific current of
+# Quad device: W = 37.5 um, L_eff = 0.2 - 0.059 um; sEKV specific current of
 # SG13G2 nMOS, 708 nA per square (sEKV Design in IHP SG13G2, parameter table).
 QUAD_ISPEC = 708e-9 * 37.5 / 0.141
 
