@@ -16,7 +16,7 @@ startup: fagim's output common mode after a 1 us supply ramp, LO and RF quiet
 .include ../cells/fagim.spice
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 IREF vdd iref pwl(0 0 {tramp} 20u)
-xdut vdd 0 rfp rfn lop lon ifp ifn iref fagim
+xdut vdd 0 rfp rfn lop lon ifp ifn iref vdd fagim
 CLP ifp 0 1p
 CLN ifn 0 1p
 VRP rfp_s 0 dc 0

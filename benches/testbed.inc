@@ -10,7 +10,8 @@
 VDD vdd 0 {vdd}
 .param iref=20u lo_emf=0.3
 IREF vdd iref {iref}
-xdut vdd 0 rfp rfn lop lon ifp ifn iref fagim
+VEN en 0 {vdd}
+xdut vdd 0 rfp rfn lop lon ifp ifn iref en fagim
 CLP ifp 0 1p
 CLN ifn 0 1p
 VRP rfp_s rfp_t dc 0 sin(0 {rf_emf/2} 2.44g)

@@ -10,13 +10,13 @@
 * Supply current 173 uA at tt before the VBB diode, which adds a 20 uA copy
 * of IREF (.op of the test bed with a 0 V probe in bias_gen's supply; IREF's
 * own 20 uA not counted).
-.subckt bias_gen VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF VBB
+.subckt bias_gen VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF VBB EN ENB
 *
 * Reference. IREF diode W = 4u, L = 4u (V_GS ~ 0.55 V); its copies match it
 * within 2 % from V_DS 0.25 to 0.7 V.
 XM0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 * 20 uA into the PMOS diode PB.
-XM1 PB IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM1 PB NG VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 * PB diode: W = 64u (8 fingers of 8u), L = 1u, IC ~ 1.3 at 20 uA, so that
 * its copies saturate at V_SD ~ 0.12 V (the VLOCM source has 0.11-0.14 V at
 * the slow corners at 1.08 V).
@@ -42,7 +42,7 @@ XM10 D10 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * voltage that the running LO adds (0.057-0.078 V over the corners in
 * conversion runs), so that the M1 replica below sits at M1's mean V_DS.
 * rppd like R_L, so VL follows R_L over the corners.
-XRA VDD VL VSS rppd w=0.5u l=30.5u b=0
+XRA SA VL VSS rppd w=0.5u l=30.33u b=0
 XRC VL CMB VSS rppd w=0.5u l=6.6u b=0
 * MQS2, MQB2, MXB: the clamp of lo_buffer, device for device (MQS, MQB,
 * MX): CSB = CMB - V_GS,quad, and MXB pulls I_C through RA + RC.
@@ -57,10 +57,10 @@ XMXB CMB CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * so VOCMREF moves half as far as the quad gate CM: the window's lower
 * edge (the quad at the LO peak) moves with the gate CM and its upper edge
 * (the loads) with VDD (doc/notes/iip3-fast-corner-headroom.md).
-XRO1 VDD TAPO VSS rppd w=0.5u l=18.6u b=0
+XRO1 SO TAPO VSS rppd w=0.5u l=18.43u b=0
 XRO2 TAPO VOCMREF VSS rppd w=0.5u l=23.4u b=0
 XMXO TAPO CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XM3 VOCMREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM3 VOCMREF NG VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 *
 * VGCM: a replica of the M1 + quad stack, at 40 uA (1/18.9 of one side).
 * M5 (2 x PB, 16 fingers of 8u) feeds 40 uA into VGCM, the top of the stack
@@ -86,7 +86,7 @@ XM7 CSR VGCM VSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
 * replica's 0.6 V and carries slightly less.
 XM8 VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 * M2: 24 uA = 1.17 x IREF (W = 4.69u, L = 4u).
-XM2 VBP IREF VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
+XM2 VBP NG VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
 *
 * VLOCM: a replica of one buffer pair device over a resistor.
 * M6 (PB copy) feeds 20 uA into M9 (W = 0.89u, L = 0.13u, 22.5 uA/um
@@ -102,5 +102,23 @@ XR1 NL VSS VSS rppd w=0.5u l=25u b=0
 * 20 uA, a copy of IREF. VBB sits 0.23 V above VSS at ss_cold, where MB2
 * carries 8 % less than IREF; the steered loads and bleeders take it up.
 XMB1 VBB VBB VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMB2 VBB IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XMB2 VBB NG VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+*
+* Power-down switches
+* Gate line of the IREF mirrors: a transmission gate from the diode, so
+* that the pin keeps its diode while off, and a pull-down.
+XSGN IREF EN NG VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSGP IREF ENB NG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XSG0 NG ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* Mirror and bias lines to their off rails.
+XSPB PB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSBP VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSBB VBB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSBN VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XSGC VGCM ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XSLO VLOCM ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XSCB CSB ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* Strings opened at their VDD ends, as R_R in lo_buffer.
+XSRA SA ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=3
+XSRO SO ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=3
 .ends bias_gen

@@ -1,5 +1,5 @@
 * cmfb: common-mode feedback amplifier of the loads
-.subckt cmfb VDD VSS VOCM VOCMREF VBN PCM
+.subckt cmfb VDD VSS VOCM VOCMREF VBN PCM EN
 * input stage
 * Pair: W = 24u, L = 1u, 10 uA each: IC ~ 0.6 (708 nA/sq), so V_GS is low
 * and the tail keeps >= 110 mV above its V_DSsat at ss (VOCM ~ 0.58 V);
@@ -33,4 +33,7 @@ XRZ PCM NZ VSS rppd w=1u l=9.5u b=0
 * Bottom plate to substrate, estimated: the cmim PCell's 35.2 um square of
 * Metal5 at 7.136 aF/um^2 plus 27.527 aF/um of edge.
 CBP VOCM VSS 12.7f
+
+* power-down switch
+XSPC PCM EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends cmfb

@@ -1,12 +1,13 @@
 * fagim: the whole mixer. RF in at RFP/RFN, LO in at LOP_IN/LON_IN, IF out at
 * IFP/IFN (the quad outputs), bias from a 20 uA reference into IREF.
-.subckt fagim VDD VSS RFP RFN LOP_IN LON_IN IFP IFN IREF
+.subckt fagim VDD VSS RFP RFN LOP_IN LON_IN IFP IFN IREF EN
 xrfin RFP RFN GP GN VGCM VSS rf_input
 xcore VDD VSS GP GN LOP LON IFP IFN VBP PCM VOCM VBB mixer_core
-xcmfb VDD VSS VOCM VOCMREF VBN PCM cmfb
+xcmfb VDD VSS VOCM VOCMREF VBN PCM EN cmfb
 xloin LOP_IN LON_IN LPG LNG VLOCM VSS lo_input
-xlobuf VDD VSS LPG LNG VBN LOP LON lo_buffer
-xbias VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF VBB bias_gen
+xlobuf VDD VSS LPG LNG VBN LOP LON EN ENB lo_buffer
+xbias VDD VSS IREF VGCM VLOCM VBN VBP VOCMREF VBB EN ENB bias_gen
+xen VDD VSS EN ENB IFP IFN enable
 * Estimated wire loads of the blocks that are not drawn:
 * LO lines from the buffer to the quad gates, ~150 um of Metal2 each.
 CWLOP LOP VSS 25f

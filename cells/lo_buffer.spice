@@ -2,7 +2,7 @@
 * DC-coupled: its load sets the quad gate common mode VDD - I_T*R_L/2, and a
 * common-mode clamp pulls it lower where the supply and the corner leave the
 * M1 + quad stack more room than it needs.
-.subckt lo_buffer VDD VSS LPG LNG VBN LOP LON
+.subckt lo_buffer VDD VSS LPG LNG VBN LOP LON EN ENB
 *
 * Loads
 * R_L = 860 Ohm (rppd 1u x 3.05u), about 2.5 X_C of the ~0.2 pF a side that
@@ -32,7 +32,7 @@ XM3 TAIL VBN VSS VSS sg13_lv_nmos w=200u l=1u ng=50
 * about 0.3 V, and leaves the slow corners at 1.08 V alone.
 * Replica of one side: R_R = 19.4 kOhm (rppd 0.5u x 37.4u) at one VBN unit,
 * I_R*R_R = I_T*R_L/2, so CMR = VDD - I_T*R_L/2 less the clamp's own drop.
-XRR VDD CMR VSS rppd w=0.5u l=37.4u b=0
+XRR SR CMR VSS rppd w=0.5u l=37.23u b=0
 * MQS: a quad finger at the quad's density at the balanced LO (5 uA/um),
 * diode from CMR: CSS is the static common-source voltage. MQB: a VBN unit.
 XMQS CMR CMR CSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
@@ -53,4 +53,12 @@ XMPY VXN PX VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 XMD VXN VXN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSP LOP VXN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
 XMSN LON VXN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
+*
+* Power-down switches
+* R_R opened at its VDD end, matched with the twin's in bias_gen, and CSS
+* pulled down, so that the clamp stays off with VBN at VSS.
+XSRR SR ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=3
+XSCS CSS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* PX to VDD: MX2 leaks about 1 nA, which the mirrors would bring to the sinks 20-fold.
+XSPX PX EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lo_buffer

@@ -52,7 +52,7 @@ STEERING_MIN = 0.9         # switched case: least share in the on device
 F_START, F_STOP, PER_DECADE = 1.0, 10e9, 50
 CASES = {"balanced": 0.0, "switched": LO_SWITCHED_V}
 AC_NAMES = ["va", "vb", "ib"]
-TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref"]
+TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref", "en"]
 
 
 class LoopError(Exception):
@@ -185,7 +185,8 @@ def deck(case, lo_diff, header, cells, top_path, steering):
 .include {top_path}
 VDD vdd 0 {{vdd}}
 IREF vdd iref 20u
-xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref lpg lng vlocm vocm vocmg fagim_loop
+VEN en 0 {{vdd}}
+xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref en lpg lng vlocm vocm vocmg fagim_loop
 * RF and LO pins quiet on their 50 Ohm sources; 1 pF on each output.
 RRP rfp 0 50
 RRN rfn 0 50

@@ -37,7 +37,7 @@ from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point
 TOP = os.path.join("cells", "fagim.spice")
 TESTBED = os.path.join("benches", "testbed.inc")
 # fagim's instance in the test bed: xdut on these nets.
-TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "iref"]
+TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "iref", "en"]
 RF_EMF = 8.944e-3         # V, differential peak EMF: -40 dBm available from 100 Ohm
 NAMES = ["vdd", "idd", "ifp", "ifn", "rfp", "rfn", "lop", "lon", "vocm", "vocmref", "pcm", "csp", "csn",
          "ifix", "isteer"]

@@ -35,7 +35,7 @@ from fagim.transient import F_LO, BenchError, check_operating_point, check_settl
 
 TOP = os.path.join("cells", "fagim.spice")
 TESTBED = os.path.join("benches", "testbed.inc")
-TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "iref"]
+TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "iref", "en"]
 F_TONE = 1e6              # Hz, the IF of the noise figure
 SETTLE = 250e-9           # s, the common-mode loop settles with the LO running
 WINDOW = 1e-6             # s, one period of 1 MHz, 2420 LO periods

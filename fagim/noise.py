@@ -113,14 +113,14 @@ BLOCKS = {
     "gm": "gm", "quad": "quad",
     "load": lambda leaf: "rd" if leaf.kind in ("res", "r") else "load",
     "rf_input": "rf_input", "lo_buffer": "lo", "lo_input": "lo",
-    "bias_gen": "bias_gen", "cmfb": "cmfb",
+    "bias_gen": "bias_gen", "cmfb": "cmfb", "enable": "enable",
 }
 # Ahead of the switches, taken at their own frequencies: the transconductor,
 # the bleeders from VDD into its drains (the common-source nodes), the RF
 # input network and the signal source.
 AHEAD = {"gm", "bleed", "rf_input", "source"}
-SHARE_ORDER = ["gm", "quad", "load", "rd", "lo", "bias_gen", "cmfb", "rf_input", "core_other", "bleed",
-               "source_harmonics", "ccs"]
+SHARE_ORDER = ["gm", "quad", "load", "rd", "lo", "bias_gen", "cmfb", "enable", "rf_input", "core_other",
+               "bleed", "source_harmonics", "ccs"]
 # Shares printed only where the design has such sources (the bleeders).
 SHARE_IF_PRESENT = {"bleed"}
 # The core's roles (fagim.devices) by block: both bleeders, the one on VBB
@@ -179,9 +179,9 @@ class Source:
 class Design:
     """What the bench needs to know of the circuit, all read from the netlist."""
 
-    TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref"]
+    TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref", "en"]
     # Nodes held by ideal sources in the bench decks: no current injected there.
-    AC_GROUND = {"0", "vdd", "rfp_s", "rfn_s", "lop_s", "lon_s", "cm", "vdh", "drvp", "drvn"}
+    AC_GROUND = {"0", "vdd", "en", "rfp_s", "rfn_s", "lop_s", "lon_s", "cm", "vdh", "drvp", "drvn"}
 
     def __init__(self, root, netlist_path, top_file=None):
         # The top (fagim) is the project's own cells/fagim.spice unless a test names another.
@@ -338,7 +338,8 @@ def deck_head(env, design, title):
             f".include {design.top_file}",
             f"VDD vdd 0 dc {env['vdd']:.6g}",
             f"IREF vdd iref dc {IREF}",
-            "xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref fagim",
+            f"VEN en 0 dc {env['vdd']:.6g}",
+            "xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref en fagim",
             f"CLP ifp 0 {C_LOAD}",
             f"CLN ifn 0 {C_LOAD}",
             f"RRP rfp_s rfp {R_SOURCE:g}",

@@ -298,14 +298,14 @@ class MeasureCase(unittest.TestCase):
 class Bench(unittest.TestCase):
     def test_top_breaks_the_loop_at_the_input_gate(self):
         lines = cmfb_loop.top(ROOT, os.path.join(ROOT, "cells", "cmfb.spice")).splitlines()
-        self.assertEqual(lines[0], ".subckt cmfb_loop VDD VSS VOCM VOCMREF VBN PCM VOCMG")
+        self.assertEqual(lines[0], ".subckt cmfb_loop VDD VSS VOCM VOCMREF VBN PCM EN VOCMG")
         self.assertIn("XM1 NA VOCMG NT VSS sg13_lv_nmos w=24u l=1u ng=1", lines)
         self.assertIn("XM2 NB VOCMREF NT VSS sg13_lv_nmos w=24u l=1u ng=1", lines)
         self.assertIn("XCC NZ VOCM cap_cmim w=34u l=34u", lines)
         header = [line for line in lines if line.startswith(".subckt fagim_loop")]
         self.assertEqual(len(header), 1)
         self.assertEqual(header[0].split()[-5:], ["LPG", "LNG", "VLOCM", "VOCM", "VOCMG"])
-        self.assertIn("xcmfb VDD VSS VOCM VOCMREF VBN PCM VOCMG cmfb_loop", lines)
+        self.assertIn("xcmfb VDD VSS VOCM VOCMREF VBN PCM EN VOCMG cmfb_loop", lines)
         core = [line for line in lines if line.startswith("xcore")]
         self.assertEqual(len(core), 1)
         self.assertIn("PCM", core[0].split())
@@ -317,7 +317,7 @@ class Bench(unittest.TestCase):
 
     def test_deck_has_both_probes_and_cases(self):
         deck = cmfb_loop.deck("switched", 0.3, "/h.spice", "/c.spice", "/t.spice", "let steer_p = 1")
-        self.assertIn("xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref lpg lng vlocm vocm vocmg fagim_loop", deck)
+        self.assertIn("xdut vdd 0 rfp rfn lop_in lon_in ifp ifn iref en lpg lng vlocm vocm vocmg fagim_loop", deck)
         self.assertIn("VPRB vocm vocmg dc 0 ac 1", deck)
         self.assertIn("IPRB 0 vocmg dc 0 ac 0", deck)
         self.assertIn("wrdata vinj.dat v(vocm) v(vocmg) i(vprb)", deck)

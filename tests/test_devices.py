@@ -12,7 +12,7 @@ from fagim import devices, flatten, frozen, noise
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
 TOP = os.path.join(ROOT, "cells", "fagim.spice")
-NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref"]
+NODES = ["vdd", "0", "rfp", "rfn", "lop_in", "lon_in", "ifp", "ifn", "iref", "en"]
 
 
 def read(cells):

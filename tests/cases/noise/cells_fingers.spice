@@ -6,3 +6,4 @@
 .include ../../../cells/lo_buffer.spice
 .include ../../../cells/lo_input.spice
 .include ../../../cells/bias_gen.spice
+.include ../../../cells/enable.spice
