@@ -1,28 +1,21 @@
-* gm: pseudo-differential common-source transconductor with its bleeders.
+* Pseudo-differential transconductor with current bleeders
 .subckt gm VSS GP GN CSP CSN VDD VBB PCM
-*
-* Transconductor
-* M1/M2: 0.75 mA each at tt, set by the VGCM replica in bias_gen. 60u x 0.2u
-* gives gm ~ 8.8 mS and sqrt(4/3 |g1/g3|) ~ 0.64 V per side. L = 0.2u and
-* not 0.13u because the kit's one channel-length error per instance moved
-* M1 against M2 by up to 7 % at 0.13u (isolation). 8 fingers of 7.5 um.
+
+* Transconductor pair
+* 60u x 0.2u (8 x 7.5u) at 0.75 mA: gm ~ 8.8 mS, sqrt(4/3 |g1/g3|) ~ 0.64 V.
+* L = 0.2u halves the relative per-instance length error that sets LO leakage.
 XM1 CSP GP VSS VSS sg13_lv_nmos w=60u l=0.2u ng=8
 XM2 CSN GN VSS VSS sg13_lv_nmos w=60u l=0.2u ng=8
-*
-* Bleeders
-* Half of M1's current enters the common-source node from VDD, so the quad
-* and the loads carry the other half and make half the noise
-* (doc/notes/current-bleeding.md). V_SD ~ 0.9 V leaves room for a large
-* overdrive, so little gm for the current.
-* XB1/XB2: 14 units of 2u x 1u at 20 uA (VBB diode in bias_gen): 0.28 mA,
-* V_ov ~ 0.4 V and gm ~ 1.1 mS. L = 1u: at 0.5u the PMOS drain noise was
-* 1.4 times as high for the same current.
+
+* Fixed bleeders
+* 14 x 2u/1u at 20 uA a unit (VBB diode): 0.28 mA, V_ov ~ 0.4 V, gm ~ 1.1 mS.
+* L = 1u for low drain noise. At 2u VBB's sink has no room at ss_cold.
 XB1 CSP VBB VDD VDD sg13_lv_pmos w=28u l=1u ng=14
 XB2 CSN VBB VDD VDD sg13_lv_pmos w=28u l=1u ng=14
-* XBS1/XBS2: the steered quarter of the bleed, the steered load's unit
-* (4 x 8u x 1u on PCM). The CMFB moves it with the steered loads, so an error
-* of M1's current against the fixed parts is shared between the two and the
-* loads' steered share keeps its margin (review DR-18).
+
+* Steered bleeders
+* 4 x 8u/1u on PCM, the steered load's unit, so an error in M1's current is
+* shared with the steered loads (design review, DR-18)
 XBS1 CSP PCM VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 XBS2 CSN PCM VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 .ends gm

@@ -35,6 +35,11 @@ Shares are of F − 1. In trial 5 the loads split into 2.70 thermal and
 thermal (the balanced quad moves their low-frequency noise to the odd LO
 harmonics).
 
+The load cell gave one more figure for the fixed loads' L = 2u: at L = 1u,
+flicker was 40 % of a load's noise at 1 MHz. No run is named for it. At a
+fixed V_SDsat a load's flicker falls as 1/(W L), and from trial 1 to trial 3
+the loads' share fell from 4.57 to 3.56.
+
 **The bleeder's own noise.** Its thermal noise at f_LO ± f_IF converts as
 M1's does. A PMOS at V_SD ≈ 0.9 V makes more drain noise than the plan's
 γ assumed. An .noise of the 14 units alone at 0.28 mA (tt, V_SD 0.88 V)

@@ -13,7 +13,10 @@ input network (0.91) that predicts 13.8 dB; the remaining ~1.2 dB is the quad's
 finite switching with a sinusoidal LO of 0.41-0.43 V diff peak.
 
 **What the LO path does:** R_L 430 Ohm, the 40 um pair and 1.0 pF coupling raise
-the LO to 0.43 V and the gain by 0.3 dB at tt (0.4 dB at ff/85 C/1.08 V). More
+the LO to 0.43 V and the gain by 0.3 dB at tt (0.4 dB at ff/85 C/1.08 V). An
+.ac at the tt operating point gave 0.91 of the source EMF across the pair gates
+(LPG-LNG) at 2.42 GHz with 1.0 pF, against 0.85 with 0.49 pF, when each pair
+gate carried about 0.09 pF (the 40 um pair; the lo_input cell's figures). More
 M1 current buys about 0.4 dB per 0.1 mA a side (0.73 mA: 12.16 dB, 0.83 mA:
 12.6 dB, 0.95 mA: 12.98 dB, R_L 390 Ohm), against the 5 mW row. Still open:
 the aim needs a higher R_eff or gm1 in the core.

@@ -10,7 +10,9 @@ blocks instantiated: 39.29 dB, 0.7 dB from the LO path (the leak moved by 8 %,
 so the core's draws were kept). With M1/M2 alone switched off: 78 dB (the later instances then draw
 other values). The kit draws a 2 nm sigma of channel length for each instance
 whatever its area, about 3 % of M1's current at a 71 nm effective length, and
-(4/pi) x that DC difference into the output capacitance is the leak.
+(4/pi) x that DC difference into the output capacitance is the leak. In the
+isolation bench's samples at L = 0.13u the draws moved M1 against M2 by up to
+7 % (the figure the gm cell gave with the 38.6 dB run).
 
 **Fix:** none in the LO path, which is balanced (its mismatch costs 0.7 dB).
 The core (frozen) would need M1/M2 as several interleaved instances (each with
