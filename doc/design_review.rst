@@ -6,9 +6,9 @@ first review), the three cases of the second reading, DR-12 to DR-17
 (the review of the layout and model plan), DR-18 to DR-22 (the review of
 the plan beyond the specification), and two faults found while building
 the bleeders (the CMFB's break point and the drawn core's common-source
-coupling). Each row gives the case that
-failed or would have failed, its severity, the fix or the reason for none,
-and the bench, test or recorded run that covers it. The first review gave
+coupling) and two found while building the power-down switches. Each row
+gives the case that failed or would have failed, its severity, the fix or
+the reason for none, and the bench, test or recorded run that covers it. The first review gave
 no severities; those of DR-1 to DR-11 and of the three cases are the
 project's, by what the case would have broken (high: a row of the
 specification; medium: a figure that a row rests on; low: a check's
@@ -33,6 +33,8 @@ Runs named below:
   estimate at the four corners, the crossings and tt at 85 C.
 - **T**: the trials of doc/notes/current-bleeding.md, one bench at one
   corner on the schematic core with the drawn core's wiring as estimates.
+- **P**: the trials of doc/notes/power-down.md, the .op with EN low and the
+  conversion and power_down benches at one or two corners, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -236,10 +238,12 @@ Runs named below:
    * - DR-19 power-down with VBN at VSS turns the LO clamp fully on
      - EN low at tt: the sinks draw about 2.3 mA
      - high
-     - not built yet: power-down is not in this design (pending
-       power-down); the series switches of R_R, RA + RC and RO1 + RO2 and
-       the pull-downs of CSS and CSB go in with it
-     - the power-down bench (off current by branch), not built yet
+     - series PMOS at the VDD ends of R_R, RA and RO1, matched in the clamp
+       and its twin, CSS and CSB pulled to VSS (cells/lo_buffer.spice,
+       cells/bias_gen.spice, doc/notes/power-down.md)
+     - own row off_current on the power_down bench's .op at every corner,
+       with each branch printed, A; the crossings, C; the fault
+       en_polarity_clamp_string caught by off_current, A
    * - DR-20 a narrower quad lowers the common-source pole
      - half the quad current: the node passes 0.78 of M1's current, not
        0.89
@@ -259,9 +263,13 @@ Runs named below:
    * - DR-22 the power-down bench and the drawn blocks overrun CI's time
      - a wake-up transient of 175 s a corner, its fault as long again
      - medium
-     - not built yet (pending power-down, drawn-blocks); the bleeders add
-       4 s to the noise bench's settled start and nothing else
-     - CI's time in the README, A
+     - the off current and its fault from an .op with EN low that fails on
+       ngspice's transient fallback; the wake-up transient starts at that
+       operating point and ends 400 ns after it, one IF period or more
+       after the output settles (doc/notes/power-down.md). The drawn
+       blocks are not built yet (pending drawn-blocks)
+     - own rows off_current and wake_up on the power_down bench, A; CI's
+       wall and CPU time in the README, A
    * - CMFB phase margin read at PCM (found while building)
      - the Miller capacitor's local loop stays closed at a PCM break: af1589b
        reads 75-101 deg there and 42.3 deg at ff_cold with the loop broken at
@@ -272,6 +280,21 @@ Runs named below:
        cmfb (doc/notes/cmfb-phase-margin-break-point.md)
      - cmfb_phase_margin at every corner, A; tests/test_netlist.py,
        tests/test_cmfb_loop.py
+   * - Clamp sinks left on by a mirror's leakage (found while building)
+     - first .op with EN low, tt: MX2's leakage, copied twentyfold through
+       the clamp's mirrors, put 86 nA into the sinks (0.12 uA in all)
+     - low
+     - PX pulled to VDD with EN low (cells/lo_buffer.spice,
+       doc/notes/power-down.md)
+     - own row off_current, A; branch clamp_sinks in the power_down log
+   * - String switches moved VOCMREF (found while building)
+     - 8u series switches dropped 5-7 mV, the output common mode 2 mV
+       lower at tt and ss_cold
+     - low
+     - 3 x 8u switches and RA, RO1, R_R 0.17u shorter
+       (doc/notes/power-down.md)
+     - conversion at tt and ss_cold against the design before the
+       switches, P; vocm_error and quad_headroom, A
    * - Common-source nets coupled to one output (found while building)
      - first drawing with bleeders: CSP 12.9 fF to OUTP and 7.1 fF to OUTN
        with balanced totals
