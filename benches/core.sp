@@ -23,8 +23,9 @@ core: the drawn mixer core alone downconverts 2.44 GHz to 20 MHz
 .param lo_cm = {vdd - 0.43}
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-xbias vdd 0 iref vgcm vlocm vbn vbp vocmref vbb bias_gen
-xcmfb vdd 0 vocm vocmref vbn pcm cmfb
+* enabled: EN on VDD, ENB on VSS
+xbias vdd 0 iref vgcm vlocm vbn vbp vocmref vbb vdd 0 bias_gen
+xcmfb vdd 0 vocm vocmref vbn pcm vdd cmfb
 xrfin rfp rfn gp gn vgcm 0 rf_input
 xcore vdd 0 gp gn lop lon ifp ifn vbp pcm vocm vbb mixer_core
 CLP ifp 0 1p
