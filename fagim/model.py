@@ -345,7 +345,7 @@ def fit_cmfb(folder, header, net_path, core, op, root):
                f"ac dec {CMFB_PER_DECADE} {CMFB_F[0]:g} {CMFB_F[1]:g}",
                "let hcm = v(pcm) / v(vocm)", "wrdata cmfb_ac.dat hcm"]
     text = fit_deck("the CMFB amplifier's transfer", header, net_path, core, src, control)
-    extra = [f"xa vdd 0 vocm vocmref vbn pcm cmfb", f"vvbn vbn 0 dc {op['vbn']:.6g}",
+    extra = [f"xa vdd 0 vocm vocmref vbn pcm vdd cmfb", f"vvbn vbn 0 dc {op['vbn']:.6g}",
              *wires(root, CMFB_WIRES),
              f"vpref pref 0 dc {op['pcm']:.6g}", "esv nsv 0 pcm pref 1", "rsv nsv nsf 1e9", "csv nsf 0 1",
              # bounded to +-0.3 V about the settled VOCMREF, so that the servo

@@ -37,14 +37,32 @@ code in `fagim/`.
  RFP ─┤├─ GP ──────────────────────►┘                        │
  RFN ─┤├─ GN   rf_input (VGCM)          VSS                  │
  IREF ─► bias_gen ─► VGCM  VLOCM  VBN  VBP  VBB  VOCMREF ────┘
+ EN ───► enable ─► ENB (switches in bias_gen, lo_buffer, cmfb; IF holds)
 ```
 
 Cells: `gm` (with the bleeders), `quad`, `load` (with their row dummies,
 `mixer_core`, the drawn array), `rf_input`, `cmfb`, `lo_buffer` (with the
 LO common-mode clamp that keeps the four-high stack's window open at the
 fast corners), `lo_input`, `bias_gen` (with the clamp's replica twin, the
-bleeders' VBB diode and the VOCMREF string), and the top `fagim` with the
-estimated wire loads of the blocks not drawn.
+bleeders' VBB diode and the VOCMREF string), `enable` (EN's inverter and
+the IF output holds), and the top `fagim` with the estimated wire loads
+of the blocks not drawn.
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V ± 10 %; VSS is the substrate |
+| RFP, RFN | in | RF, 2.40–2.4835 GHz, from a 100 Ω differential source, AC coupled on chip |
+| LOP_IN, LON_IN | in | LO, 300 mV differential peak EMF from 2 × 50 Ω, AC coupled on chip |
+| IFP, IFN | out | IF, differential, 1–20 MHz into 1 pF per side; held at VDD while EN is low |
+| IREF | in | 20 µA reference into an on-chip diode, which stays on the pin while EN is low |
+| EN | in | power-down, CMOS level (VSS or VDD), high = on |
+
+With EN low every bias line sits at its rail and the mixer draws
+OFF_SUMMARY from VDD (the reference excluded). Raising EN with the LO running
+brings the output common mode within 10 mV and the IF within 0.5 dB of
+their settled values in WAKE_SUMMARY.
 
 ## Results
 
