@@ -4,8 +4,9 @@
 #                  signoff/, then the list of what is still open
 #   make twotone   transistor two-tone runs (IIP3) at the four corners,
 #                  recorded in doc/runs/twotone.txt (too long for CI)
-#   make crossings each block's shortest bench at the crossings of the
-#                  specification's ranges, recorded in doc/runs/crossings.txt
+#   make crossings each block's shortest bench and the power-down benches at
+#                  the crossings of the specification's ranges, recorded in
+#                  doc/runs/crossings.txt
 #   make injection the noise estimate's transfers beside transient injections
 #                  with the LO running, recorded in doc/runs/injection.txt
 #   make noise-corners  the noise estimate at the four CI corners, at the
@@ -80,13 +81,14 @@ model-records: gds
 	 status=$$?; mv build/model_records.txt doc/runs/model_records.txt; cat doc/runs/model_records.txt; exit $$status
 
 # benches/crossings.toml is signoff/mixer.toml with the crossing corners
-# added (kept out of signoff/, which CI runs whole). The row-judged benches
-# and bias_op run at every corner of it, so that each row is held at its
+# added (kept out of signoff/, which CI runs whole). The row-judged benches,
+# bias_op and the power-down benches (power_down and startup_en, which no
+# row reads) run at every corner of it, so that each row is held at its
 # own corners (conv_gain_tt and power at tt alone); the two-tone, which no
 # row reads, runs at the crossings (make twotone has the four CI corners);
 # IREF at +-20 % runs on the CI corners.
 CROSSING_RUNS = \
-	"$(SIGNOFF) sim benches/crossings.toml conversion cmfb_loop startup bias_op -j 3" \
+	"$(SIGNOFF) sim benches/crossings.toml conversion cmfb_loop startup bias_op power_down startup_en -j 3" \
 	"$(SIGNOFF) sim benches/crossings.toml twotone --corner $(CROSSINGS) -j 3" \
 	"$(SIGNOFF) sim signoff/mixer.toml conversion --at iref=16u,24u -j 3" \
 	"$(SIGNOFF) sim signoff/mixer.toml twotone --corner $(CI_CORNERS) --at iref=16u,24u -j 3"

@@ -85,6 +85,26 @@ def branch_lines(leaves, found):
     return lines
 
 
+def branch_report(log):
+    """The log's branch lines, one for each branch; fails where a branch is
+    missing or its current is not a number (a let that ngspice refused)."""
+    lines = [line for line in log.splitlines() if line.startswith("branch:")]
+    values = {}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2:
+            values.setdefault(words[1], words[2:])
+    for name in list(BRANCHES) + list(CORE_BRANCHES):
+        if f"{name}_na" not in values:
+            raise BenchError(f"the deck's log has no current for the branch {name}")
+        text = " ".join(values[f"{name}_na"])
+        try:
+            float(text)
+        except ValueError:
+            raise BenchError(f"the deck's log gives the branch {name} as {text!r}, not a current") from None
+    return lines
+
+
 def deck(root, header, netlist, leaves, found):
     lines = [
         "power_down: fagim off with EN low, then woken with the LO and RF running (written by fagim.power_down)",
@@ -138,6 +158,8 @@ def wake(t, w, vdd):
     if len(en_up) == 0:
         raise BenchError("EN never rises in the run")
     k = en_up[0]
+    if k == 0:
+        raise BenchError("EN is high from the start of the run")
     t_en = float(np.interp(vdd / 2, w["en"][k - 1:k + 1], t[k - 1:k + 1]))
     t1 = float(t[-1])
     t0 = t1 - WINDOW
@@ -234,9 +256,8 @@ def main():
         devices.check_core(found)
         log = run(folder, deck(root, header, netlist, leaves, found))
         check_operating_point(log)
-        for line in log.splitlines():
-            if line.startswith("branch:"):
-                print(line)
+        for line in branch_report(log):
+            print(line)
         emit(measure(folder, log, vdd))
     except (BenchError, tones.WaveformError, devices.DeviceError, flatten.NetlistError) as err:
         print(f"error: {err}", file=sys.stderr)

@@ -164,8 +164,8 @@ model is there for.
 Records too long for CI, each naming the tree it ran on and keeping every
 figure, failures too: `make twotone` (the transistor two-tone at the four
 corners, doc/runs/twotone.txt), `make crossings` (each block's shortest
-bench at the crossings of the specification's ranges and at IREF ±20 %,
-doc/runs/crossings.txt), `make injection` (the noise estimate's transfers
+bench and the power-down benches at the crossings of the specification's
+ranges, and at IREF ±20 %, doc/runs/crossings.txt), `make injection` (the noise estimate's transfers
 beside transient injections with the LO running, doc/runs/injection.txt),
 `make model-records` (the model's gain and IIP3 against LO drive and RF
 frequency, and its 1 dB compression point, doc/runs/model_records.txt),
