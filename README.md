@@ -212,7 +212,7 @@ the model in its bench; `.ci/run` installs what a registry gives and calls
   used by `make crossings` only.
 - `fagim/`: measurement code: IF tones (`tones`), the transient benches'
   checks and figures (`transient`, `conversion`, `isolation`, `twotone`,
-  `core_gain`, `injection`), the frozen-LO-phase noise estimate (`noise`,
+  `core_gain`, `injection`, `power_down`), the frozen-LO-phase noise estimate (`noise`,
   `frozen`, `flatten`, `devices`, `ngspice`), the CMFB loop gain
   (`cmfb_loop`), the derived bench tops (`netlist`), and the model's fit
   (`fit`), bench (`model`) and records (`model_records`).

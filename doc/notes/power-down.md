@@ -9,6 +9,11 @@ The three strings of the LO clamp, its twin and VOCMREF open at their VDD
 ends through series PMOS (design review, DR-19). The IF outputs are held at
 VDD through two 1u PMOS in the enable cell.
 
+VOCMREF is the one bias node left floating while off. Its string is open
+at the top and both of its sinks are off, so it drifts on leakage (0.41 V
+at tt, startup_en bench). Only the CMFB pair's gate hangs on it, and the
+CMFB tail is off, so nothing draws current through it.
+
 ## Clamp sinks left on by a mirror's leakage
 
 **Seen:** the first .op with EN low (tt, schematic) drew 0.12 µA, of which
