@@ -265,7 +265,7 @@ Runs named below:
      - medium
      - the off current and its fault from an .op with EN low that fails on
        ngspice's transient fallback; the wake-up transient starts at that
-       operating point and ends 400 ns after it, one IF period or more
+       operating point and ends 350 ns after it, one IF period or more
        after the output settles (doc/notes/power-down.md). The drawn
        blocks are not built yet (pending drawn-blocks)
      - own rows off_current and wake_up on the power_down bench, A; CI's

@@ -54,6 +54,7 @@ mode falls from VDD to about 0.3 V and the CMFB brings it back up. The IF
 is within 0.5 dB at 224 ns and the common mode within 10 mV at 246 ns after
 EN rises.
 
-The bench's transient ends 400 ns after t = 0, so it measures wake-up up to
-345 ns. A longer wake-up fails the run instead of giving a figure. That is
+The bench's transient ends 350 ns after t = 0, so it measures wake-up up to
+295 ns, against 246 ns at the slowest CI corner and 220 ns at the slowest
+crossing (ss_cold_hv). A longer wake-up fails the run instead of giving a figure. That is
 conservative against the row's 2 µs and keeps the run short.
