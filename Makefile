@@ -87,11 +87,12 @@ model-records: gds
 # own corners (conv_gain_tt and power at tt alone); the two-tone, which no
 # row reads, runs at the crossings (make twotone has the four CI corners);
 # IREF at +-20 % runs on the CI corners.
+CROSSING_JOBS ?= 3
 CROSSING_RUNS = \
-	"$(SIGNOFF) sim benches/crossings.toml conversion cmfb_loop startup bias_op power_down startup_en -j 3" \
-	"$(SIGNOFF) sim benches/crossings.toml twotone --corner $(CROSSINGS) -j 3" \
-	"$(SIGNOFF) sim signoff/mixer.toml conversion --at iref=16u,24u -j 3" \
-	"$(SIGNOFF) sim signoff/mixer.toml twotone --corner $(CI_CORNERS) --at iref=16u,24u -j 3"
+	"$(SIGNOFF) sim benches/crossings.toml conversion cmfb_loop startup bias_op power_down startup_en -j $(CROSSING_JOBS)" \
+	"$(SIGNOFF) sim benches/crossings.toml twotone --corner $(CROSSINGS) -j $(CROSSING_JOBS)" \
+	"$(SIGNOFF) sim signoff/mixer.toml conversion --at iref=16u,24u -j $(CROSSING_JOBS)" \
+	"$(SIGNOFF) sim signoff/mixer.toml twotone --corner $(CI_CORNERS) --at iref=16u,24u -j $(CROSSING_JOBS)"
 
 crossings: gds
 	@mkdir -p build doc/runs
