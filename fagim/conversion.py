@@ -2,13 +2,14 @@
 downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz.
 
 The whole mixer as transistors in the test bed of benches/testbed.inc, with
-the RF source at -40 dBm available from 2 x 50 Ohm. The transient starts
-from the converged operating point (LO and RF at zero) and runs 250 ns: the
-common-mode loop settles with the LO running within the first 150 ns; the
-figures come from the last 50 ns (1 IF period, 121 LO and 122 RF periods),
-and the run fails if the cycle-averaged output common mode or PCM still
-drift there, or if the operating point came from ngspice's transient
-fallback.
+the RF source at -40 dBm available from 2 x 50 Ohm. A coarse settling run
+starts from the converged operating point (LO and RF at zero) and runs
+100 ns, in which the common-mode loop follows the running LO. The measured
+transient starts from its last state and runs another 100 ns: the figures
+come from its last 50 ns (1 IF period, 121 LO and 122 RF periods), and the
+run fails if the cycle-averaged output common mode or PCM still drift
+between its two halves, or if either operating point came from ngspice's
+transient fallback.
 
 A command bench and not a plain deck, because some figures need device
 currents: the share of the load current in the steered PMOS, the loads'
@@ -25,14 +26,13 @@ sample; the header carries the corner and the sample's seed.
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from fagim import devices, flatten, tones
-from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point, check_settled, emit,
-                             logged_value, window)
+from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_settled, emit, logged_value, measure_tran,
+                             settle_and_measure, settle_control, window)
 
 TOP = os.path.join("cells", "fagim.spice")
 TESTBED = os.path.join("benches", "testbed.inc")
@@ -64,28 +64,25 @@ def iref_lines():
     return lines
 
 
-def deck(root, header, netlist, found, nets, probes=()):
-    """The bench deck, with the core's devices named as the netlist names them.
+def testbed(title, root, header, netlist, rf_emf):
+    """The head of a deck of the whole mixer in the test bed."""
+    return [title,
+            f".include {header}",
+            f".include {netlist}",
+            f".param rf_emf={rf_emf:g} rf2_emf=0",
+            f".include {os.path.join(root, TESTBED)}",
+            *iref_lines()]
+
+
+def settle_deck(root, header, netlist, found, nets, probes=()):
+    """The settling run, which also gives the operating point's figures.
     `probes`: more nodes of the test bed whose operating-point voltages the
     log gives, as 'op: NODE_v VALUE'."""
     fixed, steered = found["fixed"], found["steered"]
-    loads = [leaf for g in fixed + steered for leaf in g.fingers]
     quad = next(g for g in found["quad"] if g.s == nets["csp"] and g.g == nets["lop"])
     m1 = next(g for g in found["gm"] if g.g == nets["gp"])
-    csp, csn = nets["csp"], nets["csn"]
-    lines = [
-        "conversion: fagim downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz (written by fagim.conversion)",
-        f".include {header}",
-        f".include {netlist}",
-        f".param rf_emf={RF_EMF:g} rf2_emf=0",
-        f".include {os.path.join(root, TESTBED)}",
-        *iref_lines(),
-        ".save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm)",
-        f"+ v(xdut.vocmref) v(xdut.pcm) v({csp}) v({csn}) i(vdd)",
-        *[f".save v({node})" for node in probes],
-        "* the load transistors' fingers, found by their terminal nets",
-    ]
-    lines += [f".save @{leaf.ngspice_name}[ids]" for leaf in loads]
+    lines = testbed("conversion, settling: fagim with the LO running from its operating point "
+                    "(written by fagim.conversion)", root, header, netlist, RF_EMF)
     lines += [".control", "op",
               "* Saturation voltage of the load PMOS at the operating point, for the margin:",
               "* the largest of their fingers'."]
@@ -100,7 +97,24 @@ def deck(root, header, netlist, found, nets, probes=()):
     for k, node in enumerate(probes):
         lines += [f"let probe{k} = v({node})", f'echo "op: {node}_v $&probe{k}"']
     lines += ['echo "op: iquad_a $&iquad"', 'echo "op: im1_a $&im1"',
-              "tran 10p 250n 0 10p"]
+              *settle_control(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measured_deck(root, header, netlist, found, nets, start):
+    """The measured transient, from the settled state `start` (.ic lines),
+    with the core's devices named as the netlist names them."""
+    fixed, steered = found["fixed"], found["steered"]
+    loads = [leaf for g in fixed + steered for leaf in g.fingers]
+    csp, csn = nets["csp"], nets["csn"]
+    lines = testbed("conversion: fagim downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz "
+                    "(written by fagim.conversion)", root, header, netlist, RF_EMF)
+    lines += ["* the settling run's last state (settle.sp)", *start,
+              ".save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop) v(xdut.lon) v(xdut.vocm)",
+              f"+ v(xdut.vocmref) v(xdut.pcm) v({csp}) v({csn}) i(vdd)",
+              "* the load transistors' fingers, found by their terminal nets"]
+    lines += [f".save @{leaf.ngspice_name}[ids]" for leaf in loads]
+    lines += [".control", measure_tran()]
     lines += devices.let_sum("ifix_p", fixed[0], "ids") + devices.let_sum("ifix_n", fixed[1], "ids")
     lines += devices.let_sum("isteer_p", steered[0], "ids") + devices.let_sum("isteer_n", steered[1], "ids")
     lines += ["let ifix = ifix_p + ifix_n", "let isteer = isteer_p + isteer_n",
@@ -108,6 +122,14 @@ def deck(root, header, netlist, found, nets, probes=()):
               f"v(xdut.vocm) v(xdut.vocmref) v(xdut.pcm) v({csp}) v({csn}) ifix isteer",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def simulate(folder, root, header, netlist, found, nets, probes=()):
+    """Both runs in the run folder; their logs, the settling run's (with the
+    operating point's figures) first. The measured run leaves conversion.dat."""
+    return settle_and_measure(folder, settle_deck(root, header, netlist, found, nets, probes),
+                              lambda start: measured_deck(root, header, netlist, found, nets, start),
+                              "conversion")
 
 
 def measure(folder, log):
@@ -156,33 +178,13 @@ def environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
 
 
-def run(folder, text):
-    """Write the deck in the run folder, run ngspice on it; its log."""
-    for stale in ("conversion.dat", "conversion.log"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
-    with open(os.path.join(folder, "conversion.sp"), "w") as handle:
-        handle.write(text)
-    proc = subprocess.run(["ngspice", "-b", "conversion.sp", "-o", "conversion.log"], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    try:
-        with open(os.path.join(folder, "conversion.log")) as handle:
-            log = handle.read()
-    except OSError:
-        raise BenchError(f"ngspice wrote no log (exit {proc.returncode}): {proc.stdout.strip()[-300:]}") from None
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited with {proc.returncode}; see {folder}/conversion.log")
-    return log
-
-
 def main():
     try:
         header, netlist, folder = environment()
         root = os.getcwd()
         _, nets, found = devices.read([netlist, os.path.join(root, TOP)], "fagim", "xdut", TOP_NODES)
         devices.check_core(found)
-        log = run(folder, deck(root, header, netlist, found, nets))
-        check_operating_point(log)
+        log = simulate(folder, root, header, netlist, found, nets)
         emit(measure(folder, log))
     except (BenchError, tones.WaveformError, devices.DeviceError, flatten.NetlistError) as err:
         print(f"error: {err}", file=sys.stderr)

@@ -5,7 +5,7 @@ transistors.
 
 In order, at one corner:
 
-1. The transistor conversion run (fagim.conversion's deck: RF 2.44 GHz at
+1. The transistor conversion runs (fagim.conversion's: RF 2.44 GHz at
    -40 dBm, LO 2.42 GHz): circuit_gain_db, and the operating point that the
    model is fitted about, settled with the LO running: the gate bias VGCM,
    the loads' gate biases VBP and PCM, the bleeders' gate bias VBB, the
@@ -31,8 +31,10 @@ In order, at one corner:
    coupling capacitors, bias resistors and bottom plates of the real input)
    and the top's estimated gate wire loads, with the LO at the quad gates
    as measured in 1, and 1 pF on each output.
-4. The transistor two-tone (benches/twotone.sp's test bed and transient) on
-   the same netlist, its two levels run at once.
+4. The transistor two-tone (benches/twotone.sp's test bed and saves) on
+   the same netlist, its two levels run at once. Each settles for 200 ns
+   in a coarse run, as the conversion bench does, and the measured 400 ns
+   from its last state hold the two averages of the settling check.
 
 Prints iip3_dbm (the model's, least of the two levels), model_gain_db,
 circuit_gain_db, gain_error_db (magnitude of their difference), iip3_circuit_dbm
@@ -50,7 +52,7 @@ import numpy as np
 
 from fagim import conversion, devices, fit, flatten, netlist, ngspice, tones, twotone
 from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point, check_settled, emit,
-                             logged_value, window)
+                             logged_value, measure_tran, settle_control, settled_state, window)
 
 # What a run of the model's benches can meet that voids its figures.
 ERRORS = (BenchError, fit.FitError, tones.WaveformError, devices.DeviceError, flatten.NetlistError,
@@ -59,6 +61,11 @@ ERRORS = (BenchError, fit.FitError, tones.WaveformError, devices.DeviceError, fl
 VA = os.path.join("model", "fagim.va")
 TOP = os.path.join("cells", "fagim.spice")
 TWOTONE = os.path.join("benches", "twotone.sp")
+# The transistor two-tone settles for 200 ns, after which the 5 MHz beat of
+# the tones is back at phase 0 too, then measures the two averages of its
+# settling check.
+TWOTONE_SETTLE = 200e-9             # s
+TWOTONE_STOP = 2 * twotone.WINDOW   # s, 400 ns
 MARKER = "fit-deck-done"
 K_B_Q = 8.617333262e-5      # V/K, Boltzmann's constant over the electron charge
 
@@ -120,9 +127,7 @@ def transistor_conversion(root, header, net_path, folder):
     if bleeders != {"bleed": 2, "bleed_steered": 2}:
         raise BenchError("the model carries a bleeder on VBB and a steered one on PCM on each common-source "
                          f"net; the core has {bleeders['bleed']} and {bleeders['bleed_steered']}")
-    text = conversion.deck(root, header, net_path, found, nets, probes=op_probes())
-    log = conversion.run(folder, text)
-    check_operating_point(log)
+    log = conversion.simulate(folder, root, header, net_path, found, nets, probes=op_probes())
     figures = conversion.measure(folder, log)
     t, w = tones.read_wrdata(os.path.join(folder, "conversion.dat"), conversion.NAMES)
     t0, t1 = window(t)
@@ -566,39 +571,59 @@ def model_twotone(root, header, net_path, folder, osdi, params, op, f_rf=F_RF, t
 
 
 def transistor_twotone(root, header, net_path, folder):
-    """The two-tone of benches/twotone.sp on the netlist given: its test bed,
-    its saves and its transient, one deck a level (-40 and -37 dBm per
-    tone), the two run at once (one ngspice thread each), and its figures
-    (fagim.twotone)."""
+    """The two-tone of benches/twotone.sp on the netlist given: its test bed
+    and its saves, one deck a level (-40 and -37 dBm per tone), the two run
+    at once (one ngspice thread each), and its figures (fagim.twotone). As
+    in the conversion bench, each level first settles in a coarse run from
+    the operating point, and the measured transient starts from its last
+    state."""
     with open(os.path.join(root, TWOTONE)) as handle:
         lines = handle.read().splitlines()
     saves = [l for l in lines if l.startswith(".save")]
-    trans = sorted({l for l in lines if l.startswith("tran ")})
-    if len(saves) != 1 or len(trans) != 1:
-        raise BenchError(f"{TWOTONE}: expected one .save line and one transient, found {len(saves)} and {len(trans)}")
+    if len(saves) != 1:
+        raise BenchError(f"{TWOTONE}: expected one .save line, found {len(saves)}")
     probes = saves[0].split()[1:]
-    decks = []
+    heads, settle_decks = {}, []
     for tag, p_dbm in twotone.LEVELS.items():
         emf = math.sqrt(8 * 100.0 * 1e-3 * 10 ** (p_dbm / 10))
+        heads[tag] = [f".include {header}", f".include {net_path}",
+                      f".param rf_emf={emf:.6g} rf2_emf={emf:.6g}",
+                      f".include {os.path.join(root, 'benches', 'testbed.inc')}",
+                      *conversion.iref_lines()]
         text = "\n".join([
-            f"twotone at {p_dbm:g} dBm per tone: benches/twotone.sp's level (written by fagim.model)",
-            f".include {header}", f".include {net_path}",
-            f".param rf_emf={emf:.6g} rf2_emf={emf:.6g}",
-            f".include {os.path.join(root, 'benches', 'testbed.inc')}",
-            *conversion.iref_lines(),
-            saves[0], ".control", "op", trans[0], f"wrdata twotone_{tag}.dat {' '.join(probes)}",
+            f"twotone at {p_dbm:g} dBm per tone, settling (written by fagim.model)", *heads[tag],
+            ".control", "op", *settle_control(TWOTONE_SETTLE, f"settle_{tag}.raw"),
             f"echo {MARKER}", ".endc", ".end"]) + "\n"
-        path = os.path.join(folder, f"twotone_{tag}.sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        stale = os.path.join(folder, f"twotone_{tag}.dat")
-        if os.path.exists(stale):
-            os.remove(stale)
-        decks.append(path)
-    logs = ngspice.run_pair(decks, folder, MARKER)
+        settle_decks.append(write_deck(folder, f"settle_{tag}", text, (f"settle_{tag}.raw",)))
+    logs = ngspice.run_pair(settle_decks, folder, MARKER)
     for log in logs:
         check_operating_point(log)
-    return twotone.measure(folder, "\n".join(logs))
+
+    decks = []
+    for tag, p_dbm in twotone.LEVELS.items():
+        start = settled_state(os.path.join(folder, f"settle_{tag}.raw"), TWOTONE_SETTLE)
+        text = "\n".join([
+            f"twotone at {p_dbm:g} dBm per tone: benches/twotone.sp's level (written by fagim.model)",
+            *heads[tag], "* the settling run's last state", *start, saves[0],
+            ".control", measure_tran(TWOTONE_STOP), f"wrdata twotone_{tag}.dat {' '.join(probes)}",
+            f"echo {MARKER}", ".endc", ".end"]) + "\n"
+        decks.append(write_deck(folder, f"twotone_{tag}", text, (f"twotone_{tag}.dat",)))
+    measured = ngspice.run_pair(decks, folder, MARKER)
+    for log in measured:
+        check_operating_point(log)
+    return twotone.measure(folder, "\n".join(logs + measured))
+
+
+def write_deck(folder, name, text, outputs):
+    """NAME.sp in the run folder, with the outputs of an earlier run removed; its path."""
+    for output in outputs:
+        stale = os.path.join(folder, output)
+        if os.path.exists(stale):
+            os.remove(stale)
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def check_slope(name, slope):
