@@ -40,7 +40,7 @@ SETTLE_METHOD = "trap"
 SETTLE_RAW = "settle.raw"
 MEASURE_STOP = 2 * WINDOW  # s: the two averages that check_settled compares
 # Test-bed nodes held by its voltage sources (benches/testbed.inc): no .ic.
-HELD = {"0", "vdd", "rfp_s", "rfp_t", "rfn_s", "rfn_t", "lop_s", "lon_s"}
+HELD = {"0", "vdd", "en", "rfp_s", "rfp_t", "rfn_s", "rfn_t", "lop_s", "lon_s"}
 
 
 class BenchError(Exception):

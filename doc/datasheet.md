@@ -74,6 +74,28 @@ While EN is low, IFP and IFN are held at VDD through about 2 kΩ each.
 
 ![conversion gain over the corners](img/gain_corners.png)
 
+## Power-down
+
+EN low turns every bias path off: the reference diode stays on IREF, the
+mirrors' gate lines and the other bias lines go to their off rails, the
+strings of the LO clamp, its twin and VOCMREF open at their VDD ends, and
+IFP and IFN are held at VDD. Raising EN with the LO running brings the
+mixer back. The wake-up time runs from EN crossing half the supply to the
+output common mode within 10 mV and the IF within 0.5 dB of their settled
+values (power_down bench, which starts the transient at the .op with EN
+low).
+
+| corner | supply current with EN low (reference excluded) | wake-up time | source | run |
+|---|---|---|---|---|
+POWER_DOWN_ROWS
+
+The project's own limits are 1 µA at the four corners above (10 µA as the
+aim at ff_hot_lv) and 2 µs (1 µs as the aim) for the wake-up. Most of the
+off current at the hot corners is the transconductor's leakage, drawn
+through the quad and the output holds. `make crossings` also runs
+`startup_en`, which holds EN low through the supply ramp and then wakes
+the mixer twice, with EN low for 200 ns between.
+
 ## Design points for a new user
 
 **The quad at IC ≈ 1, with bleeders.** M1 and M2 carry 0.75 mA each, and
