@@ -4,7 +4,7 @@ downconverts 2.44 GHz to a 20 MHz IF with the LO at 2.42 GHz.
 The whole mixer as transistors in the test bed of benches/testbed.inc, with
 the RF source at -40 dBm available from 2 x 50 Ohm. A coarse settling run
 starts from the converged operating point (LO and RF at zero) and runs
-100 ns, in which the common-mode loop follows the running LO. The measured
+150 ns, in which the common-mode loop follows the running LO. The measured
 transient starts from its last state and runs another 100 ns: the figures
 come from its last 50 ns (1 IF period, 121 LO and 122 RF periods), and the
 run fails if the cycle-averaged output common mode or PCM still drift

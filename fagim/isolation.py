@@ -3,7 +3,7 @@ isolation of fagim, untrimmed, 20 log(300 mV / the differential output at
 f_LO), one mismatch sample a run.
 
 The conversion bench's test bed and runs with the RF source at zero: a
-coarse settling run of 100 ns from the converged operating point, then the
+coarse settling run of 150 ns from the converged operating point, then the
 measured 100 ns from its last state. The 2.42 GHz tone is taken over the
 last 50 ns (121 LO periods), after the same settling and operating-point
 checks as the conversion bench.

@@ -33,7 +33,7 @@ TMAX = 10e-12             # s, the measured transient's largest step
 # phase 0 as at the measured run's start. Trapezoidal steps, because gear at
 # 40 ps damps the LO at the quad gates and leaves the averages it rectifies
 # some mV off.
-SETTLE_STOP = 2 * WINDOW  # s, 100 ns
+SETTLE_STOP = 3 * WINDOW  # s, 150 ns
 SETTLE_TMAX = 40e-12      # s
 SETTLE_RELTOL = 1e-3
 SETTLE_METHOD = "trap"

@@ -92,7 +92,7 @@ class Runs(unittest.TestCase):
     def test_control_lines(self):
         lines = transient.settle_control()
         self.assertEqual(lines, ["set filetype=ascii", "option reltol=0.001", "option method=trap",
-                                 "tran 4e-11 1e-07 9.9e-08 4e-11", "write settle.raw all"])
+                                 "tran 4e-11 1.5e-07 1.49e-07 4e-11", "write settle.raw all"])
         self.assertEqual(transient.measure_tran(), "tran 1e-11 1e-07 0 1e-11")
 
     def test_state_of_the_last_point(self):
@@ -102,7 +102,7 @@ class Runs(unittest.TestCase):
                                  ".ic v(xdut.xcore.csp)=0.3125", ".ic v(xdut.xrfin.xr1.dt)=0"])
 
     def test_a_run_that_ends_elsewhere_fails(self):
-        with self.assertRaisesRegex(transient.BenchError, "ends at 8e-08 s, not at 1e-07 s"):
+        with self.assertRaisesRegex(transient.BenchError, "ends at 8e-08 s, not at 1.5e-07 s"):
             transient.settled_state(os.path.join(CASES, "settle_short.raw.txt"))
 
     def test_no_raw_fails(self):

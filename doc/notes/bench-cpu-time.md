@@ -20,7 +20,7 @@ about 2.2 ms of CPU each.
 **Fix.** Each of these benches now runs twice, as the noise bench already
 did.
 
-1. A settling run starts at the operating point and runs 100 ns (the
+1. A settling run starts at the operating point and runs 150 ns (the
    two-tone 200 ns) with trapezoidal steps of at most 40 ps and reltol
    1e-3. At its end the LO and the RF tones are all back at phase 0 (for
    the two-tone, the 5 MHz beat too). Every node voltage of its last point
@@ -114,3 +114,22 @@ mismatch runs should save about 56 CPU minutes and the four nominal
 conversion runs 3. Taking the model bench at the same ratio of CI's time to
 ours (1.6), its eight runs should save about 18, so CI should come to about
 127 CPU minutes. No CI run has checked that estimate yet.
+
+## Settling run too short at ss_cold with IREF +20 %
+
+**Seen:** `make crossings` on tree dfe12ca, with a settling run of 100 ns:
+at ss_cold with IREF 24 uA, PCM still drifted 2.34 mV between the two
+windows of the nominal run and 2.53 mV in a sample, and 7 of the 88
+conversion runs at IREF +-20 % failed. The 250 ns bench had passed there.
+
+**Cause:** with the reference 20 % high the steered loads sit near their
+rail and the common-mode loop settles slowest. The 100 ns settling run and
+the 100 ns measured run put the two windows at 100-150 ns and 150-200 ns,
+50 ns earlier than in the 250 ns bench.
+
+**Fix:** the settling run is 150 ns (363 LO and 366 RF periods, so both
+are back at phase 0), which puts the windows where the 250 ns bench had
+them. At ss_cold with IREF 24 uA the nominal run and three samples then
+settle (PCM drift 0.57 mV, `signoff sim signoff/mixer.toml conversion
+--corner ss_cold --at iref=24u --samples 3`, extracted core). The
+settling run costs about 4 s more a run.
