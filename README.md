@@ -107,6 +107,9 @@ changed since tree 0d45fce. Runs:
 | Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.148 (least); 0.113 at IREF +20 % | tt; ss_cold | extracted | A, C |
 | Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −3.5 to 4.3 mV | ff_cold, sample 7 (largest) | extracted | A |
 | Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.96 at tt | tt | extracted | C |
+| Supply current with EN low, reference excluded | off_current (own) | ≤ 1 µA at the four corners | OFF_A_LEAST | OFF_A_CORNER | extracted | A |
+| Supply current with EN low at the crossings | — | (≤ 10 µA at ff_hot_lv) | OFF_C | ff, 85 °C, 1.08 V | extracted | C |
+| Wake-up from EN rising, LO running | wake_up (own) | ≤ 2 µs, every corner | WAKE_A | WAKE_A_CORNER | extracted | A, C |
 | Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 12.02 dB (least) | ss_hot | extracted | A |
 
 Against the plan's aims beyond the specification (extracted core): the
