@@ -242,8 +242,9 @@ Runs named below:
        and its twin, CSS and CSB pulled to VSS (cells/lo_buffer.spice,
        cells/bias_gen.spice, doc/notes/power-down.md)
      - own row off_current on the power_down bench's .op at every corner,
-       with each branch printed, A; the crossings, C; the fault
-       en_polarity_clamp_string caught by off_current, A
+       with each branch printed: 0.086 uA largest (ss_hot), A; 1.57 uA at
+       ff_hot_lv, C; the fault en_polarity_clamp_string caught by
+       off_current (24.9-46.9 uA), A
    * - DR-20 a narrower quad lowers the common-source pole
      - half the quad current: the node passes 0.78 of M1's current, not
        0.89
@@ -269,7 +270,8 @@ Runs named below:
        after the output settles (doc/notes/power-down.md). The drawn
        blocks are not built yet (pending drawn-blocks)
      - own rows off_current and wake_up on the power_down bench, A; CI's
-       wall and CPU time in the README, A
+       time in the README: 1179 s and 118 CPU minutes with the shorter
+       conversion and isolation runs (doc/notes/bench-cpu-time.md), A
    * - CMFB phase margin read at PCM (found while building)
      - the Miller capacitor's local loop stays closed at a PCM break: af1589b
        reads 75-101 deg there and 42.3 deg at ff_cold with the loop broken at

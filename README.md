@@ -60,9 +60,11 @@ of the blocks not drawn.
 | EN | in | power-down, CMOS level (VSS or VDD), high = on |
 
 With EN low every bias line sits at its rail and the mixer draws
-OFF_SUMMARY from VDD (the reference excluded). Raising EN with the LO running
-brings the output common mode within 10 mV and the IF within 0.5 dB of
-their settled values in WAKE_SUMMARY.
+at most 0.086 µA from VDD at the four corners of CI (ss_hot, run A; the
+reference excluded), and 1.57 µA at the hot, fast crossing at 1.08 V
+(run C). Raising EN with the LO running brings the output common mode
+within 10 mV and the IF within 0.5 dB of their settled values in 0.14 to
+0.25 µs (run A; 0.14 to 0.22 µs at the crossings, run C).
 
 ## Results
 
@@ -72,14 +74,16 @@ Figures of the whole mixer as transistors. Source says what was simulated:
 estimated wire loads; *estimate* is the quasi-static frozen-LO-phase noise
 estimate on the extracted mixer (ngspice has no periodic noise analysis),
 checked against transient injections with the LO running (run D); *model*
-is `model/fagim.va` fitted on the extracted core. The circuit has not
-changed since tree 0d45fce. Runs:
+is `model/fagim.va` fitted on the extracted core. Runs B, D and H ran
+before the power-down switches went in; with the switches the conversion
+bench at tt and ss_cold gave the same gain within 0.003 dB and the same
+output common mode within 0.3 mV (doc/notes/power-down.md). Runs:
 
 - **A**: `bash .ci/run` on a clean clone (signoff run of both
   configurations; the rows and spec/table.md), on the commit that the CI
   section names.
 - **B**: `make twotone` (doc/runs/twotone.txt), tree 0d45fce.
-- **C**: `make crossings` (doc/runs/crossings.txt), tree 0d45fce.
+- **C**: `make crossings` (doc/runs/crossings.txt), tree 2dcbf5d.
 - **D**: `make injection` (doc/runs/injection.txt), tree 93c9cf0.
 - **H**: `make noise-corners` (doc/runs/noise_corners.txt), tree fbedbb0.
 
@@ -94,7 +98,7 @@ changed since tree 0d45fce. Runs:
 | IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | −7.10 dBm (least); −5.34; −6.05; −5.28 dBm | ss_cold; tt; ss_hot; ff_cold | model | A |
 | IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −5.24; −5.99; −5.04; −7.04 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
 | IIP3 of the transistors at the crossings | — | — | −5.45 to −6.31 dBm | five crossings | extracted | C |
-| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 39.75 dB | ff_cold, sample 4 | extracted | A |
+| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 40.06 dB | ff_cold, sample 4 | extracted | A |
 | CMFB phase margin, worst of balanced and switched LO, loop broken at the amplifier's input | cmfb_phase_margin | ≥ 50°, every corner | 67.6° | ff_cold | extracted | A |
 | CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 57.5 dB; 57.0 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
 | Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 3.51 mW (4.00 mW with IREF 20 % high) | tt | extracted | A (C) |
@@ -102,14 +106,14 @@ changed since tree 0d45fce. Runs:
 | Model IIP3 against the transistor two-tone | model_iip3_agreement (own) | ≤ 1 dB | 0.24 dB (largest) | ff_cold | model against extracted | A |
 | Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs | all four, and the crossings | extracted | A, C |
 | LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.371–0.413 V | all four | extracted | A |
-| Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 184.5 mV (least) | ss_hot, sample 6 | extracted | A |
-| Load headroom, above V_SDsat + 50 mV, 10 samples | load_headroom (own) | ≥ 0 mV | 132.7 mV (least); 70.6 mV at the crossings | tt; ss_hot_bcs | extracted | A, C |
-| Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.148 (least); 0.113 at IREF +20 % | tt; ss_cold | extracted | A, C |
-| Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −3.5 to 4.3 mV | ff_cold, sample 7 (largest) | extracted | A |
+| Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 178.6 mV (least) | tt, sample 1 | extracted | A |
+| Load headroom, above V_SDsat + 50 mV, 10 samples | load_headroom (own) | ≥ 0 mV | 126.8 mV (least); 71.3 mV at the crossings | tt, sample 2; ss_hot_bcs | extracted | A, C |
+| Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.204 (least); 0.141 at IREF +20 % | ss_cold, sample 5; ss_cold | extracted | A, C |
+| Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −3.0 to 4.6 mV | ff_cold, sample 9 (largest) | extracted | A |
 | Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.96 at tt | tt | extracted | C |
-| Supply current with EN low, reference excluded | off_current (own) | ≤ 1 µA at the four corners | OFF_A_LEAST | OFF_A_CORNER | extracted | A |
-| Supply current with EN low at the crossings | — | (≤ 10 µA at ff_hot_lv) | OFF_C | ff, 85 °C, 1.08 V | extracted | C |
-| Wake-up from EN rising, LO running | wake_up (own) | ≤ 2 µs, every corner | WAKE_A | WAKE_A_CORNER | extracted | A, C |
+| Supply current with EN low, reference excluded | off_current (own) | ≤ 1 µA at the four corners | 0.086 µA (largest); 0.0006–0.036 µA at the others | ss_hot | extracted | A |
+| Supply current with EN low at the crossings | — | (≤ 10 µA at ff_hot_lv) | 1.57 µA (largest) | ff, 85 °C, 1.08 V | extracted | C |
+| Wake-up from EN rising, LO running | wake_up (own) | ≤ 2 µs, every corner | 0.246 µs (longest); 0.142 µs (shortest) | ss_cold; ff_cold | extracted | A, C |
 | Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 12.02 dB (least) | ss_hot | extracted | A |
 
 Against the plan's aims beyond the specification (extracted core): the
@@ -117,13 +121,15 @@ noise figure at tt is 10.09 dB against 10.5 dB and 11.75 dB at 85 °C
 against 12 dB, the power 3.51 mW against 4.0 mW (4.00 mW with IREF 20 %
 high against 5 mW), the gain at every corner and crossing at least
 10.32 dB against 10 dB, the LO at the quad gates at least 0.37 V against
-0.3 V, and the steered share at least 0.113 against 0.10, all met. Missed,
+0.3 V, and the steered share at least 0.141 against 0.10, all met. Missed,
 each by little and each in `signoff/pending` with its attempts: the gain
 at tt, 13.19 dB against 13.3 dB (11.92 dB with IREF 20 % low against
 12 dB); the loads' share of F − 1, 3.79 against 3.6; the transistor IIP3
-at ss_cold, −7.04 dBm against −7 dBm. The LO-to-IF isolation lost 9.6 dB
-of its margin to the bleeders and the lighter quad (39.75 dB against
-49.38 dB before) and sits under the project's 40 dB aim
+at ss_cold, −7.04 dBm against −7 dBm. The LO-to-IF isolation lost about
+9 dB of its margin to the bleeders and the lighter quad (40.06 dB against
+49.38 dB before). It meets the project's 40 dB aim in run A by 0.06 dB,
+which is less than the figure moved when the power-down devices were
+added (39.75 dB before them), so the aim stays open
 (doc/notes/isolation-aim.md).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the IP's pins,
@@ -244,15 +250,19 @@ the model in its bench; `.ci/run` installs what a registry gives and calls
 
 ## CI
 
-`bash .ci/run` on a clean clone of commit 423d77f with an empty HOME,
-8 cores, nothing else running: 1141 s (19 min 1 s) in all. `signoff run
-signoff/mixer.toml` took 827 s for its spec check (every whole-mixer bench
-on the extracted core, the mismatch rows over 10 samples at four corners,
-and the model bench at four corners, each with its transistor conversion
-and two-tone) and 254 s for its faults check (the swapped CMFB inputs
-caught by startup, 7 µs at every corner; the VOCMREF string at the wrong
-length caught by iip3, −8.99 dBm from the model at ss_hot); `signoff run
-signoff/core.toml` ran DRC, LVS, the extraction, its spec check (50 s)
-and the layout fault. 289 unit tests. Verdicts: core SIGNOFF PASS; mixer
-SIGNOFF PASS. This is run A of the results table and of the datasheet; the
-datasheet's plots were drawn from its folder (`make plots`).
+`bash .ci/run` on a clean clone of commit 0a040b0 with an empty HOME,
+8 cores, nothing else running: 1179 s (19 min 39 s) of wall time and
+118.4 CPU minutes (7012 s user and 94 s system, `/usr/bin/time`). `signoff
+run signoff/mixer.toml` took 698 s for its spec check (every whole-mixer
+bench on the extracted core, the mismatch rows over 10 samples at four
+corners, the model bench at four corners with its transistor conversion and
+two-tone, and the power-down bench) and 408 s for its faults check (the
+swapped CMFB inputs caught by startup, 7 µs at every corner; the clamp
+string's switch on the wrong polarity of EN caught by off_current, 24.9 to
+46.9 µA; the VOCMREF string at the wrong length caught by iip3, −9.01 dBm
+from the model at ss_hot). `signoff run signoff/core.toml` ran DRC, LVS,
+the extraction, its spec check (59 s) and the layout fault. 359 unit tests,
+one of them a listed expected failure (the power-down bench reports an IF
+lost in LO ripple as not settled rather than as missing). Verdicts: core
+SIGNOFF PASS; mixer SIGNOFF PASS. This is run A of the results table and of
+the datasheet.

@@ -63,7 +63,7 @@ While EN is low, IFP and IFN are held at VDD through about 2 kΩ each.
 | IIP3, tones at 2.44 and 2.445 GHz | ≥ −8 dBm every corner | −7.10 dBm least; −5.34, −6.05, −5.28 dBm | ss_cold; tt, ss_hot, ff_cold | model | A |
 | IIP3 of the transistors, same tones | — | −7.04 dBm least; −5.24, −5.99, −5.04 dBm | ss_cold; tt, ss_hot, ff_cold | extracted | A (and B) |
 | Model gain against the transistors | ≤ 1 dB every corner | 0.10 dB largest | ss_cold | model, extracted | A |
-| LO-to-IF isolation, worst of 10 mismatch samples | ≥ 35 dB every corner | 39.75 dB | ff_cold | extracted | A |
+| LO-to-IF isolation, worst of 10 mismatch samples | ≥ 35 dB every corner | 40.06 dB | ff_cold | extracted | A |
 | CMFB phase margin | ≥ 50° every corner | 67.6° least | ff_cold | extracted | A |
 | Power, LO buffer and IREF included | ≤ 5 mW at tt | 3.51 mW | tt | extracted | A |
 | Start-up after a 1 µs supply ramp | ≤ 5 µs | 0 µs | every corner | extracted | A |
@@ -87,7 +87,15 @@ low).
 
 | corner | supply current with EN low (reference excluded) | wake-up time | source | run |
 |---|---|---|---|---|
-POWER_DOWN_ROWS
+| tt | 0.036 µA | 0.174 µs | extracted | A |
+| ss_hot | 0.086 µA | 0.214 µs | extracted | A |
+| ff_cold | 0.029 µA | 0.142 µs | extracted | A |
+| ss_cold | 0.0006 µA | 0.246 µs | extracted | A |
+| ss_cold_hv | 0.0012 µA | 0.222 µs | extracted | C |
+| ff_hot_lv | 1.57 µA | 0.142 µs | extracted | C |
+| ss_hot_bcs | 0.086 µA | 0.170 µs | extracted | C |
+| ss_cold_bcs | 0.0006 µA | 0.186 µs | extracted | C |
+| ff_cold_wcs | 0.029 µA | 0.188 µs | extracted | C |
 
 The project's own limits are 1 µA at the four corners above (10 µA as the
 aim at ff_hot_lv) and 2 µs (1 µs as the aim) for the wake-up. Most of the

@@ -22,3 +22,12 @@ its own draw, as the extracted fingers may come out), or a longer L.
 draw is half as large against 0.141 um. `signoff sim signoff/mixer.toml
 isolation --corner tt -j 6` then gave a worst of 43.1 dB over the same 10
 samples (sample 6 again the worst).
+
+## With the power-down switches
+
+CI on 0a040b0 (extracted core, the power-down devices in) gives a worst of
+40.06 dB over the 10 samples, again at ff_cold sample 4, against 39.75 dB
+in CI on 423d77f. The 40 dB aim is met there by 0.06 dB, less than that
+change, so it stays open in the pending list. The cause of the change was
+not looked into: the new devices carry mismatch draws of their own, and the
+clamp, active at ff_cold, now has switches in its strings.
