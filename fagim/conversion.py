@@ -31,8 +31,8 @@ import sys
 import numpy as np
 
 from fagim import devices, flatten, tones
-from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_settled, emit, logged_value, measure_tran,
-                             settle_and_measure, settle_control, window)
+from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_settled, emit, environment, logged_value,
+                             measure_tran, settle_and_measure, settle_control, window)
 
 TOP = os.path.join("cells", "fagim.spice")
 TESTBED = os.path.join("benches", "testbed.inc")
@@ -165,17 +165,6 @@ def measure(folder, log):
         "cm_drift_mv": drifts["output common mode"],
         "pcm_drift_mv": drifts["PCM"],
     }
-
-
-def environment():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [k for k in need if not os.environ.get(k)]
-    if missing:
-        raise BenchError(f"not run by the sign-off: {', '.join(missing)} not set")
-    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[k]):
-            raise BenchError(f"{k} names no file: {os.environ[k]}")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
 
 
 def main():

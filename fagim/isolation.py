@@ -13,8 +13,8 @@ import os
 import sys
 
 from fagim import tones
-from fagim.conversion import environment, testbed
-from fagim.transient import (F_LO, BenchError, check_settled, emit, measure_tran, settle_and_measure,
+from fagim.conversion import testbed
+from fagim.transient import (F_LO, BenchError, check_settled, emit, environment, measure_tran, settle_and_measure,
                              settle_control, window)
 
 NAMES = ["ifp", "ifn", "lop", "lon", "pcm"]

@@ -50,7 +50,7 @@ import sys
 
 import numpy as np
 
-from fagim import conversion, devices, fit, flatten, netlist, ngspice, tones, twotone
+from fagim import conversion, devices, fit, flatten, netlist, ngspice, tones, transient, twotone
 from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point, check_settled, emit,
                              logged_value, measure_tran, settle_control, settled_state, window)
 
@@ -678,7 +678,7 @@ def characterise(root, header, net_path, folder):
 
 def main():
     try:
-        header, net_path, folder = conversion.environment()
+        header, net_path, folder = transient.environment()
         root = os.getcwd()
         circuit, op, params, osdi = characterise(root, header, net_path, folder)
         model_gain = model_conversion(root, header, net_path, folder, osdi, params, op)

@@ -33,7 +33,7 @@ import sys
 
 import numpy as np
 
-from fagim import conversion, model
+from fagim import conversion, model, transient
 from fagim.transient import F_IF, BenchError, emit
 
 NOMINAL_LO_EMF = 0.3
@@ -71,7 +71,7 @@ def lo_emf():
 
 def main():
     try:
-        header, net_path, folder = conversion.environment()
+        header, net_path, folder = transient.environment()
         root = os.getcwd()
         drive = lo_emf()
         circuit, op, params, osdi = model.characterise(root, header, net_path, folder)

@@ -65,7 +65,7 @@ import sys
 
 import numpy as np
 
-from fagim import devices, flatten, frozen, ngspice, tones
+from fagim import devices, flatten, frozen, ngspice, tones, transient
 
 F_LO = 2.42e9            # Hz, LO
 F_RF = 2.44e9            # Hz, RF tone of the conversion gain
@@ -386,27 +386,11 @@ def settled_state(raw):
     """.ic lines that start the measured transient at the settling run's
     last point (t = SETTLE_STOP, where the LO and the RF tone are at phase
     0 as at t = 0): every node voltage but those held by ideal sources and
-    the models' internal nodes (named with '#'), which the operating point
-    under the .ic finds from the others."""
-    plot, names, values = ngspice.read_raw(raw)
-    if plot != "Transient Analysis" or "time" not in names:
-        raise BenchError(f"{raw}: plot {plot!r}, expected the settling transient")
-    last = values[-1]
-    t_end = float(last[names.index("time")])
-    if abs(t_end / SETTLE_STOP - 1) > 1e-9:
-        raise BenchError(f"{raw}: the settling run ends at {t_end:.6g} s, not at {SETTLE_STOP:.6g} s")
-    out = []
-    for name, value in zip(names, last):
-        if name.startswith("v(") and name.endswith(")"):
-            node = name[2:-1]
-            if node in Design.AC_GROUND or "#" in node:
-                continue
-            if not math.isfinite(value):
-                raise BenchError(f"{raw}: V({node}) is not finite at the end of the settling run")
-            out.append(f".ic v({node})={value:.10g}")
-    if not out:
-        raise BenchError(f"{raw}: no node voltages")
-    return out
+    the models' internal nodes."""
+    try:
+        return transient.settled_state(raw, SETTLE_STOP, Design.AC_GROUND)
+    except transient.BenchError as err:
+        raise BenchError(str(err)) from None
 
 
 def transient_deck(env, design, start):

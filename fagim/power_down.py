@@ -17,14 +17,13 @@ period before the end.
 """
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 from fagim import devices, flatten, tones
 from fagim.transient import (F_IF, F_LO, F_RF, WINDOW, BenchError, check_operating_point, check_settled, emit,
-                             logged_value)
+                             environment, logged_value, run_deck)
 
 TOP = os.path.join("cells", "fagim.spice")
 TOP_NODES = ["vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "iref", "en"]
@@ -214,47 +213,23 @@ def measure(folder, log, vdd):
     }
 
 
-def environment():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [k for k in need if not os.environ.get(k)]
-    if missing:
-        raise BenchError(f"not run by the sign-off: {', '.join(missing)} not set")
-    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[k]):
-            raise BenchError(f"{k} names no file: {os.environ[k]}")
+def supply():
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        raise BenchError("not run by the sign-off: SIGNOFF_VDD not set") from None
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], vdd
-
-
-def run(folder, text):
-    """Write the deck in the run folder and run ngspice on it; its log."""
-    for stale in ("power_down.dat", "power_down.log"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
-    with open(os.path.join(folder, "power_down.sp"), "w") as handle:
-        handle.write(text)
-    proc = subprocess.run(["ngspice", "-b", "power_down.sp", "-o", "power_down.log"], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    try:
-        with open(os.path.join(folder, "power_down.log")) as handle:
-            log = handle.read()
-    except OSError:
-        raise BenchError(f"ngspice wrote no log (exit {proc.returncode}): {proc.stdout.strip()[-300:]}") from None
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited with {proc.returncode}; see {folder}/power_down.log")
-    return log
 
 
 def main():
     try:
-        header, netlist, folder, vdd = environment()
+        header, netlist, folder = environment()
+        vdd = supply()
         root = os.getcwd()
         leaves, _, found = devices.read([netlist, os.path.join(root, TOP)], "fagim", "xdut", TOP_NODES)
         devices.check_core(found)
-        log = run(folder, deck(root, header, netlist, leaves, found))
+        log = run_deck(folder, "power_down", deck(root, header, netlist, leaves, found))
         check_operating_point(log)
         for line in branch_report(log):
             print(line)

@@ -131,6 +131,18 @@ def settled_state(raw, stop=SETTLE_STOP, held=HELD):
     return lines
 
 
+def environment():
+    """The sign-off's header, netlist and run folder of a command bench."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"not run by the sign-off: {', '.join(missing)} not set")
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[k]):
+            raise BenchError(f"{k} names no file: {os.environ[k]}")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+
+
 def run_deck(folder, name, text):
     """Write NAME.sp in the run folder and run ngspice on it; its log."""
     for ending in (".log", ".dat", ".raw"):

@@ -209,7 +209,7 @@ class Settling(Unchanged, unittest.TestCase):
     def test_not_a_transient_fails(self):
         with self.assertRaisesRegex(noise.BenchError, "expected the settling transient"):
             noise.settled_state(case("noise_ok.raw.txt"))
-        with self.assertRaisesRegex(ngspice.SimulationError, "cannot read raw file"):
+        with self.assertRaisesRegex(noise.BenchError, "cannot read raw file"):
             noise.settled_state(case("absent.raw"))
 
     def test_timing(self):
