@@ -35,9 +35,9 @@ analysis). Runs:
 | LOP_IN, LON_IN | in | LO, 20 MHz below the channel, 300 mV differential peak EMF from 2 × 50 Ω; AC coupled on chip |
 | IFP, IFN | out | IF, differential, 1–20 MHz; common mode set on chip (0.73 V at tt, run A), load 1 pF per side |
 | IREF | in | 20 µA reference current into the pin (sunk to VSS by the bias generator's diode, which stays on the pin while EN is low) |
-| EN | in | power-down, CMOS level (VSS or VDD), high = on; draws only gate leakage |
+| EN | in | power-down, CMOS level (VSS or VDD), high = on; draws only gate leakage (0.02–0.43 nA at the four corners with EN low, run A) |
 
-While EN is low, IFP and IFN are held at VDD through about 2 kΩ each.
+While EN is low, IFP and IFN are held at VDD, each through a 1 µm PMOS.
 
 ## Operating conditions
 
