@@ -18,8 +18,9 @@
 #                  ss_cold, recorded in doc/runs/model_records.txt
 #   make plots     the datasheet's plots in doc/img from a sign-off run and the
 #                  model's records (PLOT_SPEC, PLOT_LABEL required)
-#   make gds, png  the drawn core (build/gds/mixer_core.gds) and its picture
+#   make gds, png  the drawn blocks (build/gds/BLOCK.gds) and their pictures
 #   make rules     the project's own measure of LU.b and wide-metal spacing
+#                  on every drawn block
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -162,23 +163,31 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# The drawn core: make gds writes build/gds/mixer_core.gds (built, never
-# committed); make png draws it into doc/img/mixer_core.png for the datasheet.
+# The drawn blocks: make gds writes build/gds/BLOCK.gds for each (built,
+# never committed); make png draws each into doc/img/BLOCK.png for the
+# datasheet.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  ?= klayout
-KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz
+DRAWN := mixer_core
 
 .PHONY: gds png
 
 gds:
-	$(KLAYOUT_RUN) layout/mixer_core.py
+	@set -e; for cell in $(DRAWN); do \
+	  echo "$(KLAYOUT_ENV) -r layout/$$cell.py"; \
+	  $(KLAYOUT_ENV) -r layout/$$cell.py; \
+	done
 
 png: gds
-	$(KLAYOUT_RUN) layout/png.py
+	@set -e; for cell in $(DRAWN); do $(KLAYOUT_ENV) -rd cell=$$cell -r layout/png.py; done
 
 # make rules: the project's own measure of two of the kit's layout rules on
-# the drawn core, LU.b and the spacing beside wide metal (layout/rules.py);
+# every drawn block, LU.b and the spacing beside wide metal (layout/rules.py);
 # fails on a violation, a missing layer or a file that cannot be read.
 .PHONY: rules
 rules: gds
-	$(PYTHON) layout/rules.py build/gds/mixer_core.gds
+	@set -e; for cell in $(DRAWN); do \
+	  echo "== layout/rules.py build/gds/$$cell.gds"; \
+	  $(PYTHON) layout/rules.py build/gds/$$cell.gds; \
+	done
