@@ -26,6 +26,9 @@ IREF vdd iref 20u
 * enabled: EN on VDD, ENB on VSS
 xbias vdd 0 iref vgcm vlocm vbn vbp vocmref vbb vdd 0 bias_gen
 xcmfb vdd 0 vocm vocmref vbn pcm vdd cmfb
+* the VBN diode of lo_buffer, which sets the CMFB tail
+XRS vbn d10 0 rppd w=0.5u l=12u b=0
+XM10 d10 vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xrfin rfp rfn gp gn vgcm 0 rf_input
 xcore vdd 0 gp gn lop lon ifp ifn vbp pcm vocm vbb mixer_core
 CLP ifp 0 1p

@@ -10,15 +10,10 @@ XM1 PB NG VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 * VLOCM's feed has at the slow corners.
 XM4 PB PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 
-* LO tail reference VBN
+* LO tail reference feed
 * 60u rather than 64u offsets the 0.37 V higher V_SD than the PB diode's, so
-* the diode gets 19.9 uA.
+* the VBN diode (in lo_buffer, beside the tail) gets 19.9 uA.
 XM11 VBN PB VDD VDD sg13_lv_pmos w=60u l=1u ng=8
-* RS 6.2 kOhm puts the diode's drain at the LO tail's V_DS (~0.29 V), so the
-* 50:1 tail ratio holds at L = 1u.
-XRS VBN D10 VSS rppd w=0.5u l=12u b=0
-* 4u/1u: the unit of the LO tail (50) and the CMFB tail (1)
-XM10 D10 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
 * LO common-mode twin
 * A device-for-device twin of lo_buffer's replica and clamp. RA + RC is

@@ -15,6 +15,11 @@ XM2 LOP LNG TAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * Tail
 * 50 units of the 4u/1u VBN diode: 1.0 mA, V_DS set by VLOCM
 XM3 TAIL VBN VSS VSS sg13_lv_nmos w=200u l=1u ng=50
+* The VBN diode sits here, one unit of the tail's array, so the 50:1 copy is
+* matched in one drawing. RS 6.2 kOhm puts its drain at the tail's V_DS
+* (~0.29 V), so the ratio holds at L = 1u. Its current comes from bias_gen.
+XRS VBN D10 VSS rppd w=0.5u l=12u b=0
+XM10 D10 VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
 * Common-mode clamp
 * It sinks current from both outputs where the static common-source voltage
