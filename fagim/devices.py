@@ -236,3 +236,80 @@ def core_form(subckts):
         raise DeviceError(f"the netlist defines no subcircuit {CORE}")
     inner = [e for e in subckts[CORE].elements if e[0] == "x" and e[3] not in flatten.KIT_DEVICES]
     return "schematic" if inner else "extracted layout"
+
+
+# ---------------------------------------------------------------------------
+# Devices of the other blocks, named by what they do and found as the core's
+# are, by their terminal nets in the block's own names (its ports and the
+# nets that its layout labels), fingers merged: (cell, kind, gate nets,
+# source nets, drain nets). A device whose drain sits on a source net is
+# taken turned round.
+BLOCK_DEVICES = {
+    "lo_tail": ("lo_buffer", "nmos", {"vbn"}, {"vss"}, {"tail"}),
+    "lo_pair": ("lo_buffer", "nmos", {"lpg", "lng"}, {"tail"}, {"lop", "lon"}),
+    "vbn_diode": ("lo_buffer", "nmos", {"vbn"}, {"vss"}, {"d10"}),
+    "clamp": ("lo_buffer", "nmos", {"css"}, {"vss"}, {"cmr"}),
+    "clamp_copy": ("lo_buffer", "nmos", {"css"}, {"vss"}, {"px"}),
+    "clamp_string": ("lo_buffer", "pmos", {"enb"}, {"vdd"}, {"sr"}),
+    "clamp_mirror": ("lo_buffer", "pmos", {"px"}, {"vdd"}, {"vxn"}),
+    "clamp_sinks": ("lo_buffer", "nmos", {"vxn"}, {"vss"}, {"lop", "lon"}),
+    "twin_string": ("bias_gen", "pmos", {"enb"}, {"vdd"}, {"sa"}),
+    "vocmref_string": ("bias_gen", "pmos", {"enb"}, {"vdd"}, {"so"}),
+    "pb_diode": ("bias_gen", "pmos", {"pb"}, {"vdd"}, {"pb"}),
+    "vbn_feed": ("bias_gen", "pmos", {"pb"}, {"vdd"}, {"vbn"}),
+    "vgcm_feed": ("bias_gen", "pmos", {"pb"}, {"vdd"}, {"vgcm"}),
+    "vlocm_feed": ("bias_gen", "pmos", {"pb"}, {"vdd"}, {"vlocm"}),
+    "vbp_diode": ("bias_gen", "pmos", {"vbp"}, {"vdd"}, {"vbp"}),
+    "vbb_diode": ("bias_gen", "pmos", {"vbb"}, {"vdd"}, {"vbb"}),
+    "twin_clamp": ("bias_gen", "nmos", {"csb"}, {"vss"}, {"cmb"}),
+    "vocmref_pull": ("bias_gen", "nmos", {"csb"}, {"vss"}, {"tapo"}),
+    "cmfb_tail": ("cmfb", "nmos", {"vbn"}, {"vss"}, {"nt"}),
+    "cmfb_pair": ("cmfb", "nmos", {"vocm", "vocmref"}, {"nt"}, {"na", "nb"}),
+    "output_holds": ("enable", "pmos", {"en"}, {"vdd"}, {"ifp", "ifn"}),
+}
+
+
+def cell_nets(subckts, top, path, top_nodes, cell):
+    """The instance path of the one instance of `cell` in `top` and a
+    function from the cell's own net names to flattened ones."""
+    if top not in subckts or cell not in subckts:
+        raise DeviceError(f"the netlist defines no subcircuit {top if top not in subckts else cell}")
+    sub = subckts[top]
+    here = dict(zip(sub.ports, top_nodes))
+    found = [e for e in sub.elements if e[0] == "x" and e[3] == cell]
+    if len(found) != 1:
+        raise DeviceError(f"expected one instance of {cell} in {top}, found {len(found)}")
+    _, name, nodes, _, _ = found[0]
+    inst = f"{path}.{name}"
+    ports = dict(zip(subckts[cell].ports, nodes))
+
+    def flat(net):
+        if net in ports:
+            n = ports[net]
+            return "0" if n == "0" else here.get(n, f"{path}.{n}")
+        return f"{inst}.{net}"
+    return inst, flat
+
+
+def named(subckts, leaves, top, path, top_nodes, name):
+    """The fingers of the device `name` of BLOCK_DEVICES as a Group, on the
+    schematic or the extracted block alike; fails where there are none."""
+    cell, kind, gates, sources, drains = BLOCK_DEVICES[name]
+    inst, flat = cell_nets(subckts, top, path, top_nodes, cell)
+    g_set, s_set, d_set = ({flat(n) for n in nets} for nets in (gates, sources, drains))
+    group = Group(name, "sg13_lv_" + kind, None, None, None)
+    for leaf in leaves:
+        if leaf.kind != "mos" or not leaf.path.startswith(inst + ".") or kind not in leaf.model:
+            continue
+        d, g, s = (leaf.nodes[p] for p in ("d", "g", "s"))
+        if g not in g_set or d == s:
+            continue
+        if s in s_set and d in d_set:
+            group.fingers.append(leaf)
+        elif d in s_set and s in d_set:
+            group.fingers.append(leaf)
+            group.flipped.add(leaf.path)
+    if not group.fingers:
+        raise DeviceError(f"{cell} has no {kind.upper()} with its gate on {'/'.join(sorted(gates))} "
+                          f"between {'/'.join(sorted(sources))} and {'/'.join(sorted(drains))} ({name})")
+    return group

@@ -124,23 +124,27 @@ def split_gate(text, name, new_name, port, new_port):
     """Subcircuit `name` renamed `new_name`, with the gate of the one MOS
     whose gate is its port `port` moved onto `new_port`, appended to its
     ports; every other line as it was (continuations joined, comments
-    dropped)."""
+    dropped). The MOS may be drawn as fingers, each a device of its own in
+    an extraction: fingers on one pair of drain and source nets are one MOS."""
     lines = subckt(text, name)
     ports = [w.upper() for w in lines[0].split()[2:]]
     if port.upper() not in ports:
         raise NetlistError(f"{port} is not a port of {name}")
     if new_port.upper() in ports or new_port.upper() in _nets(lines):
         raise NetlistError(f"{name} already has a net {new_port}")
-    found = []
+    found, ends = [], set()
     for line in lines[1:-1]:
         words = line.split()
         k = _gate(words)
         if k is not None and words[k].upper() == port.upper():
             found.append(words[0])
-    if len(found) != 1:
+            ends.add(frozenset((words[k - 1].upper(), words[k + 1].upper())))
+    if len(ends) != 1:
         names = ", ".join(found) if found else "none"
-        raise NetlistError(f"expected one MOS of {name} with its gate on {port}, found {len(found)} ({names})")
-    moved = split("\n".join(lines), found[0], port, new_port)
+        raise NetlistError(f"expected one MOS of {name} with its gate on {port}, found {len(ends)} ({names})")
+    moved = "\n".join(lines)
+    for device in found:
+        moved = split(moved, device, port, new_port)
     return expose(moved, name, new_name, [new_port])
 
 

@@ -240,9 +240,12 @@ class Design:
         self.cs_nodes = sorted(self.pairs)
         if {g.g for g in self.quad} != {self.lop, self.lon}:
             raise BenchError("the quad's gates are not mixer_core's LOP and LON")
-        buffer_pair = [leaf for leaf in self.mos if leaf.block == "lo" and leaf.nodes["g"] in (self.lpg, self.lng)]
-        tails = {leaf.nodes["s"] for leaf in buffer_pair}
-        if len(buffer_pair) != 2 or len(tails) != 1:
+        try:
+            pair = devices.named(subckts, self.leaves, "fagim", "xdut", self.TOP_NODES, "lo_pair")
+        except devices.DeviceError as err:
+            raise BenchError(str(err)) from None
+        tails = {leaf.nodes["d" if leaf.path in pair.flipped else "s"] for leaf in pair.fingers}
+        if {leaf.nodes["g"] for leaf in pair.fingers} != {self.lpg, self.lng} or len(tails) != 1:
             raise BenchError("the LO buffer has no pair on LPG/LNG with one tail node")
         self.tail = tails.pop()
 

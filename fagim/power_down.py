@@ -38,46 +38,33 @@ IF_BAND_DB = 0.5
 STEP = 2e-9               # s, grid of the moments tested for settling
 NAMES = ["en", "ifp", "ifn", "rfp", "rfn", "pcm", "idd"]
 
-# Branches that a slip in the switches could leave on, by instance path in
-# the blocks that are simulated as schematics.
-BRANCHES = {
-    "lo_tail": ["xdut.xlobuf.xm3"],
-    "lo_pair": ["xdut.xlobuf.xm1", "xdut.xlobuf.xm2"],
-    "clamp_string": ["xdut.xlobuf.xsrr"],
-    "clamp_mirror": ["xdut.xlobuf.xmpy"],
-    "clamp_sinks": ["xdut.xlobuf.xmsp", "xdut.xlobuf.xmsn"],
-    "twin_string": ["xdut.xbias.xsra"],
-    "vocmref_string": ["xdut.xbias.xsro"],
-    "pb_diode": ["xdut.xbias.xm4"],
-    "vbn_diode": ["xdut.xbias.xm11"],
-    "vgcm_feed": ["xdut.xbias.xm5"],
-    "vlocm_feed": ["xdut.xbias.xm6"],
-    "vbp_diode": ["xdut.xbias.xm8"],
-    "vbb_diode": ["xdut.xbias.xmb1"],
-    "cmfb_tail": ["xdut.xcmfb.xm5"],
-    "output_holds": ["xdut.xen.xhp", "xdut.xen.xhn"],
-}
+# Branches that a slip in the switches could leave on: the blocks' devices
+# by their terminal nets (fagim.devices.BLOCK_DEVICES), fingers summed, so
+# that the schematic and the extracted blocks alike are read.
+BRANCHES = ["lo_tail", "lo_pair", "vbn_diode", "clamp_string", "clamp_mirror", "clamp_sinks",
+            "twin_string", "vocmref_string", "pb_diode", "vbn_feed", "vgcm_feed", "vlocm_feed",
+            "vbp_diode", "vbb_diode", "cmfb_tail", "output_holds"]
 # Branches of the core, by role (fagim.devices): the transconductor, the
 # loads and the bleeders.
 CORE_BRANCHES = {"gm": ["gm"], "loads": ["fixed", "steered"], "bleeders": ["bleed", "bleed_steered"]}
 
 
-def branch_lines(leaves, found):
+def branch_lines(subckts, leaves, found):
     """Control lines that echo each branch's current at the operating point, in nA."""
-    by_path = {leaf.path: leaf for leaf in leaves}
     lines = []
-    for name, paths in BRANCHES.items():
-        missing = [p for p in paths if p not in by_path]
-        if missing:
-            raise BenchError(f"the netlist has no device {missing[0]} for the branch {name}")
-        terms = " + ".join(f"abs(@{by_path[p].ngspice_name}[ids])" for p in paths)
-        lines += [f"let br_{name} = 1e9 * ({terms})", f'echo "branch: {name}_na $&br_{name}"']
+    groups = {}
+    for name in BRANCHES:
+        try:
+            groups[name] = [devices.named(subckts, leaves, "fagim", "xdut", TOP_NODES, name)]
+        except devices.DeviceError as err:
+            raise BenchError(f"no device for the branch {name}: {err}") from None
     for name, roles in CORE_BRANCHES.items():
-        groups = [g for role in roles for g in found[role]]
-        if not groups:
+        groups[name] = [g for role in roles for g in found[role]]
+        if not groups[name]:
             raise BenchError(f"the core has no devices for the branch {name}")
+    for name, members in groups.items():
         lines.append(f"let br_{name} = 0")
-        for k, group in enumerate(groups):
+        for k, group in enumerate(members):
             lines += devices.let_sum(f"br_{name}_{k}", group, "ids")
             lines.append(f"let br_{name} = br_{name} + 1e9 * br_{name}_{k}")
         lines.append(f'echo "branch: {name}_na $&br_{name}"')
@@ -93,7 +80,7 @@ def branch_report(log):
         words = line.split()
         if len(words) >= 2:
             values.setdefault(words[1], words[2:])
-    for name in list(BRANCHES) + list(CORE_BRANCHES):
+    for name in BRANCHES + list(CORE_BRANCHES):
         if f"{name}_na" not in values:
             raise BenchError(f"the deck's log has no current for the branch {name}")
         text = " ".join(values[f"{name}_na"])
@@ -104,7 +91,7 @@ def branch_report(log):
     return lines
 
 
-def deck(root, header, netlist, leaves, found):
+def deck(root, header, netlist, branches):
     lines = [
         "power_down: fagim off with EN low, then woken with the LO and RF running (written by fagim.power_down)",
         f".include {header}",
@@ -133,7 +120,7 @@ def deck(root, header, netlist, leaves, found):
         "let en_na = 1e9 * i(ven)",
         "let out_v = (v(ifp) + v(ifn)) / 2",
         'echo "op: off_ua $&off_ua en_pin_na $&en_na out_v $&out_v"',
-        *branch_lines(leaves, found),
+        *branches,
         f"tran 10p {T_STOP:g} 0 10p",
         "wrdata power_down.dat v(en) v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.pcm) i(vdd)",
         ".endc",
@@ -227,9 +214,11 @@ def main():
         header, netlist, folder = environment()
         vdd = supply()
         root = os.getcwd()
-        leaves, _, found = devices.read([netlist, os.path.join(root, TOP)], "fagim", "xdut", TOP_NODES)
+        paths = [netlist, os.path.join(root, TOP)]
+        subckts = flatten.read_subckts(paths)
+        leaves, _, found = devices.read(paths, "fagim", "xdut", TOP_NODES)
         devices.check_core(found)
-        log = run_deck(folder, "power_down", deck(root, header, netlist, leaves, found))
+        log = run_deck(folder, "power_down", deck(root, header, netlist, branch_lines(subckts, leaves, found)))
         check_operating_point(log)
         for line in branch_report(log):
             print(line)

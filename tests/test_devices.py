@@ -183,5 +183,45 @@ class SwitchInFingers(unittest.TestCase):
         self.assertAlmostEqual(split.shares["quad"] / one.shares["quad"], 1.0, delta=1e-12)
 
 
+class BlockDevices(unittest.TestCase):
+    """Devices of the other blocks by their terminal nets: the schematic and
+    an extraction-like lo_buffer (tests/cases/noise/lo_buffer_fingers.spice)."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.forms = {}
+        for form, cells in (("schematic", "cells_all.spice"), ("extracted", "cells_lo_fingers.spice")):
+            paths = [os.path.join(CASES, cells), TOP]
+            subckts = flatten.read_subckts(paths)
+            cls.forms[form] = (subckts, flatten.flatten(subckts, "fagim", "xdut", NODES))
+
+    def named(self, form, name):
+        subckts, leaves = self.forms[form]
+        return devices.named(subckts, leaves, "fagim", "xdut", NODES, name)
+
+    def test_every_device_on_the_schematic(self):
+        for name, (cell, kind, _, _, _) in devices.BLOCK_DEVICES.items():
+            group = self.named("schematic", name)
+            self.assertTrue(group.fingers, name)
+            self.assertTrue(all(kind in leaf.model for leaf in group.fingers), name)
+
+    def test_fingers_of_the_pair(self):
+        group = self.named("extracted", "lo_pair")
+        self.assertEqual(sorted(leaf.path for leaf in group.fingers),
+                         [f"xdut.xlobuf.x{k}" for k in range(4)])
+        self.assertEqual(group.flipped, {"xdut.xlobuf.x1", "xdut.xlobuf.x3"})
+        self.assertEqual([leaf.path for leaf in self.named("schematic", "lo_pair").fingers],
+                         ["xdut.xlobuf.xm1", "xdut.xlobuf.xm2"])
+
+    def test_tail_leaves_out_the_diode_and_the_dummy(self):
+        self.assertEqual(sorted(leaf.path for leaf in self.named("extracted", "lo_tail").fingers),
+                         ["xdut.xlobuf.x4", "xdut.xlobuf.x5"])
+        self.assertEqual([leaf.path for leaf in self.named("extracted", "vbn_diode").fingers], ["xdut.xlobuf.x6"])
+
+    def test_absent_device_fails(self):
+        with self.assertRaisesRegex(devices.DeviceError, r"lo_buffer has no NMOS .* \(clamp\)"):
+            self.named("extracted", "clamp")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -108,6 +108,13 @@ class SplitGate(unittest.TestCase):
         with self.assertRaisesRegex(netlist.NetlistError, r"gate on VOCM, found 2 \(XM1, M2\)"):
             netlist.split_gate(self.text, "amp_two_inputs", "t", "VOCM", "VOCMG")
 
+    def test_every_finger_moves(self):
+        after = netlist.split_gate(self.text, "amp_fingers", "t", "VOCM", "VOCMG").splitlines()
+        self.assertEqual(after[1:5], ["X0 NA VOCMG NT VSS sg13_lv_nmos w=2u l=1u",
+                                      "X1 NT VOCMG NA VSS sg13_lv_nmos w=2u l=1u",
+                                      "X2 NB VOCMREF NT VSS sg13_lv_nmos w=4u l=1u",
+                                      "C0 VOCM VSS 1f"])
+
     def test_taken_net_fails(self):
         with self.assertRaisesRegex(netlist.NetlistError, "already has a net VOCMG"):
             netlist.split_gate(self.text, "amp_taken", "t", "VOCM", "VOCMG")

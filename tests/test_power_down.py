@@ -8,7 +8,7 @@ import unittest
 
 import numpy as np
 
-from fagim import devices, power_down
+from fagim import devices, flatten, power_down
 from fagim.transient import F_IF, F_LO, F_RF, WINDOW, BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -209,37 +209,42 @@ class SettledFrom(unittest.TestCase):
 class Branches(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
+        cls.subckts = flatten.read_subckts([CELLS, TOP])
         cls.leaves, _, cls.found = devices.read([CELLS, TOP], "fagim", "xdut", power_down.TOP_NODES)
 
     def test_every_branch_on_the_cells(self):
-        lines = power_down.branch_lines(self.leaves, self.found)
-        names = list(power_down.BRANCHES) + list(power_down.CORE_BRANCHES)
+        lines = power_down.branch_lines(self.subckts, self.leaves, self.found)
+        names = power_down.BRANCHES + list(power_down.CORE_BRANCHES)
         echoed = re.findall(r'^echo "branch: (\w+)_na \$&br_\1"$', "\n".join(lines), re.M)
         self.assertEqual(echoed, names)
+
+    def test_branches_name_the_schematic_devices(self):
+        lines = "\n".join(power_down.branch_lines(self.subckts, self.leaves, self.found))
         by_path = {leaf.path: leaf for leaf in self.leaves}
-        for name, paths in power_down.BRANCHES.items():
-            line = next(x for x in lines if x.startswith(f"let br_{name} = "))
-            self.assertEqual(re.findall(r"@([\w.]+)\[ids\]", line), [by_path[p].ngspice_name for p in paths])
+        for name, paths in (("lo_tail", ["xdut.xlobuf.xm3"]), ("clamp_sinks", ["xdut.xlobuf.xmsp", "xdut.xlobuf.xmsn"]),
+                            ("vbn_feed", ["xdut.xbias.xm11"]), ("output_holds", ["xdut.xen.xhp", "xdut.xen.xhn"])):
+            summed = [m for x in lines.splitlines() if x.startswith(f"let br_{name}_")
+                      for m in re.findall(r"@([\w.]+)\[ids\]", x)]
+            self.assertEqual(sorted(summed), sorted(by_path[p].ngspice_name for p in paths), name)
 
     def test_core_branches_sum_every_finger(self):
-        lines = power_down.branch_lines(self.leaves, self.found)
+        lines = power_down.branch_lines(self.subckts, self.leaves, self.found)
         for name, roles in power_down.CORE_BRANCHES.items():
             fingers = [f.ngspice_name for role in roles for g in self.found[role] for f in g.fingers]
             summed = [m for x in lines if x.startswith(f"let br_{name}_")
                       for m in re.findall(r"@([\w.]+)\[ids\]", x)]
             self.assertEqual(sorted(summed), sorted(fingers), name)
 
-    def test_missing_instance_fails(self):
-        name, paths = next(iter(power_down.BRANCHES.items()))
-        leaves = [leaf for leaf in self.leaves if leaf.path != paths[0]]
-        with self.assertRaisesRegex(BenchError, f"no device {re.escape(paths[0])} for the branch {name}"):
-            power_down.branch_lines(leaves, self.found)
+    def test_missing_device_fails(self):
+        leaves = [leaf for leaf in self.leaves if leaf.path != "xdut.xlobuf.xm3"]
+        with self.assertRaisesRegex(BenchError, "no device for the branch lo_tail"):
+            power_down.branch_lines(self.subckts, leaves, self.found)
 
     def test_empty_core_role_fails(self):
         name, roles = next(iter(power_down.CORE_BRANCHES.items()))
         found = dict(self.found, **{role: [] for role in roles})
         with self.assertRaisesRegex(BenchError, f"the core has no devices for the branch {name}"):
-            power_down.branch_lines(self.leaves, found)
+            power_down.branch_lines(self.subckts, self.leaves, found)
 
 
 class BranchReport(unittest.TestCase):
@@ -335,8 +340,10 @@ class OperatingPoint(unittest.TestCase):
 class Deck(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
+        subckts = flatten.read_subckts([CELLS, TOP])
         leaves, _, found = devices.read([CELLS, TOP], "fagim", "xdut", power_down.TOP_NODES)
-        cls.text = power_down.deck(ROOT, "header.spice", "cells.spice", leaves, found)
+        branches = power_down.branch_lines(subckts, leaves, found)
+        cls.text = power_down.deck(ROOT, "header.spice", "cells.spice", branches)
         cls.lines = cls.text.splitlines()
 
     def line(self, start):

@@ -25,3 +25,9 @@ XM3 PCM NA VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XM1 NA VOCM NT VSS sg13_lv_nmos w=4u l=1u ng=1
 XM2 VOCMG VOCMREF NT VSS sg13_lv_nmos w=4u l=1u ng=1
 .ends amp_taken
+.subckt amp_fingers VDD VSS VOCM VOCMREF PCM
+X0 NA VOCM NT VSS sg13_lv_nmos w=2u l=1u
+X1 NT VOCM NA VSS sg13_lv_nmos w=2u l=1u
+X2 NB VOCMREF NT VSS sg13_lv_nmos w=4u l=1u
+C0 VOCM VSS 1f
+.ends amp_fingers
