@@ -7,7 +7,7 @@ import unittest
 
 import numpy as np
 
-from fagim import devices, flatten, frozen, noise
+from fagim import devices, flatten, frozen, noise_design, noise_estimate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
@@ -64,10 +64,10 @@ class Roles(unittest.TestCase):
     def test_the_open_on_a_floating_conductor_is_no_device(self):
         _, _, found = self.ext
         self.assertNotIn("xdut.xcore.rfloat0", [f.path for gs in found.values() for g in gs for f in g.fingers])
-        ext = noise.Design(ROOT, os.path.join(CASES, "cells_fingers.spice"))
+        ext = noise_design.Design(ROOT, os.path.join(CASES, "cells_fingers.spice"))
         self.assertNotIn("r.xdut.xcore.rfloat0", [s.key for s in ext.sources])
         self.assertNotIn("xdut.xcore.body", ext.inject)
-        owners = noise.make_owners(ext)
+        owners = noise_design.make_owners(ext)
         self.assertEqual(owners("r.xdut.xcore.rfloat0_1overf"), ("other:core_other", "1overf"))
         self.assertEqual(owners("r.xdut.xcore.rfloat0"), ("other:core_other", ""))
 
@@ -106,8 +106,8 @@ class Design(unittest.TestCase):
     """The noise bench reads the same design from both forms."""
 
     def test_blocks_and_pairs(self):
-        sch = noise.Design(ROOT, os.path.join(CASES, "cells_all.spice"))
-        ext = noise.Design(ROOT, os.path.join(CASES, "cells_fingers.spice"))
+        sch = noise_design.Design(ROOT, os.path.join(CASES, "cells_all.spice"))
+        ext = noise_design.Design(ROOT, os.path.join(CASES, "cells_fingers.spice"))
         self.assertEqual(sch.cs_nodes, ext.cs_nodes)
         self.assertEqual(sorted((g.d, g.g, g.s) for g in sch.quad), sorted((g.d, g.g, g.s) for g in ext.quad))
         blocks = {s.key: s.block for s in ext.sources}
@@ -141,33 +141,33 @@ class SwitchInFingers(unittest.TestCase):
         h_cs = 90.0 * (1 - np.tanh(4 * np.cos(theta))) + 5.0      # drain current to the node, V/A
         c_cs = 220e-15 * (1 + 0.1 * np.cos(2 * theta))
         h_out = 1500.0 * np.tanh(4 * np.cos(theta + 0.3))       # node current to the output, V/A
-        whole, path = noise.switch_common_source([w], [s_f], h_cs, c_cs, h_out)
+        whole, path = noise_estimate.switch_common_source([w], [s_f], h_cs, c_cs, h_out)
         n = self.N
         # fingers listed alternately the other way round: their weights reach
         # the function already faced one way (Group.sign)
         signs = [(-1) ** k for k in range(n)]
-        fingers, path_n = noise.switch_common_source([sg * (sg * w / np.sqrt(n)) for sg in signs], [s_f / n] * n,
+        fingers, path_n = noise_estimate.switch_common_source([sg * (sg * w / np.sqrt(n)) for sg in signs], [s_f / n] * n,
                                                      h_cs, c_cs, h_out)
         self.assertGreater(abs(whole), 0)
         self.assertAlmostEqual(fingers / whole, 1.0, delta=1e-9)
         np.testing.assert_allclose(path_n, path, rtol=1e-9, atol=1e-9 * np.max(np.abs(path)))
         # a path linear in each finger's drain current: finger by finger, summed,
         # it is the same (the formula of gate voltage sqrt(S)/gm was not)
-        per_finger = sum(noise.switch_common_source([w / np.sqrt(n)], [s_f / n], h_cs, c_cs, h_out)[0]
+        per_finger = sum(noise_estimate.switch_common_source([w / np.sqrt(n)], [s_f / n], h_cs, c_cs, h_out)[0]
                          for _ in range(n))
         self.assertAlmostEqual(per_finger / whole, 1.0, delta=1e-9)
         # a fingers' weight with the wrong face would cancel the direct path: caught by the sum above
-        wrong, _ = noise.switch_common_source([sg * w / np.sqrt(n) for sg in signs], [s_f / n] * n, h_cs, c_cs,
+        wrong, _ = noise_estimate.switch_common_source([sg * w / np.sqrt(n) for sg in signs], [s_f / n] * n, h_cs, c_cs,
                                               h_out)
         self.assertGreater(abs(wrong / whole - 1), 0.1)
 
     def test_weights_of_fingers_facing_apart_do_not_cancel(self):
         _, _, w = self.switch()
         n = self.N
-        merged = noise.merged_weight([w / np.sqrt(n)] * n)
+        merged = noise_estimate.merged_weight([w / np.sqrt(n)] * n)
         np.testing.assert_allclose(merged, w, rtol=1e-12, atol=0)
-        with self.assertRaisesRegex(noise.BenchError, "at least one finger"):
-            noise.merged_weight([])
+        with self.assertRaisesRegex(noise_design.BenchError, "at least one finger"):
+            noise_estimate.merged_weight([])
 
     def test_same_shares_split_or_whole(self):
         theta = frozen.phases(self.PHASES)

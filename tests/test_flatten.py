@@ -2,7 +2,7 @@
 import os
 import unittest
 
-from fagim import flatten, noise
+from fagim import flatten, noise_design
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -85,7 +85,7 @@ class MixerDesign(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        cls.design = noise.Design(ROOT, case("cells_all.spice"))
+        cls.design = noise_design.Design(ROOT, case("cells_all.spice"))
 
     def test_nodes(self):
         d = self.design
@@ -128,9 +128,9 @@ class Values(unittest.TestCase):
     def test_spice_numbers(self):
         for text, value in (("10f", 10e-15), ("1.5p", 1.5e-12), ("2meg", 2e6), ("3e-15", 3e-15), ("4k", 4e3),
                             ("25fF", 25e-15), ("7", 7.0)):
-            self.assertAlmostEqual(noise.spice_number(text) / value, 1.0, delta=1e-12)
-        with self.assertRaisesRegex(noise.BenchError, "cannot read the value"):
-            noise.spice_number("{cw}")
+            self.assertAlmostEqual(noise_design.spice_number(text) / value, 1.0, delta=1e-12)
+        with self.assertRaisesRegex(noise_design.BenchError, "cannot read the value"):
+            noise_design.spice_number("{cw}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
-"""The noise bench with the common-source bleeders (PMOS from VDD into CSP
-and CSN, gate VBB, and the steered part on PCM): both are the block
-`bleed`, taken ahead of the switches like gm, and its share is printed
-with its thermal and flicker parts. Read from the cells and from a core in
-the form of the extracted layout (tests/cases/noise/core_fingers.spice)."""
+"""Tests of fagim.noise_estimate: the averaged remainder, and the bleeders
+(PMOS from VDD into CSP and CSN, on VBB and steered on PCM), which are the
+block `bleed`, taken ahead of the switches like gm. Read from the cells and
+from a core in the form of the extracted layout
+(tests/cases/noise/core_fingers.spice)."""
 import math
 import os
 import types
@@ -10,7 +10,7 @@ import unittest
 
 import numpy as np
 
-from fagim import frozen, noise
+from fagim import frozen, noise_decks, noise_design, noise_estimate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
@@ -21,7 +21,29 @@ def case(name):
 
 
 def bleed_design():
-    return noise.Design(ROOT, case("cells_fingers.spice"))
+    return noise_design.Design(ROOT, case("cells_fingers.spice"))
+
+
+class Averaged(unittest.TestCase):
+    """The noise left to a phase average, white and flicker apart."""
+
+    def test_white_and_flicker_by_block(self):
+        n = 4
+        load = noise_design.Source("xdut.xl", "load", "mos", "ifp", "vdd", "nsg13_lv_pmos")
+        gm = noise_design.Source("xdut.xg", "gm", "mos", "xdut.cs", "0", "nsg13_lv_nmos")
+        per_source = {"xdut.xl": {"white": np.full(n, 9.0), "flicker": np.full(n, 7.0),
+                                  "other": np.array([1.0, 2.0, 3.0, 6.0])},
+                      "xdut.xg": {"white": np.ones(n), "flicker": np.ones(n), "other": np.full(n, 50.0)}}
+        inside = [{"diff": {"other:cmfb": {"white": 0.0, "flicker": 4.0 * (j + 1), "other": 1.0}}} for j in range(n)]
+        ph = types.SimpleNamespace(n=n, noise=inside, densities=lambda key, output: per_source[key])
+        design = types.SimpleNamespace(sources=[load, gm])
+        other = noise_estimate.averaged_noise(design, ph)
+        # the load's other components are white (mean 3); gm's go with its drain noise
+        self.assertEqual(other, {"load": (3.0, 0.0), "cmfb": (1.0, 10.0)})
+
+    def test_the_common_source_path_is_flicker(self):
+        self.assertEqual(noise_estimate.with_common_source({"quad": (1.0, 2.0)}, -3.0),
+                         {"quad": (1.0, 2.0), "ccs": (0.0, -3.0)})
 
 
 class WithBleeders(unittest.TestCase):
@@ -71,7 +93,7 @@ class WithBleeders(unittest.TestCase):
         self.assertEqual(self.design.inject["xdut.vbb"], {"if"})
 
     def test_drain_capacitance_counts_in_c_cs(self):
-        params = noise.op_params(self.design)
+        params = noise_decks.op_params(self.design)
         for name in ("n.xdut.xcore.x40.nsg13_lv_pmos", "n.xdut.xcore.x44.nsg13_lv_pmos"):
             for p in ("cdd", "cgdol", "cjd"):
                 self.assertIn(f"@{name}[{p}]", params)
@@ -94,16 +116,16 @@ class WithBleeders(unittest.TestCase):
         def transfer(src, kind, output):
             if kind == "if":
                 return (r_if * switch)[:, None]
-            return np.outer(switch, np.ones(noise.KMAX)) * r_sb
+            return np.outer(switch, np.ones(noise_design.KMAX)) * r_sb
 
         ph = types.SimpleNamespace(h=transfer)
-        z = (np.ones(n), np.ones((n, noise.KMAX)), np.ones((n, noise.KMAX)), 1.0)
+        z = (np.ones(n), np.ones((n, noise_design.KMAX)), np.ones((n, noise_design.KMAX)), 1.0)
         # the densities that the .noise run gives at the IF output
         dens = {"white": np.full(n, r_if ** 2 * s_w), "flicker": np.zeros(n)}
         parts = {}
         for key in ("xdut.xcore.x40", "xdut.xcore.x44", "xdut.xcore.x0", "xdut.xcore.x20"):  # bleeders, gm, load
-            w0, f0, low, up = noise.weights(self.by_key[key], ph, dens, np.full(n, s_w), np.zeros(n), z, 0.0)
-            parts[key] = frozen.source_noise(w0, low, up, f0, noise.KMAX)
+            w0, f0, low, up = noise_estimate.weights(self.by_key[key], ph, dens, np.full(n, s_w), np.zeros(n), z, 0.0)
+            parts[key] = frozen.source_noise(w0, low, up, f0, noise_design.KMAX)
         for key in ("xdut.xcore.x40", "xdut.xcore.x44"):
             bleeder = parts[key]
             self.assertAlmostEqual(bleeder.lower[0] / ((2 / math.pi) ** 2 * r_sb ** 2 * s_w), 1.0, delta=0.01)
@@ -113,64 +135,6 @@ class WithBleeders(unittest.TestCase):
             self.assertAlmostEqual(bleeder.total / parts["xdut.xcore.x0"].total, 1.0, delta=1e-12)
         load = parts["xdut.xcore.x20"]
         self.assertAlmostEqual(load.lower[0] / ((2 / math.pi) ** 2 * r_if ** 2 * s_w), 1.0, delta=0.01)
-
-
-class Shares(unittest.TestCase):
-    def factor(self, by_block):
-        p = np.where(np.cos(frozen.phases(4096)) >= 0, 1.0, -1.0)
-        src = frozen.source_noise(np.zeros(4096), [p] * noise.KMAX, [p] * noise.KMAX, np.zeros(4096), noise.KMAX)
-        return frozen.noise_factor(by_block, [src], extra={"ccs": (0.0, -1e-4)}, t_sim=frozen.T0, signed={"ccs"})
-
-    def test_bleed_printed_with_its_parts_where_there_are_bleeders(self):
-        ref = 2 * (2 / math.pi) ** 2
-        zeros = [0.0] * noise.KMAX
-        by_block = {"gm": [frozen.SourceNoise(0.0, [2.0 * ref] + zeros[1:], zeros, 0.0)],
-                    "bleed": [frozen.SourceNoise(0.0, [0.25 * ref] + zeros[1:], [0.25 * ref] + zeros[1:],
-                                                 0.0625 * ref)],
-                    "load": [frozen.SourceNoise(4.0 * ref, zeros, zeros, 3.0 * ref)]}
-        lines = noise.share_lines(self.factor(by_block))
-        figures = dict(line.split(" = ") for line in lines)
-        self.assertEqual(figures["share_bleed"], "0.5625")
-        self.assertEqual(figures["share_bleed_thermal"], "0.5000")
-        self.assertEqual(figures["share_bleed_flicker"], "0.0625")
-        self.assertEqual(figures["share_load_thermal"], "4.0000")
-        self.assertEqual(figures["share_load_flicker"], "3.0000")
-        self.assertEqual(figures["share_ccs_flicker"], "-0.0001")
-        # in SHARE_ORDER: after core_other, before source_harmonics; each share with its parts after it
-        names = [line.split(" = ")[0] for line in lines]
-        self.assertEqual(names[names.index("share_core_other"):names.index("share_source_harmonics")],
-                         ["share_core_other", "share_core_other_thermal", "share_core_other_flicker",
-                          "share_bleed", "share_bleed_thermal", "share_bleed_flicker"])
-        for name in [n for n in names if not n.endswith(("_thermal", "_flicker"))]:
-            self.assertAlmostEqual(float(figures[name]), float(figures[name + "_thermal"]) +
-                                   float(figures[name + "_flicker"]), delta=2e-4, msg=name)
-
-    def test_no_bleed_line_without_bleeders(self):
-        ref = 2 * (2 / math.pi) ** 2
-        zeros = [0.0] * noise.KMAX
-        lines = noise.share_lines(self.factor({"load": [frozen.SourceNoise(ref, zeros, zeros, 0.0)]}))
-        names = [line.split(" = ")[0] for line in lines]
-        self.assertFalse([n for n in names if "bleed" in n])
-        # every other block of SHARE_ORDER is printed, with its parts
-        for block in [b for b in noise.SHARE_ORDER if b != "bleed"]:
-            for suffix in ("", "_thermal", "_flicker"):
-                self.assertIn(f"share_{block}{suffix}", names)
-
-
-class CurrentCells(unittest.TestCase):
-    """The cells as they are, in both forms, and a core one port short."""
-
-    def test_bleed_sources_in_both_forms(self):
-        for cells in ("cells_all.spice", "cells_fingers.spice"):
-            design = noise.Design(ROOT, case(cells))
-            self.assertEqual(sorted(g.role for g in design.bleed),
-                             ["bleed", "bleed", "bleed_steered", "bleed_steered"], cells)
-            self.assertTrue(all(s.ahead for s in design.sources if s.block == "bleed"), cells)
-
-    def test_a_core_without_vbb_under_the_cells_top_fails_on_its_ports(self):
-        # an 11-port mixer_core under cells/fagim.spice's 12-node instance
-        with self.assertRaisesRegex(Exception, "11 ports, its instance 12 nodes|12 nodes, the subcircuit 11"):
-            noise.Design(ROOT, case("cells_eleven_ports.spice"))
 
 
 if __name__ == "__main__":
