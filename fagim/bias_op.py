@@ -14,10 +14,10 @@ make crossings records it at every corner of benches/crossings.toml.
 import os
 import sys
 
-from fagim import conversion, devices, flatten
+from fagim import devices, flatten, testbed
 from fagim.transient import BenchError, check_operating_point, emit, environment, logged_value, run_deck
 
-TOP_NODES = conversion.TOP_NODES
+TOP_NODES = testbed.TOP_NODES
 VOLTAGES = {
     "locm_v": "(v(xdut.lop) + v(xdut.lon)) / 2",
     "cmr_v": "v(xdut.xlobuf.cmr)",
@@ -38,7 +38,7 @@ CURRENTS = {
 
 
 def deck(root, header, netlist, groups):
-    lines = conversion.testbed("bias_op: operating point of fagim's replicas and LO common-mode clamp "
+    lines = testbed.testbed("bias_op: operating point of fagim's replicas and LO common-mode clamp "
                                "(written by fagim.bias_op)", root, header, netlist, 0.0)
     lines += [".control", "op"]
     for name, expr in VOLTAGES.items():
@@ -54,7 +54,7 @@ def main():
     try:
         header, netlist, folder = environment()
         root = os.getcwd()
-        paths = [netlist, os.path.join(root, conversion.TOP)]
+        paths = [netlist, os.path.join(root, testbed.TOP)]
         subckts = flatten.read_subckts(paths)
         leaves = flatten.flatten(subckts, "fagim", "xdut", TOP_NODES)
         groups = {device: devices.named(subckts, leaves, "fagim", "xdut", TOP_NODES, device)

@@ -13,7 +13,7 @@ import os
 import sys
 
 from fagim import tones
-from fagim.conversion import testbed
+from fagim.testbed import testbed
 from fagim.transient import (F_LO, BenchError, check_settled, emit, environment, measure_tran, settle_and_measure,
                              settle_control, window)
 

@@ -5,7 +5,7 @@ transistors.
 
 In order, at one corner:
 
-1. The transistor conversion runs (fagim.conversion's: RF 2.44 GHz at
+1. The transistor conversion runs (fagim.testbed, as the conversion bench: RF 2.44 GHz at
    -40 dBm, LO 2.42 GHz): circuit_gain_db, and the operating point that the
    model is fitted about, settled with the LO running: the gate bias VGCM,
    the loads' gate biases VBP and PCM, the bleeders' gate bias VBB, the
@@ -50,9 +50,9 @@ import sys
 
 import numpy as np
 
-from fagim import conversion, devices, fit, flatten, netlist, ngspice, tones, transient, twotone
-from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point, check_settled, emit,
-                             logged_value, measure_tran, settle_control, settled_state, window)
+from fagim import devices, fit, flatten, netlist, ngspice, testbed, tones, transient
+from fagim.transient import (F_IF, F_RF, BenchError, check_operating_point, check_settled, emit, logged_value,
+                             window)
 
 # What a run of the model's benches can meet that voids its figures.
 ERRORS = (BenchError, fit.FitError, tones.WaveformError, devices.DeviceError, flatten.NetlistError,
@@ -60,12 +60,6 @@ ERRORS = (BenchError, fit.FitError, tones.WaveformError, devices.DeviceError, fl
 
 VA = os.path.join("model", "fagim.va")
 TOP = os.path.join("cells", "fagim.spice")
-TWOTONE = os.path.join("benches", "twotone.sp")
-# The transistor two-tone settles for 200 ns, after which the 5 MHz beat of
-# the tones is back at phase 0 too, then measures the two averages of its
-# settling check.
-TWOTONE_SETTLE = 200e-9             # s
-TWOTONE_STOP = 2 * twotone.WINDOW   # s, 400 ns
 MARKER = "fit-deck-done"
 K_B_Q = 8.617333262e-5      # V/K, Boltzmann's constant over the electron charge
 
@@ -97,70 +91,12 @@ BOUNDS = {"transconductor": 0.001, "drain": 0.03, "quad": 0.04, "load": 0.002, "
 # The model runs.
 SLOPE_MIN, SLOPE_MAX = 2.7, 3.3              # the third-order product's slope, dB/dB
 GATE_WIRES = ("CWGP", "CWGN")                # the top's estimated wire loads on GP and GN
-# The LO of the model's runs: the harmonics of the buffer's LO at the quad
-# gates, as the transistor conversion run measures them. The common mode's
-# ripple at 2 f_LO (23-28 mV over the corners) moves the common-source nodes
-# as the transistors' (66 mV against 67 mV at tt); without it the model's
-# common-source ripple was 22 % low and its IIP3 0.9 and 1.35 dB high at tt
-# and ss_hot (doc/notes/model-lo-ripple.md).
-LO_DIFF = (1, 3)
-LO_CM = (2,)
 # The model's runs take a tighter tolerance than the sign-off's 1e-4: the
 # third-order product at -40 dBm lies 70 dB under the tones, and with few
 # nodes the step control lets 1e-4 leave spurs of 40-70 uV across the IF
 # band (tt: 52 uV at 30 MHz against 9 uV at 1e-7, which is within 1 uV of
 # the noise floor at 5 and 10 MHz).
 MODEL_RELTOL = 1e-7
-
-
-def op_probes():
-    """Nodes of fagim whose operating-point values the model needs beside
-    those that the conversion bench saves."""
-    return ["xdut.vgcm", "xdut.vbp", "xdut.vbn", "xdut.vbb"]
-
-
-def transistor_conversion(root, header, net_path, folder):
-    """The conversion bench's run; its figures and the operating point."""
-    _, nets, found = devices.read([net_path, os.path.join(root, TOP)], "fagim", "xdut", conversion.TOP_NODES)
-    devices.check_core(found)
-    bleeders = {role: len(found[role]) for role in ("bleed", "bleed_steered")}
-    if bleeders != {"bleed": 2, "bleed_steered": 2}:
-        raise BenchError("the model carries a bleeder on VBB and a steered one on PCM on each common-source "
-                         f"net; the core has {bleeders['bleed']} and {bleeders['bleed_steered']}")
-    log = conversion.simulate(folder, root, header, net_path, found, nets, probes=op_probes())
-    figures = conversion.measure(folder, log)
-    t, w = tones.read_wrdata(os.path.join(folder, "conversion.dat"), conversion.NAMES)
-    t0, t1 = window(t)
-    op = {
-        "vdd": tones.mean(t, w["vdd"], t0, t1),
-        "vgcm": logged_value(log, "xdut.vgcm_v"),
-        "vbp": logged_value(log, "xdut.vbp_v"),
-        "vbn": logged_value(log, "xdut.vbn_v"),
-        "vbb": logged_value(log, "xdut.vbb_v"),
-        "vocmref": tones.mean(t, w["vocmref"], t0, t1),
-        "pcm": tones.mean(t, w["pcm"], t0, t1),
-        "v_cs": (tones.mean(t, w["csp"], t0, t1) + tones.mean(t, w["csn"], t0, t1)) / 2,
-        "out_cm": figures["out_cm_v"],
-        "lo_cm": (tones.mean(t, w["lop"], t0, t1) + tones.mean(t, w["lon"], t0, t1)) / 2,
-        "lo_amp": figures["lo_amp_v"],
-    }
-    op["lo_diff"], op["lo_cm_ripple"] = lo_harmonics(t, w["lop"], w["lon"], t0, t1)
-    return figures, op
-
-
-def lo_harmonics(t, lop, lon, t0, t1):
-    """The buffer's LO at the quad gates as phasors of its differential
-    harmonics LO_DIFF and its common-mode harmonics LO_CM, each turned so
-    that the differential fundamental is a sine of phase 0 (a time shift:
-    harmonic n turns n times as far)."""
-    d, cm = lop - lon, (lop + lon) / 2
-    h1 = tones.phasor(t, d, F_LO, t0, t1)
-    if not abs(h1) > 0:
-        raise BenchError("the LO at the quad gates has no fundamental")
-    turn = -1j * abs(h1) / h1
-    diff = {n: tones.phasor(t, d, n * F_LO, t0, t1) * turn ** n for n in LO_DIFF}
-    ripple = {n: tones.phasor(t, cm, n * F_LO, t0, t1) * turn ** n for n in LO_CM}
-    return diff, ripple
 
 
 def lo_lines(op, f_lo):
@@ -522,7 +458,7 @@ def model_deck(root, header, net_path, osdi, params, op, rf1, rf2, tag, stop, f_
 MODEL_NAMES = ["ifp", "ifn", "rfp", "rfn"]
 
 
-def model_conversion(root, header, net_path, folder, osdi, params, op, emf=conversion.RF_EMF, f_rf=F_RF,
+def model_conversion(root, header, net_path, folder, osdi, params, op, emf=testbed.RF_EMF, f_rf=F_RF,
                      tag="model_conversion"):
     """The model's conversion gain in dB, f_rf at the EMF emf (differential peak)."""
     log = run_deck(folder, tag, model_deck(root, header, net_path, osdi, params, op, emf, 0.0, tag, 250e-9, f_rf))
@@ -545,11 +481,11 @@ def model_tones(root, header, net_path, folder, osdi, params, op, p_dbm, f_rf=F_
     check_operating_point(log)
     t, w = tones.read_wrdata(os.path.join(folder, tag + ".dat"), MODEL_NAMES)
     t1 = float(t[-1])
-    t0 = t1 - twotone.WINDOW
-    check_settled(t, {"the model's output common mode": (w["ifp"] + w["ifn"]) / 2}, twotone.BEAT_CYCLES)
+    t0 = t1 - testbed.TWOTONE_WINDOW
+    check_settled(t, {"the model's output common mode": (w["ifp"] + w["ifn"]) / 2}, testbed.BEAT_CYCLES)
     out = w["ifp"] - w["ifn"]
-    fund = min(abs(tones.phasor(t, out, f, t0, t1)) for f in (twotone.F_IF1, twotone.F_IF2))
-    im3 = max(abs(tones.phasor(t, out, f, t0, t1)) for f in (twotone.F_IM_LOW, twotone.F_IM_HIGH))
+    fund = min(abs(tones.phasor(t, out, f, t0, t1)) for f in (testbed.F_IF1, testbed.F_IF2))
+    im3 = max(abs(tones.phasor(t, out, f, t0, t1)) for f in (testbed.F_IM_LOW, testbed.F_IM_HIGH))
     return fund, im3
 
 
@@ -558,72 +494,16 @@ def model_twotone(root, header, net_path, folder, osdi, params, op, f_rf=F_RF, t
     IIP3 at each level (iip3_model_40_dbm, _37_), the tones and products,
     the IM3 slope, and the least IIP3 of the two as iip3_dbm."""
     figures, products = {}, {}
-    for level, p_dbm in twotone.LEVELS.items():
+    for level, p_dbm in testbed.TWOTONE_LEVELS.items():
         fund, im3 = model_tones(root, header, net_path, folder, osdi, params, op, p_dbm, f_rf, f"{tag}_{level}")
         products[level] = im3
-        figures[f"iip3_model_{level}_dbm"] = twotone.iip3_dbm(p_dbm, fund, im3)
+        figures[f"iip3_model_{level}_dbm"] = testbed.iip3_dbm(p_dbm, fund, im3)
         figures[f"fund_model_{level}_uv"] = fund * 1e6
         figures[f"im3_model_{level}_uv"] = im3 * 1e6
     figures["im3_slope_model"] = (20 * math.log10(products["37"] / products["40"])
-                                  / (twotone.LEVELS["37"] - twotone.LEVELS["40"]))
+                                  / (testbed.TWOTONE_LEVELS["37"] - testbed.TWOTONE_LEVELS["40"]))
     figures["iip3_dbm"] = min(figures["iip3_model_40_dbm"], figures["iip3_model_37_dbm"])
     return figures
-
-
-def transistor_twotone(root, header, net_path, folder):
-    """The two-tone of benches/twotone.sp on the netlist given: its test bed
-    and its saves, one deck a level (-40 and -37 dBm per tone), the two run
-    at once (one ngspice thread each), and its figures (fagim.twotone). As
-    in the conversion bench, each level first settles in a coarse run from
-    the operating point, and the measured transient starts from its last
-    state."""
-    with open(os.path.join(root, TWOTONE)) as handle:
-        lines = handle.read().splitlines()
-    saves = [l for l in lines if l.startswith(".save")]
-    if len(saves) != 1:
-        raise BenchError(f"{TWOTONE}: expected one .save line, found {len(saves)}")
-    probes = saves[0].split()[1:]
-    heads, settle_decks = {}, []
-    for tag, p_dbm in twotone.LEVELS.items():
-        emf = math.sqrt(8 * 100.0 * 1e-3 * 10 ** (p_dbm / 10))
-        heads[tag] = [f".include {header}", f".include {net_path}",
-                      f".param rf_emf={emf:.6g} rf2_emf={emf:.6g}",
-                      f".include {os.path.join(root, 'benches', 'testbed.inc')}",
-                      *conversion.iref_lines()]
-        text = "\n".join([
-            f"twotone at {p_dbm:g} dBm per tone, settling (written by fagim.model)", *heads[tag],
-            ".control", "op", *settle_control(TWOTONE_SETTLE, f"settle_{tag}.raw"),
-            f"echo {MARKER}", ".endc", ".end"]) + "\n"
-        settle_decks.append(write_deck(folder, f"settle_{tag}", text, (f"settle_{tag}.raw",)))
-    logs = ngspice.run_pair(settle_decks, folder, MARKER)
-    for log in logs:
-        check_operating_point(log)
-
-    decks = []
-    for tag, p_dbm in twotone.LEVELS.items():
-        start = settled_state(os.path.join(folder, f"settle_{tag}.raw"), TWOTONE_SETTLE)
-        text = "\n".join([
-            f"twotone at {p_dbm:g} dBm per tone: benches/twotone.sp's level (written by fagim.model)",
-            *heads[tag], "* the settling run's last state", *start, saves[0],
-            ".control", measure_tran(TWOTONE_STOP), f"wrdata twotone_{tag}.dat {' '.join(probes)}",
-            f"echo {MARKER}", ".endc", ".end"]) + "\n"
-        decks.append(write_deck(folder, f"twotone_{tag}", text, (f"twotone_{tag}.dat",)))
-    measured = ngspice.run_pair(decks, folder, MARKER)
-    for log in measured:
-        check_operating_point(log)
-    return twotone.measure(folder, "\n".join(logs + measured))
-
-
-def write_deck(folder, name, text, outputs):
-    """NAME.sp in the run folder, with the outputs of an earlier run removed; its path."""
-    for output in outputs:
-        stale = os.path.join(folder, output)
-        if os.path.exists(stale):
-            os.remove(stale)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
 
 
 def check_slope(name, slope):
@@ -647,7 +527,7 @@ def characterise(root, header, net_path, folder):
     model's parameters, the compiled model's path). Prints the operating
     point, each fit's residual against its bound, and the parameters."""
     ut = thermal_voltage()
-    circuit, op = transistor_conversion(root, header, net_path, folder)
+    circuit, op = testbed.model_operating_point(root, header, net_path, folder)
     for k in ("vdd", "vgcm", "vbp", "vbn", "vbb", "pcm", "vocmref", "v_cs", "out_cm", "lo_cm", "lo_amp"):
         print(f"op: {k} {op[k]:.6g}")
     for n, a in op["lo_diff"].items():
@@ -684,7 +564,7 @@ def main():
         model_gain = model_conversion(root, header, net_path, folder, osdi, params, op)
         model_tt = model_twotone(root, header, net_path, folder, osdi, params, op)
         check_slope("model", model_tt["im3_slope_model"])
-        circuit_tt = transistor_twotone(root, header, net_path, folder)
+        circuit_tt = testbed.twotone_runs(root, header, net_path, folder)
         check_slope("transistors", circuit_tt["im3_slope"])
         figures = dict(model_tt)
         figures.update({

@@ -31,10 +31,8 @@ import math
 import os
 import sys
 
-import numpy as np
-
-from fagim import conversion, model, transient
-from fagim.transient import F_IF, BenchError, emit
+from fagim import model, testbed, transient
+from fagim.transient import BenchError, emit
 
 NOMINAL_LO_EMF = 0.3
 RF_FREQUENCIES = (2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9)
@@ -108,7 +106,7 @@ def main():
             # Each output's peak IF swing at P1dB (the gain there 1 dB down, the
             # RF at the pins scaled from the transistor run's), against the
             # loads' fit range.
-            rf_pin = emf(p1db) * circuit["rf_pin_mv"] / 1e3 / conversion.RF_EMF
+            rf_pin = emf(p1db) * circuit["rf_pin_mv"] / 1e3 / testbed.RF_EMF
             side = rf_pin * 10 ** ((gains[0] - 1) / 20) / 2
             figures["p1db_output_side_v"] = side
             figures["p1db_within_fit"] = 1.0 if side <= model.LOAD_SPAN else 0.0

@@ -6,7 +6,7 @@ import os
 import unittest
 from unittest import mock
 
-from fagim import conversion, devices, transient
+from fagim import devices, testbed, transient
 from fagim.transient import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,35 +21,35 @@ def unset(*names):
 class Parameters(unittest.TestCase):
     def test_set_by_the_sign_off(self):
         with mock.patch.dict(os.environ, dict(unset("SIGNOFF_LO_EMF"), SIGNOFF_IREF="24u"), clear=True):
-            params = [l for l in conversion.iref_lines() if l.startswith(".param")]
+            params = [l for l in testbed.iref_lines() if l.startswith(".param")]
             self.assertEqual(params, [".param iref=24u"])
         with mock.patch.dict(os.environ, dict(unset("SIGNOFF_IREF"), SIGNOFF_LO_EMF="0.2"), clear=True):
-            params = [l for l in conversion.iref_lines() if l.startswith(".param")]
+            params = [l for l in testbed.iref_lines() if l.startswith(".param")]
             self.assertEqual(params, [".param lo_emf=0.2"])
 
     def test_default_when_unset(self):
         with mock.patch.dict(os.environ, unset("SIGNOFF_IREF", "SIGNOFF_LO_EMF"), clear=True):
-            self.assertFalse(any(line.startswith(".param") for line in conversion.iref_lines()))
+            self.assertFalse(any(line.startswith(".param") for line in testbed.iref_lines()))
 
     def test_garbled_fails(self):
         with mock.patch.dict(os.environ, {"SIGNOFF_IREF": "lots"}):
             with self.assertRaisesRegex(BenchError, "not a current"):
-                conversion.iref_lines()
+                testbed.iref_lines()
         with mock.patch.dict(os.environ, dict(unset("SIGNOFF_IREF"), SIGNOFF_LO_EMF="high"), clear=True):
             with self.assertRaisesRegex(BenchError, "not a voltage"):
-                conversion.iref_lines()
+                testbed.iref_lines()
 
 
 class Decks(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        _, nets, found = devices.read([CELLS, os.path.join(ROOT, conversion.TOP)], "fagim", "xdut",
-                                      conversion.TOP_NODES)
+        _, nets, found = devices.read([CELLS, os.path.join(ROOT, testbed.TOP)], "fagim", "xdut",
+                                      testbed.TOP_NODES)
         env = {k: v for k, v in os.environ.items() if k not in ("SIGNOFF_IREF", "SIGNOFF_LO_EMF")}
         with mock.patch.dict(os.environ, env, clear=True):
-            cls.settle = conversion.settle_deck(ROOT, "h.spice", "n.spice", found, nets,
+            cls.settle = testbed.settle_deck(ROOT, "h.spice", "n.spice", found, nets,
                                                 probes=["xdut.vgcm"]).splitlines()
-            cls.measured = conversion.measured_deck(ROOT, "h.spice", "n.spice", found, nets, START).splitlines()
+            cls.measured = testbed.measured_deck(ROOT, "h.spice", "n.spice", found, nets, START).splitlines()
 
     def test_same_test_bed(self):
         head = [".include h.spice", ".include n.spice", ".param rf_emf=0.008944 rf2_emf=0",

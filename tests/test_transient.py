@@ -9,7 +9,7 @@ from unittest import mock
 
 import numpy as np
 
-from fagim import model, transient, twotone
+from fagim import model, testbed, transient
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "transient")
 
@@ -81,13 +81,13 @@ class Runs(unittest.TestCase):
 
     def test_twotone_timing(self):
         # the model bench's transistor two-tone settles until the 5 MHz beat is at phase 0 too
-        for f in (transient.F_LO, twotone.F_IF1 + transient.F_LO, twotone.F_IF2 + transient.F_LO,
-                  twotone.F_IF2 - twotone.F_IF1):
-            self.assertAlmostEqual(model.TWOTONE_SETTLE * f, round(model.TWOTONE_SETTLE * f), delta=1e-6)
-        self.assertAlmostEqual(model.TWOTONE_STOP, 2 * twotone.BEAT_CYCLES / transient.F_LO, delta=1e-18)
-        self.assertEqual(transient.settle_control(model.TWOTONE_SETTLE, "settle_40.raw")[3:],
+        for f in (transient.F_LO, testbed.F_IF1 + transient.F_LO, testbed.F_IF2 + transient.F_LO,
+                  testbed.F_IF2 - testbed.F_IF1):
+            self.assertAlmostEqual(testbed.TWOTONE_SETTLE * f, round(testbed.TWOTONE_SETTLE * f), delta=1e-6)
+        self.assertAlmostEqual(testbed.TWOTONE_STOP, 2 * testbed.BEAT_CYCLES / transient.F_LO, delta=1e-18)
+        self.assertEqual(transient.settle_control(testbed.TWOTONE_SETTLE, "settle_40.raw")[3:],
                          ["tran 4e-11 2e-07 1.99e-07 4e-11", "write settle_40.raw all"])
-        self.assertEqual(transient.measure_tran(model.TWOTONE_STOP), "tran 1e-11 4e-07 0 1e-11")
+        self.assertEqual(transient.measure_tran(testbed.TWOTONE_STOP), "tran 1e-11 4e-07 0 1e-11")
 
     def test_control_lines(self):
         lines = transient.settle_control()
@@ -169,13 +169,13 @@ class SettleAndMeasure(unittest.TestCase):
 class TwoTone(unittest.TestCase):
     def test_intercept(self):
         # 1 mV tones and a 10 uV product at -40 dBm: 40 dB apart, IIP3 -20 dBm.
-        self.assertAlmostEqual(twotone.iip3_dbm(-40, 1e-3, 10e-6), -20.0, places=9)
+        self.assertAlmostEqual(testbed.iip3_dbm(-40, 1e-3, 10e-6), -20.0, places=9)
         # Swapped amplitudes give -60 dBm, so a swap cannot pass unseen.
-        self.assertAlmostEqual(twotone.iip3_dbm(-40, 10e-6, 1e-3), -60.0, places=9)
+        self.assertAlmostEqual(testbed.iip3_dbm(-40, 10e-6, 1e-3), -60.0, places=9)
 
     def test_zero_product_fails(self):
         with self.assertRaises(transient.BenchError):
-            twotone.iip3_dbm(-40, 1e-3, 0.0)
+            testbed.iip3_dbm(-40, 1e-3, 0.0)
 
 
 if __name__ == "__main__":
