@@ -36,11 +36,28 @@ test: unit rules signoff pending
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# The drawn blocks' configurations run beside the whole mixer's, one core
+# each; their outputs are printed once all have ended, and any that failed
+# fails the target.
+BLOCK_CONFIGS := $(filter-out signoff/mixer.toml,$(CONFIGS))
+MIXER_JOBS ?= 8
+
 signoff: gds
-	@set -e; for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	@mkdir -p build/blocks; rm -f build/blocks/*; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config -j 1 > build/blocks/$$name.log 2>&1; echo $$? > build/blocks/$$name.status ) & \
+	done; \
+	echo "== $(SIGNOFF) run signoff/mixer.toml -j $(MIXER_JOBS)"; \
+	$(SIGNOFF) run signoff/mixer.toml -j $(MIXER_JOBS); status=$$?; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config -j 1"; \
+	  cat build/blocks/$$name.log; \
+	  [ "$$(cat build/blocks/$$name.status 2>/dev/null)" = 0 ] || { echo "== $$config: failed"; status=1; }; \
+	done; \
+	exit $$status
 
 # Records too long for CI. Each names the tree it ran on and keeps every
 # figure, failures too; the target fails if any of its runs failed.
