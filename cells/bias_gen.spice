@@ -3,9 +3,10 @@
 
 * Reference mirror
 * 4u/4u: the long channel keeps every copy within 2 % from V_DS 0.25 to 0.7 V,
-* where the kit's NMOS at 1u drift 10 %.
-XM0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-XM1 PB NG VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+* where the kit's NMOS at 1u drift 10 %. Two 2u fingers each, so the array
+* can be drawn in common centroid.
+XM0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+XM1 PB NG VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 * 8 x 8u/1u at 20 uA, IC ~ 1.3: its copies saturate at V_SD ~ 0.12 V, which
 * VLOCM's feed has at the slow corners.
 XM4 PB PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
@@ -19,8 +20,20 @@ XM11 VBN PB VDD VDD sg13_lv_pmos w=60u l=1u ng=8
 * A device-for-device twin of lo_buffer's replica and clamp. RA + RC is
 * 22.6 R_L at one VBN unit, so CMB is the quad gate CM. RC lifts VL by 70 mV,
 * the rise of the mean common-source voltage with the LO running.
-XRA SA VL VSS rppd w=0.5u l=30.33u b=0
-XRC VL CMB VSS rppd w=0.5u l=6.6u b=0
+* 11 matched units of 3.13u: each unit adds 140 Ohm of heads, so the units
+* are shorter than 1/11 of the old 36.93u to keep the string's 19.0 kOhm.
+* RA is 9 units, RC 2.
+XRA1 SA A1 VSS rppd w=0.5u l=3.13u b=0
+XRA2 A1 A2 VSS rppd w=0.5u l=3.13u b=0
+XRA3 A2 A3 VSS rppd w=0.5u l=3.13u b=0
+XRA4 A3 A4 VSS rppd w=0.5u l=3.13u b=0
+XRA5 A4 A5 VSS rppd w=0.5u l=3.13u b=0
+XRA6 A5 A6 VSS rppd w=0.5u l=3.13u b=0
+XRA7 A6 A7 VSS rppd w=0.5u l=3.13u b=0
+XRA8 A7 A8 VSS rppd w=0.5u l=3.13u b=0
+XRA9 A8 VL VSS rppd w=0.5u l=3.13u b=0
+XRC1 VL C1 VSS rppd w=0.5u l=3.13u b=0
+XRC2 C1 CMB VSS rppd w=0.5u l=3.13u b=0
 * as MQS, MQB and MX in lo_buffer
 XMQS2 CMB CMB CSB VSS sg13_lv_nmos w=4u l=0.2u ng=1
 XMQB2 CSB VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
@@ -31,10 +44,19 @@ XMXB CMB CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * middle of the output window for the quad's headroom at ss_cold.
 * RO1 = R_R/2, so MXO's copy of the clamp current moves VOCMREF half as far
 * as the quad gate CM.
-XRO1 SO TAPO VSS rppd w=0.5u l=18.43u b=0
-XRO2 TAPO VOCMREF VSS rppd w=0.5u l=23.4u b=0
+* 9 matched units of 4.435u (21.5 kOhm with their heads): RO1 is 4 units,
+* RO2 5.
+XRO11 SO O1 VSS rppd w=0.5u l=4.435u b=0
+XRO12 O1 O2 VSS rppd w=0.5u l=4.435u b=0
+XRO13 O2 O3 VSS rppd w=0.5u l=4.435u b=0
+XRO14 O3 TAPO VSS rppd w=0.5u l=4.435u b=0
+XRO21 TAPO P1 VSS rppd w=0.5u l=4.435u b=0
+XRO22 P1 P2 VSS rppd w=0.5u l=4.435u b=0
+XRO23 P2 P3 VSS rppd w=0.5u l=4.435u b=0
+XRO24 P3 P4 VSS rppd w=0.5u l=4.435u b=0
+XRO25 P4 VOCMREF VSS rppd w=0.5u l=4.435u b=0
 XMXO TAPO CSB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XM3 VOCMREF NG VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM3 VOCMREF NG VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 * Transconductor bias VGCM
 * 16 x 8u/1u, 2 x PB: 40 uA into a replica of the M1 + quad stack, 1/18.9 of
@@ -50,8 +72,8 @@ XM7 CSR VGCM VSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
 * two fixed-load fingers (8u/2u) at 24 uA: the 24 fingers a side carry
 * 0.29 mA, 75 % of the loads' half of M1's current
 XM8 VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
-* 4.69u/4u: 1.17 x IREF
-XM2 VBP NG VSS VSS sg13_lv_nmos w=4.69u l=4u ng=1
+* 4.69u/4u: 1.17 x IREF, in two fingers as the units
+XM2 VBP NG VSS VSS sg13_lv_nmos w=4.69u l=4u ng=2
 
 * LO pair bias VLOCM
 XM6 VLOCM PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8
@@ -63,7 +85,7 @@ XR1 NL VSS VSS rppd w=0.5u l=25u b=0
 * Bleeder bias VBB
 * one 2u/1u bleeder unit as a diode at 20 uA
 XMB1 VBB VBB VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMB2 VBB NG VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XMB2 VBB NG VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 * Power-down switches
 * Transmission gate from the IREF diode to the mirrors' gate line, so an
@@ -86,4 +108,74 @@ XSCB CSB ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 * 90 Ohm, which RA and RO1 give back by 0.17u.
 XSRA SA ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=3
 XSRO SO ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=3
+
+* Row-end dummies
+* One finger at each row end, tied wholly to the column it abuts as
+* layout/bias_gen.py draws it, so LVS drops it as shorted.
+
+* IREF mirror array
+* 2u x 4u, on the outer drains of each row (2.345u in M2's row)
+XD1 IREF IREF IREF VSS sg13_lv_nmos w=2u l=4u ng=1
+XD2 PB PB PB VSS sg13_lv_nmos w=2u l=4u ng=1
+XD3 VOCMREF VOCMREF VOCMREF VSS sg13_lv_nmos w=2u l=4u ng=1
+XD4 VBB VBB VBB VSS sg13_lv_nmos w=2u l=4u ng=1
+XD5 VBP VBP VBP VSS sg13_lv_nmos w=2.345u l=4u ng=1
+XD6 VBP VBP VBP VSS sg13_lv_nmos w=2.345u l=4u ng=1
+XD7 VBB VBB VBB VSS sg13_lv_nmos w=2u l=4u ng=1
+XD8 VOCMREF VOCMREF VOCMREF VSS sg13_lv_nmos w=2u l=4u ng=1
+XD9 PB PB PB VSS sg13_lv_nmos w=2u l=4u ng=1
+XD10 IREF IREF IREF VSS sg13_lv_nmos w=2u l=4u ng=1
+
+* Twin and replicas
+XD11 CMB CMB CMB VSS sg13_lv_nmos w=2u l=1u ng=1
+XD12 TAPO TAPO TAPO VSS sg13_lv_nmos w=2u l=1u ng=1
+XD13 CMB CMB CMB VSS sg13_lv_nmos w=4u l=0.2u ng=1
+XD14 CSB CSB CSB VSS sg13_lv_nmos w=4u l=0.2u ng=1
+XD15 CSB CSB CSB VSS sg13_lv_nmos w=4u l=1u ng=1
+XD16 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD17 VGCM VGCM VGCM VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+XD18 CSR CSR CSR VSS sg13_lv_nmos w=7.5u l=0.2u ng=1
+XD19 CSR CSR CSR VSS sg13_lv_nmos w=4u l=0.2u ng=1
+XD20 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
+XD21 VLOCM VLOCM VLOCM VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
+XD22 NL NL NL VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
+
+* NMOS switches
+XD23 IREF IREF IREF VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XD24 NG NG NG VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XD25 NG NG NG VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD26 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD27 VBN VBN VBN VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD28 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD29 VGCM VGCM VGCM VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD30 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD31 VLOCM VLOCM VLOCM VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD32 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD33 CSB CSB CSB VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD34 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+
+* PMOS mirrors
+* 8u x 1u on VDD, two rows; then XM11's, XM8's and XMB1's rows
+XD35 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD36 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD37 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD38 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD39 VDD VDD VDD VDD sg13_lv_pmos w=7.5u l=1u ng=1
+XD40 VDD VDD VDD VDD sg13_lv_pmos w=7.5u l=1u ng=1
+XD41 VDD VDD VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XD42 VDD VDD VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XD43 VDD VDD VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XD44 VBB VBB VBB VDD sg13_lv_pmos w=2u l=1u ng=1
+
+* PMOS switches
+XD45 IREF IREF IREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XD46 NG NG NG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XD47 PB PB PB VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD48 VDD VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD49 VBP VBP VBP VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD50 VDD VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD51 VBB VBB VBB VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD52 VDD VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD53 SA SA SA VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XD54 SO SO SO VDD sg13_lv_pmos w=8u l=0.13u ng=1
 .ends bias_gen
