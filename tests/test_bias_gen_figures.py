@@ -14,17 +14,17 @@ def log(name):
 
 class Errors(unittest.TestCase):
     def test_levels_against_schematic(self):
-        got = errors(log("run_tt.log"), "tt")
+        got = errors(log("run_tt.txt"), "tt")
         self.assertAlmostEqual(got["vocmref_err_mv"], 1.0, places=3)
         self.assertAlmostEqual(got["vbp_err_mv"], -0.5, places=3)
 
     def test_unknown_corner_fails(self):
         with self.assertRaises(BenchError):
-            errors(log("run_tt.log"), "ss_cold")
+            errors(log("run_tt.txt"), "ss_cold")
 
     def test_missing_figure_fails(self):
         with self.assertRaises(BenchError):
-            errors(log("run_no_vbp.log"), "tt")
+            errors(log("run_no_vbp.txt"), "tt")
 
     def test_echo_without_equals_is_not_a_figure(self):
         with self.assertRaises(BenchError):
