@@ -1,8 +1,5 @@
 # cmfb: the common-mode feedback amplifier of Fagim, drawn with the kit's PCells.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cmfb.py
-# The transistors stand in a column on x = 0 (NMOS in a substrate-tie ring
-# below, PMOS in an n-well ring above), the nulling resistor beside them and
-# the Miller capacitor to the right. Units are um.
 import os
 import sys
 
@@ -32,11 +29,10 @@ PAIR_GATE = {"A": "VOCM", "B": "VOCMREF"}
 # PMOS mirrors: four rows of two-finger units on VDD sources, 2u fingers.
 # A rows hold XM6 and XM3 (gates NA), B rows XM7 and XM4 (gates NB), stacked
 # A B B A, and each upper row reverses the order of its twin below. Each of
-# the four devices then has one unit left and one right of the axis, and
-# one in an outer and one in an inner row (A) or both in the middle rows
-# (B): all four share the centroid. The NA bands face the NB bands across
-# the two gate-bus gaps, each band with the VDD band on its other side, so
-# NA and NB see the same neighbours.
+# the four devices then has one unit left and one right of the axis, in two
+# rows placed alike about the middle, so all four share the centroid. The NA
+# bands face the NB bands across the two gate-bus gaps, each band with the
+# VDD band on its other side, so NA and NB see the same neighbours.
 PMIR_DRAIN = {"3": "NA", "6": "PCM", "4": "NB", "7": "NC"}
 PMIR_GATE = {"3": "NA", "6": "NA", "4": "NB", "7": "NB"}
 PMIR_ROWS = [("6 3", ["PCM", "VDD", "NA"], "NA", "top"),

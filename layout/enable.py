@@ -1,7 +1,5 @@
 # enable: EN's inverter and the IF output holds of Fagim, drawn with the kit's PCells.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/enable.py
-# Bottom to top: a substrate tie, the inverter's NMOS, its PMOS, an n-well
-# tie and the two holds, all on x = 0. Units are um.
 import os
 import sys
 

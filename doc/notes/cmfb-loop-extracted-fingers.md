@@ -12,8 +12,9 @@ break point that the bench wants.
 
 **Fix.** The bench has to move the gates of all the parallel fingers of the
 input device onto VOCMG (same drain, source and gate). The figures below come
-from the same bench with split_gate changed that way in a scratch copy, on
-the extracted core and the extracted `cmfb`. The balanced case is the worse
+from `signoff sim signoff/mixer.toml cmfb_loop --corner C --samples 0` on
+tree 2b8c744 with split_gate changed that way in a scratch copy, on the
+extracted core and the extracted `cmfb`. The balanced case is the worse
 one at every corner.
 
 | Corner | Phase margin | Unity gain | DC gain |
