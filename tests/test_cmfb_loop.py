@@ -299,8 +299,8 @@ class Bench(unittest.TestCase):
     def test_top_breaks_the_loop_at_the_input_gate(self):
         lines = cmfb_loop.top(ROOT, os.path.join(ROOT, "cells", "cmfb.spice")).splitlines()
         self.assertEqual(lines[0], ".subckt cmfb_loop VDD VSS VOCM VOCMREF VBN PCM EN VOCMG")
-        self.assertIn("XM1 NA VOCMG NT VSS sg13_lv_nmos w=24u l=1u ng=1", lines)
-        self.assertIn("XM2 NB VOCMREF NT VSS sg13_lv_nmos w=24u l=1u ng=1", lines)
+        self.assertIn("XM1 NA VOCMG NT VSS sg13_lv_nmos w=24u l=1u ng=4", lines)
+        self.assertIn("XM2 NB VOCMREF NT VSS sg13_lv_nmos w=24u l=1u ng=4", lines)
         self.assertIn("XCC NZ VOCM cap_cmim w=34u l=34u", lines)
         header = [line for line in lines if line.startswith(".subckt fagim_loop")]
         self.assertEqual(len(header), 1)

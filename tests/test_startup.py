@@ -264,7 +264,7 @@ class EnableTiming(Entering):
 
 
 class FaultPatch(unittest.TestCase):
-    """The fault that the start-up row must catch still applies to the cell."""
+    """The fault that the start-up row must catch still applies to the cell and its drawing."""
 
     patch_file = os.path.join(ROOT, "tests", "faults", "cmfb_inputs_swapped.patch")
 
@@ -274,16 +274,19 @@ class FaultPatch(unittest.TestCase):
 
     def test_swaps_the_pair_inputs(self):
         with tempfile.TemporaryDirectory() as folder:
-            os.makedirs(os.path.join(folder, "cells"))
-            shutil.copy(os.path.join(ROOT, "cells", "cmfb.spice"), os.path.join(folder, "cells"))
+            for part in ("cells/cmfb.spice", "layout/cmfb.py"):
+                os.makedirs(os.path.join(folder, os.path.dirname(part)), exist_ok=True)
+                shutil.copy(os.path.join(ROOT, part), os.path.join(folder, part))
             with open(self.patch_file) as handle:
                 proc = subprocess.run(["patch", "-p1"], cwd=folder, stdin=handle,
                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             self.assertEqual(proc.returncode, 0, proc.stdout)
             with open(os.path.join(folder, "cells", "cmfb.spice")) as handle:
                 pair = [line.split()[:4] for line in handle if re.match(r"XM[12]\s", line)]
+            with open(os.path.join(folder, "layout", "cmfb.py")) as handle:
+                gates = [line.strip() for line in handle if line.startswith("PAIR_GATE =")]
         self.assertEqual(pair, [["XM1", "NA", "VOCMREF", "NT"], ["XM2", "NB", "VOCM", "NT"]])
-
+        self.assertEqual(gates, ['PAIR_GATE = {"A": "VOCMREF", "B": "VOCM"}'])
 
 if __name__ == "__main__":
     unittest.main()
