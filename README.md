@@ -184,9 +184,9 @@ model is there for.
     make run        # the conversion bench at tt: gain, power, LO swing, headroom
     make test       # Python tests, make rules, signoff run on each configuration,
                     # then signoff/pending
-    make gds        # the drawn core, build/gds/mixer_core.gds (CI builds it first)
-    make png        # doc/img/mixer_core.png from the drawn core
-    make rules      # LU.b and the wide-metal spacing, measured on the drawn core
+    make gds        # the drawn blocks, build/gds/BLOCK.gds (CI builds them first)
+    make png        # doc/img/BLOCK.png from each drawn block
+    make rules      # LU.b and the wide-metal spacing, measured on every drawn block
 
 Records too long for CI, each naming the tree it ran on and keeping every
 figure, failures too: `make twotone` (the transistor two-tone at the four
@@ -213,16 +213,25 @@ the model in its bench; `.ci/run` installs what a registry gives and calls
 ## Layout of the repository
 
 - `cells/`: one subcircuit a file, the reasons for the sizes beside the devices.
-- `layout/`: the drawn core (`mixer_core.py`), its picture (`png.py`) and
-  the project's own rule measures (`rules.py`).
+- `layout/`: one script a drawn block (`mixer_core.py`, `lo_buffer.py`,
+  `cmfb.py`, `bias_gen.py`, `enable.py`), the drawing helpers that they
+  share (`draw.py`), the blocks' pictures (`png.py`) and the project's own
+  rule measures (`rules.py`).
 - `benches/`: ngspice decks; `benches/testbed.inc` is the whole-mixer test
-  bed that the transient benches share; `benches/core.sp` the core alone;
+  bed that the transient benches share; `benches/core.sp` the core alone,
+  and `lo_buffer.sp`, `cmfb.sp`, `bias_gen.sp`, `enable.sp` each drawn
+  block alone;
   `benches/crossings.toml` the configuration with the crossing corners,
   used by `make crossings` only.
-- `fagim/`: measurement code: IF tones (`tones`), the transient benches'
+- `fagim/`: measurement code: IF tones (`tones`), the whole mixer's
+  transistor runs in the test bed (`testbed`), the transient benches'
   checks and figures (`transient`, `conversion`, `isolation`, `twotone`,
-  `core_gain`, `injection`, `power_down`), the frozen-LO-phase noise estimate (`noise`,
-  `frozen`, `flatten`, `devices`, `ngspice`), the CMFB loop gain
+  `injection`, `power_down`, `bias_op`), the drawn blocks' own benches
+  (`core_gain`, `lo_buffer_figures`, `cmfb_figures`, `bias_gen_figures`;
+  the enable cell's is a plain deck), the devices of every block found by their
+  terminal nets (`devices`, `flatten`), the frozen-LO-phase noise estimate
+  (`noise` with `noise_design`, `noise_decks`, `noise_drive`,
+  `noise_estimate`, and `frozen`, `ngspice`), the CMFB loop gain
   (`cmfb_loop`), the derived bench tops (`netlist`), and the model's fit
   (`fit`), bench (`model`) and records (`model_records`).
 - `model/fagim.va`: the behavioural model of the core (OpenVAF), its

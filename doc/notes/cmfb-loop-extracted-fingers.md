@@ -10,12 +10,14 @@ common centroid, and the extraction lists each finger as a device of its own.
 The four share drain NA and source NT, so together they are still the single
 break point that the bench wants.
 
-**Fix.** The bench has to move the gates of all the parallel fingers of the
-input device onto VOCMG (same drain, source and gate). The figures below come
-from `signoff sim signoff/mixer.toml cmfb_loop --corner C --samples 0` on
-tree 2b8c744 with split_gate changed that way in a scratch copy, on the
-extracted core and the extracted `cmfb`. The balanced case is the worse
-one at every corner.
+**Fix.** fagim.netlist.split_gate now moves the gates of every finger of
+the input device onto VOCMG: fingers on one pair of drain and source nets
+are one MOS, and two devices on VOCM with different drains still fail
+(tests/test_netlist.py). The figures below came first, from
+`signoff sim signoff/mixer.toml cmfb_loop --corner C --samples 0` on tree
+2b8c744 with split_gate changed that way in a scratch copy, on the extracted
+core and the extracted `cmfb`. The balanced case is the worse one at every
+corner.
 
 | Corner | Phase margin | Unity gain | DC gain |
 |---|---|---|---|
@@ -24,3 +26,6 @@ one at every corner.
 | ff_cold | 68.2 deg | 25.5 MHz | 67.0 dB |
 
 With the same `cmfb` simulated as a schematic, tt gave 76.4 deg.
+
+On main with the change, and with bias_gen, cmfb and enable extracted, tt
+gave 75.5 deg and 63.4 dB of DC loop gain (the same command on tree 8facc5f).
