@@ -169,7 +169,7 @@ pending:
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz
-DRAWN := mixer_core
+DRAWN := mixer_core lo_buffer
 
 .PHONY: gds png
 

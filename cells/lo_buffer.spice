@@ -51,4 +51,54 @@ XSRR SR ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=3
 XSCS CSS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 * PX to VDD: the mirrors would carry MX2's leakage to the sinks twentyfold
 XSPX PX EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* Row-end dummies
+* One unit finger at each end of every drawn row, tied wholly to the column
+* it abuts as layout/lo_buffer.py draws it, so LVS drops it as shorted.
+
+* Tail array
+* 4u x 1u: VSS at the outer ends, TAIL and D10 where the middle row breaks
+* round XM10
+XD1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD3 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD4 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD5 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD6 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD7 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD8 TAIL TAIL TAIL VSS sg13_lv_nmos w=4u l=1u ng=1
+XD9 TAIL TAIL TAIL VSS sg13_lv_nmos w=4u l=1u ng=1
+XD10 D10 D10 D10 VSS sg13_lv_nmos w=4u l=1u ng=1
+
+* Pair rows
+* 5u x 0.13u on the TAIL sources
+XD11 TAIL TAIL TAIL VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XD12 TAIL TAIL TAIL VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XD13 TAIL TAIL TAIL VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XD14 TAIL TAIL TAIL VSS sg13_lv_nmos w=5u l=0.13u ng=1
+
+* Sink row and XMD
+* 1u x 0.13u, on the drains LOP and LON at the sink row's ends
+XD15 LOP LOP LOP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD16 LON LON LON VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD17 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD18 VXN VXN VXN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Replica and clamp rows
+XD19 CSS CSS CSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD20 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XD21 CMR CMR CMR VSS sg13_lv_nmos w=4u l=0.2u ng=1
+XD22 CSS CSS CSS VSS sg13_lv_nmos w=4u l=0.2u ng=1
+XD23 CMR CMR CMR VSS sg13_lv_nmos w=2u l=1u ng=1
+XD24 PX PX PX VSS sg13_lv_nmos w=2u l=1u ng=1
+XD25 CSS CSS CSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XD26 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+
+* PMOS rows
+XD27 PX PX PX VDD sg13_lv_pmos w=8u l=1u ng=1
+XD28 VDD VDD VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XD29 VDD VDD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XD30 SR SR SR VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XD31 VDD VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD32 PX PX PX VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lo_buffer
