@@ -110,27 +110,9 @@ INNER = set(TWIN[1:9] + TWIN[10:11] + VOCM[1:4] + VOCM[5:9])  # joins with no ta
 
 
 # Schematic against drawing
-def schematic():
-    want, ends, res = {}, [], []
-    for line in spice_lines("bias_gen"):
-        f = line.split()
-        if f[0][0] not in "xX":
-            continue
-        par = dict(x.split("=") for x in f if "=" in x)
-        if f[5].startswith("sg13_lv_"):
-            ng = int(par.get("ng", "1"))
-            if f[1] == f[2] == f[3]:
-                assert ng == 1, line
-                ends.append((f[5], f[1], um(par["w"]), um(par["l"])))
-                continue
-            key = (f[5], f[2], tuple(sorted((f[1], f[3]))), round(um(par["w"]) / ng, 4), um(par["l"]))
-            want[key] = want.get(key, 0) + ng
-        elif f[4] == "rppd":
-            res.append((f[1], f[2], par["w"], par["l"], par["b"], f[3]))
-    return want, ends, res
-
-
-WANT, ENDS, RES = schematic()
+WANT, ENDS, DEVICES = cell_devices("bias_gen")
+RES = [(pins[0], pins[1], par["w"], par["l"], par["b"], pins[2])
+       for pins, model, par in DEVICES.values() if model == "rppd"]
 drawn, ends = {}, []
 for kind, cols, gates, *_ in NROWS + PROWS:
     cols, gates = split(cols), split(gates)

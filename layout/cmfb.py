@@ -59,28 +59,8 @@ PMIR_NETS = [unit_nets(order.split(), PMIR_DRAIN, PMIR_GATE, "VDD") for order, *
 
 
 # The sizes of cells/cmfb.spice, finger by finger, and its row-end dummies.
-def schematic():
-    want, ends, other = {}, [], {}
-    for line in spice_lines("cmfb"):
-        f = line.split()
-        if f[0][0] not in "xX":
-            continue
-        par = dict(x.split("=") for x in f if "=" in x)
-        model = [w for w in f[1:] if "=" not in w][-1]
-        if model.startswith("sg13_lv_"):
-            ng = int(par.get("ng", "1"))
-            if f[1] == f[2] == f[3]:
-                assert ng == 1, line
-                ends.append((model, f[1], um(par["w"]), um(par["l"])))
-                continue
-            key = (model, f[2], tuple(sorted((f[1], f[3]))), um(par["w"]) / ng, um(par["l"]))
-            want[key] = want.get(key, 0) + ng
-        else:
-            other[f[0].upper()] = (f[1:4] if model == "rppd" else f[1:3], par)
-    return want, ends, other
-
-
-WANT, ENDS, OTHER = schematic()
+WANT, ENDS, DEVICES = cell_devices("cmfb")
+OTHER = {k: (pins, par) for k, (pins, _, par) in DEVICES.items()}
 XM5 = ("sg13_lv_nmos", "VBN", ("NT", "VSS"), 4.0, 1.0)
 XSPC = ("sg13_lv_pmos", "EN", ("PCM", "VDD"), 1.0, 0.13)
 ROWS = [(PAIR_COLS, PAIR_GATES, PAIR)] + [(c, gt, PMIR) for c, gt in PMIR_NETS] + [(NMIR_COLS, NMIR_GATES, NMIR)]

@@ -259,3 +259,31 @@ def spice_lines(name):  # a cell's lines, continuations joined, comments dropped
 def um(value):
     assert value.endswith("u"), value
     return float(value[:-1])
+
+
+def cell_devices(name):
+    """What cells/NAME.spice holds, as the block scripts check their drawing
+    against it: its MOS finger by finger, {(model, gate, (drain, source)
+    sorted, finger width, l): fingers}; its row-end dummies, whose terminals
+    share one net, as (model, net, w, l); and every other instance by its
+    upper-case name, (pins, model, parameters)."""
+    want, ends, other = {}, [], {}
+    for line in spice_lines(name):
+        f = line.split()
+        if f[0][0] not in "xX":
+            continue
+        par = dict(x.split("=") for x in f if "=" in x)
+        pins = [w for w in f[1:] if "=" not in w]
+        model = pins.pop()
+        if model.startswith("sg13_lv_"):
+            ng = int(par.get("ng", "1"))
+            d, gate, s = pins[:3]
+            if d == gate == s:
+                assert ng == 1, line
+                ends.append((model, d, um(par["w"]), um(par["l"])))
+                continue
+            key = (model, gate, tuple(sorted((d, s))), round(um(par["w"]) / ng, 4), um(par["l"]))
+            want[key] = want.get(key, 0) + ng
+        else:
+            other[f[0].upper()] = (pins, model, par)
+    return want, ends, other

@@ -29,22 +29,16 @@ def tie(x1, y1, x2, ptap):  # a 0.8 um tie strip with two rows of contacts
             box("Cont", x - 0.08, y1 + o, x + 0.08, y1 + o + 0.16)
 
 
-# What cells/enable.spice holds: (model, gate, drain/source pair, w, l).
-def schematic():
-    found = []
-    for line in spice_lines("enable"):
-        f = line.split()
-        if f[0][0] in "xX":
-            par = dict(x.split("=") for x in f if "=" in x)
-            found.append((f[5], f[2], tuple(sorted((f[1], f[3]))), um(par["w"]), um(par["l"])))
-    return sorted(found)
+# What cells/enable.spice holds, finger by finger: no dummies, nothing else.
+WANT, ENDS, OTHER = cell_devices("enable")
+assert not ENDS and not OTHER, (ENDS, OTHER)
 
 
-DRAWN = sorted([("sg13_lv_nmos", "EN", ("ENB", "VSS"), 0.74, 0.13),
-                ("sg13_lv_pmos", "EN", ("ENB", "VDD"), 1.12, 0.13),
-                ("sg13_lv_pmos", "EN", ("IFP", "VDD"), 1.0, 0.13),
-                ("sg13_lv_pmos", "EN", ("IFN", "VDD"), 1.0, 0.13)])
-assert schematic() == DRAWN, schematic()
+DRAWN = {("sg13_lv_nmos", "EN", ("ENB", "VSS"), 0.74, 0.13): 1,
+         ("sg13_lv_pmos", "EN", ("ENB", "VDD"), 1.12, 0.13): 1,
+         ("sg13_lv_pmos", "EN", ("IFP", "VDD"), 1.0, 0.13): 1,
+         ("sg13_lv_pmos", "EN", ("IFN", "VDD"), 1.0, 0.13): 1}
+assert WANT == DRAWN, WANT
 
 XW = 2.2  # half width of the tie strips
 

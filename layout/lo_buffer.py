@@ -88,29 +88,10 @@ ROWS = [(FULL_COLS, FULL_GATES, TAIL_UNIT)] * 2 + [(SIDE_COLS, SIDE_GATES, TAIL_
 
 
 # The sizes of cells/lo_buffer.spice finger by finger, its row-end dummies
-# and its resistors.
-def schematic():
-    want, ends, resistors = {}, [], {}
-    for line in spice_lines("lo_buffer"):
-        f = line.split()
-        if f[0][0] not in "xX":
-            continue
-        par = dict(x.split("=") for x in f if "=" in x)
-        if f[5].startswith("sg13_lv_"):
-            ng = int(par.get("ng", "1"))
-            if f[1] == f[2] == f[3]:
-                assert ng == 1, line
-                ends.append((f[5], f[1], um(par["w"]), um(par["l"])))
-                continue
-            key = (f[5], f[2], tuple(sorted((f[1], f[3]))), um(par["w"]) / ng, um(par["l"]))
-            want[key] = want.get(key, 0) + ng
-        elif f[4] == "rppd":
-            assert f[3] == "VSS", line
-            resistors[f[0]] = (par["w"], par["l"], par["b"])
-    return want, ends, resistors
-
-
-WANT, ENDS, RES = schematic()
+# and its resistors, every one over the substrate.
+WANT, ENDS, DEVICES = cell_devices("lo_buffer")
+RES = {k: (par["w"], par["l"], par["b"]) for k, (pins, model, par) in DEVICES.items() if model == "rppd"}
+assert all(DEVICES[k][0][2] == "VSS" for k in RES), "an rppd not over the substrate"
 _drawn, _ends = {}, []
 for cols, gates, kind in ROWS:
     for k, v in fingers(cols, gates, kind).items():
