@@ -243,18 +243,20 @@ def core_form(subckts):
 # are, by their terminal nets in the block's own names (its ports and the
 # nets that its layout labels), fingers merged: (cell, kind, gate nets,
 # source nets, drain nets). A device whose drain sits on a source net is
-# taken turned round.
+# taken turned round. The switches are named by their channel alone (gate
+# nets None), so that a switch on the wrong polarity of EN is still found
+# and its current read.
 BLOCK_DEVICES = {
     "lo_tail": ("lo_buffer", "nmos", {"vbn"}, {"vss"}, {"tail"}),
     "lo_pair": ("lo_buffer", "nmos", {"lpg", "lng"}, {"tail"}, {"lop", "lon"}),
     "vbn_diode": ("lo_buffer", "nmos", {"vbn"}, {"vss"}, {"d10"}),
     "clamp": ("lo_buffer", "nmos", {"css"}, {"vss"}, {"cmr"}),
     "clamp_copy": ("lo_buffer", "nmos", {"css"}, {"vss"}, {"px"}),
-    "clamp_string": ("lo_buffer", "pmos", {"enb"}, {"vdd"}, {"sr"}),
+    "clamp_string": ("lo_buffer", "pmos", None, {"vdd"}, {"sr"}),
     "clamp_mirror": ("lo_buffer", "pmos", {"px"}, {"vdd"}, {"vxn"}),
     "clamp_sinks": ("lo_buffer", "nmos", {"vxn"}, {"vss"}, {"lop", "lon"}),
-    "twin_string": ("bias_gen", "pmos", {"enb"}, {"vdd"}, {"sa"}),
-    "vocmref_string": ("bias_gen", "pmos", {"enb"}, {"vdd"}, {"so"}),
+    "twin_string": ("bias_gen", "pmos", None, {"vdd"}, {"sa"}),
+    "vocmref_string": ("bias_gen", "pmos", None, {"vdd"}, {"so"}),
     "pb_diode": ("bias_gen", "pmos", {"pb"}, {"vdd"}, {"pb"}),
     "vbn_feed": ("bias_gen", "pmos", {"pb"}, {"vdd"}, {"vbn"}),
     "vgcm_feed": ("bias_gen", "pmos", {"pb"}, {"vdd"}, {"vgcm"}),
@@ -265,7 +267,7 @@ BLOCK_DEVICES = {
     "vocmref_pull": ("bias_gen", "nmos", {"csb"}, {"vss"}, {"tapo"}),
     "cmfb_tail": ("cmfb", "nmos", {"vbn"}, {"vss"}, {"nt"}),
     "cmfb_pair": ("cmfb", "nmos", {"vocm", "vocmref"}, {"nt"}, {"na", "nb"}),
-    "output_holds": ("enable", "pmos", {"en"}, {"vdd"}, {"ifp", "ifn"}),
+    "output_holds": ("enable", "pmos", None, {"vdd"}, {"ifp", "ifn"}),
 }
 
 
@@ -296,13 +298,14 @@ def named(subckts, leaves, top, path, top_nodes, name):
     schematic or the extracted block alike; fails where there are none."""
     cell, kind, gates, sources, drains = BLOCK_DEVICES[name]
     inst, flat = cell_nets(subckts, top, path, top_nodes, cell)
-    g_set, s_set, d_set = ({flat(n) for n in nets} for nets in (gates, sources, drains))
+    s_set, d_set = ({flat(n) for n in nets} for nets in (sources, drains))
+    g_set = None if gates is None else {flat(n) for n in gates}
     group = Group(name, "sg13_lv_" + kind, None, None, None)
     for leaf in leaves:
         if leaf.kind != "mos" or not leaf.path.startswith(inst + ".") or kind not in leaf.model:
             continue
         d, g, s = (leaf.nodes[p] for p in ("d", "g", "s"))
-        if g not in g_set or d == s:
+        if (g_set is not None and g not in g_set) or d == s:
             continue
         if s in s_set and d in d_set:
             group.fingers.append(leaf)
@@ -310,6 +313,7 @@ def named(subckts, leaves, top, path, top_nodes, name):
             group.fingers.append(leaf)
             group.flipped.add(leaf.path)
     if not group.fingers:
-        raise DeviceError(f"{cell} has no {kind.upper()} with its gate on {'/'.join(sorted(gates))} "
+        gate = "any gate" if gates is None else f"its gate on {'/'.join(sorted(gates))}"
+        raise DeviceError(f"{cell} has no {kind.upper()} with {gate} "
                           f"between {'/'.join(sorted(sources))} and {'/'.join(sorted(drains))} ({name})")
     return group

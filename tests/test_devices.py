@@ -3,6 +3,7 @@ nets, fingers merged, on the schematic and on a netlist in the form of the
 extracted layout (tests/cases/noise/core_fingers.spice), and the
 common-source term of a switch split into fingers."""
 import os
+import tempfile
 import unittest
 
 import numpy as np
@@ -217,6 +218,20 @@ class BlockDevices(unittest.TestCase):
         self.assertEqual(sorted(leaf.path for leaf in self.named("extracted", "lo_tail").fingers),
                          ["xdut.xlobuf.x4", "xdut.xlobuf.x5"])
         self.assertEqual([leaf.path for leaf in self.named("extracted", "vbn_diode").fingers], ["xdut.xlobuf.x6"])
+
+    def test_switch_on_the_wrong_polarity_is_still_found(self):
+        with open(os.path.join(ROOT, "cells", "bias_gen.spice")) as handle:
+            text = handle.read()
+        self.assertIn("XSRA SA ENB VDD VDD", text)
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "bias_gen.spice"), "w") as handle:
+                handle.write(text.replace("XSRA SA ENB VDD VDD", "XSRA SA EN VDD VDD"))
+            cells = [os.path.join(ROOT, "cells", f"{c}.spice")
+                     for c in ("rf_input", "mixer_core", "cmfb", "lo_buffer", "lo_input", "enable")]
+            subckts = flatten.read_subckts(cells + [os.path.join(folder, "bias_gen.spice"), TOP])
+        leaves = flatten.flatten(subckts, "fagim", "xdut", NODES)
+        group = devices.named(subckts, leaves, "fagim", "xdut", NODES, "twin_string")
+        self.assertEqual([leaf.path for leaf in group.fingers], ["xdut.xbias.xsra"])
 
     def test_absent_device_fails(self):
         with self.assertRaisesRegex(devices.DeviceError, r"lo_buffer has no NMOS .* \(clamp\)"):
