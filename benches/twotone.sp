@@ -10,6 +10,8 @@ twotone: IIP3 of fagim as transistors, tones at 2.44 and 2.445 GHz
 * the crossings and IREF +-20 % by `make crossings`, and recorded.
 .param rf_emf=8.944m rf2_emf=8.944m
 .include testbed.inc
+* KLU: the same figures, a quarter faster on the extracted blocks
+.option klu
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.pcm)
 .control
 op

@@ -89,6 +89,7 @@ def settle_deck(env, design):
     LO and the RF tone running for SETTLE_STOP, at a coarser step; it writes
     every node voltage of its last few points to settle.raw."""
     lines = deck_head(env, design, "Fagim noise bench: settling with the LO running, coarse")
+    lines.append(transient.KLU)
     lines += running_sources()
     lines += [".control",
               "set filetype=ascii",
@@ -117,6 +118,7 @@ def transient_deck(env, design, start):
             "lpg": design.lpg, "lng": design.lng, "rfp": "rfp", "rfn": "rfn"}
     save = [f"v({node[k]})" for k in TRAN_VECTORS]
     lines = deck_head(env, design, "Fagim noise bench: transient with the LO running, from the settled state")
+    lines.append(transient.KLU)
     lines += running_sources()
     lines += ["* the settling run's last state (settle.sp)"] + start
     lines += [".save " + " ".join(save),

@@ -22,7 +22,7 @@ import sys
 import numpy as np
 
 from fagim import devices, flatten, tones
-from fagim.transient import (F_IF, F_LO, F_RF, WINDOW, BenchError, check_operating_point, check_settled, emit,
+from fagim.transient import (F_IF, F_LO, F_RF, KLU, WINDOW, BenchError, check_operating_point, check_settled, emit,
                              environment, logged_value, run_deck)
 
 TOP = os.path.join("cells", "fagim.spice")
@@ -97,6 +97,7 @@ def deck(root, header, netlist, branches):
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(root, TOP)}",
+        KLU,
         "VDD vdd 0 {vdd}",
         "* the reference from a supply of its own, so that VDD carries the mixer alone",
         "VDDR vddr 0 {vdd}",

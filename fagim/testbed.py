@@ -28,8 +28,8 @@ import re
 import numpy as np
 
 from fagim import devices, ngspice, tones
-from fagim.transient import (F_IF, F_LO, F_RF, BenchError, check_operating_point, check_settled, logged_value,
-                             measure_tran, settle_and_measure, settle_control, settled_state, window)
+from fagim.transient import (F_IF, F_LO, F_RF, KLU, BenchError, check_operating_point, check_settled,
+                             logged_value, measure_tran, settle_and_measure, settle_control, settled_state, window)
 
 TOP = os.path.join("cells", "fagim.spice")
 TESTBED = os.path.join("benches", "testbed.inc")
@@ -68,6 +68,7 @@ def testbed(title, root, header, netlist, rf_emf):
             f".include {netlist}",
             f".param rf_emf={rf_emf:g} rf2_emf=0",
             f".include {os.path.join(root, TESTBED)}",
+            KLU,
             *iref_lines()]
 
 
@@ -235,7 +236,7 @@ def twotone_runs(root, header, net_path, folder):
         emf = math.sqrt(8 * 100.0 * 1e-3 * 10 ** (p_dbm / 10))
         heads[tag] = [f".include {header}", f".include {net_path}",
                       f".param rf_emf={emf:.6g} rf2_emf={emf:.6g}",
-                      f".include {os.path.join(root, TESTBED)}",
+                      f".include {os.path.join(root, TESTBED)}", KLU,
                       *iref_lines()]
         text = "\n".join([
             f"twotone at {p_dbm:g} dBm per tone, settling (written by fagim.testbed)", *heads[tag],

@@ -39,6 +39,10 @@ SETTLE_RELTOL = 1e-3
 SETTLE_METHOD = "trap"
 SETTLE_RAW = "settle.raw"
 MEASURE_STOP = 2 * WINDOW  # s: the two averages that check_settled compares
+# Sparse solver of the transient decks: KLU runs the mixer with its extracted
+# blocks about a quarter faster, to the same figures. Never in a .noise
+# deck, which it breaks.
+KLU = ".option klu"
 # Test-bed nodes held by its voltage sources (benches/testbed.inc): no .ic.
 HELD = {"0", "vdd", "en", "rfp_s", "rfp_t", "rfn_s", "rfn_t", "lop_s", "lon_s"}
 
