@@ -133,3 +133,27 @@ them. At ss_cold with IREF 24 uA the nominal run and three samples then
 settle (PCM drift 0.57 mV, `signoff sim signoff/mixer.toml conversion
 --corner ss_cold --at iref=24u --samples 3`, extracted core). The
 settling run costs about 4 s more a run.
+
+## The drawn blocks doubled every whole-mixer run
+
+**Seen:** with lo_buffer, cmfb, bias_gen and enable extracted beside the
+core, the conversion bench at tt took 112 s alone on the machine, against
+55 s with the core alone extracted (`signoff sim signoff/mixer.toml
+conversion --corner tt --samples 0 -j 1`, tree 8facc5f and a copy with only
+the core's layout key). The figures window kept its 10,008 points: the step
+is held by the 10 ps limit, not by the circuit.
+
+**Cause:** the extraction lists every finger and every row-end dummy as a
+device of its own. The MOS count went from about 220 (core fingers and the
+schematic blocks' ng instances) to 440, and the reference strings from 4
+rppd to 20, each an OSDI device with its own nodes. Each step costs about
+twice as much. Added one at a time to the core, lo_buffer and bias_gen cost
+the most (13 s and 11 s with four runs sharing the machine), cmfb 5 s and
+enable nothing.
+
+**Fix:** the transient decks take ngspice's KLU solver (`.option klu`,
+fagim.transient.KLU): 82 s instead of 112 s at tt, and the same figures to
+the last printed digit in conversion (13.0886 dB), isolation (70.127 dB),
+power_down (0.186 us, 0.0341 uA) and the noise bench's transients
+(10.201 dB). The .ac and .noise decks of the noise bench keep the default
+solver, since KLU breaks .noise. The windows were not shortened.
