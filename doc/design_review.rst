@@ -6,7 +6,9 @@ first review), the three cases of the second reading, DR-12 to DR-17
 (the review of the layout and model plan), DR-18 to DR-22 (the review of
 the plan beyond the specification), and two faults found while building
 the bleeders (the CMFB's break point and the drawn core's common-source
-coupling) and two found while building the power-down switches. Each row
+coupling), two found while building the power-down switches and five
+found while drawing the LO buffer, the CMFB amplifier and the bias
+generator. Each row
 gives the case that failed or would have failed, its severity, the fix or
 the reason for none, and the bench, test or recorded run that covers it. The first review gave
 no severities; those of DR-1 to DR-11 and of the three cases are the
@@ -16,9 +18,10 @@ trustworthiness or CI's time).
 
 Runs named below:
 
-- **A**: ``bash .ci/run`` on a clean clone (``signoff run`` of
-  ``signoff/core.toml`` and ``signoff/mixer.toml``), on the commit that the
-  README's CI section names; every whole-mixer bench on the extracted core.
+- **A**: ``bash .ci/run`` on a clean clone (``signoff run`` of every
+  configuration in ``signoff/``), on the commit that the README's CI
+  section names; every whole-mixer bench on the extracted blocks (core, LO
+  buffer, CMFB amplifier, bias generator, enable cell).
 - **B**: ``make twotone`` (doc/runs/twotone.txt), extracted core.
 - **C**: ``make crossings`` (doc/runs/crossings.txt), extracted core.
 - **D**: ``make injection`` (doc/runs/injection.txt), extracted core, tt.
@@ -198,11 +201,12 @@ Runs named below:
    * - DR-15 the planned model fault is caught by no model row
      - an M1 replica slip moves model and transistors together
      - medium
-     - tests/faults/vocmref_string_length.patch: XRO2 of the VOCMREF
-       string at 32.4u for 23.4u; the output common mode falls about
-       90 mV and the model, fitted at it, gives IIP3 -8.27, -9.33 and
-       -9.29 dBm at tt, ss_hot and ss_cold (schematic core; -5.91 dBm at
-       ff_cold, which holds)
+     - tests/faults/vocmref_string_length.patch: the VOCMREF string's
+       nine units drawn 5.435u for 4.435u in layout/bias_gen.py, which LVS
+       does not see (resistor bodies are not compared); the output common
+       mode falls about 90 mV and the model, fitted at it, gives IIP3
+       -8.93 dBm at ss_hot (extracted, one corner by hand; first built on
+       the schematic XRO2: -8.27, -9.33, -9.29 dBm at tt, ss_hot, ss_cold)
      - the fault fails the iip3 row (faults check), A
    * - DR-16 nothing holds the core-alone bench's output CM
      - about 5 kOhm of CM resistance: 2 % of current error moves the
@@ -243,8 +247,9 @@ Runs named below:
        cells/bias_gen.spice, doc/notes/power-down.md)
      - own row off_current on the power_down bench's .op at every corner,
        with each branch printed: 0.086 uA largest (ss_hot), A; 1.57 uA at
-       ff_hot_lv, C; the fault en_polarity_clamp_string caught by
-       off_current (24.9-46.9 uA), A
+       ff_hot_lv, C; the fault en_polarity_string_switches (bias_gen's
+       string switches on EN, drawn and in the cell) caught by off_current
+       (35.2 uA at tt by hand; every corner in the faults check), A
    * - DR-20 a narrower quad lowers the common-source pole
      - half the quad current: the node passes 0.78 of M1's current, not
        0.89
@@ -262,16 +267,18 @@ Runs named below:
      - load_headroom over 10 samples at ss_hot_bcs and ff_hot_lv, T and
        C; at IREF +-20 %, C
    * - DR-22 the power-down bench and the drawn blocks overrun CI's time
-     - a wake-up transient of 175 s a corner, its fault as long again
+     - a wake-up transient of 175 s a corner, its fault as long again; with
+       every block extracted the conversion run at tt took 112 s against
+       55 s with the core alone
      - medium
      - the off current and its fault from an .op with EN low that fails on
        ngspice's transient fallback; the wake-up transient starts at that
-       operating point and ends 350 ns after it, one IF period or more
-       after the output settles (doc/notes/power-down.md). The drawn
-       blocks are not built yet (pending drawn-blocks)
-     - own rows off_current and wake_up on the power_down bench, A; CI's
-       time in the README: 1179 s and 118 CPU minutes with the shorter
-       conversion and isolation runs (doc/notes/bench-cpu-time.md), A
+       operating point and ends 350 ns after it (doc/notes/power-down.md).
+       The drawn blocks' configurations run beside the mixer's, one core
+       each (make signoff), and the transient decks take the KLU solver,
+       the same figures in 82 s at tt (doc/notes/bench-cpu-time.md); no
+       window was shortened
+     - CI's time in the README, A
    * - CMFB phase margin read at PCM (found while building)
      - the Miller capacitor's local loop stays closed at a PCM break: af1589b
        reads 75-101 deg there and 42.3 deg at ff_cold with the loop broken at
@@ -305,3 +312,53 @@ Runs named below:
        of difference left, from the mirrored trunks
        (doc/notes/layout-cs-output-coupling.md)
      - own rows cs_cap_balance and out_cap_balance, A; lo_if_isolation, A
+   * - Benches named the other blocks' devices by instance (found while drawing)
+     - the power-down branches, bias_op's clamp currents and the CMFB loop's
+       break point stop on the extracted blocks, whose devices are
+       renumbered fingers ("no device xdut.xcmfb.xm5"; "expected one MOS
+       ... found 4")
+     - high
+     - fagim.devices.BLOCK_DEVICES names each device by its terminal nets
+       in the block's own (labelled) names, fingers summed; the switches by
+       their channel alone, so that a polarity slip is still read;
+       split_gate moves every finger of the CMFB's input device;
+       bias_op a command bench
+     - tests/test_devices.py, tests/test_bias_op.py, tests/test_netlist.py,
+       tests/test_power_down.py; power_down, cmfb_loop and the noise bench
+       on the extracted blocks, A
+   * - Faults planted in a cell no longer reach the drawn block (found while drawing)
+     - the VOCMREF string and the swapped CMFB inputs patched only in
+       cells/: the whole mixer simulates the extraction, so neither row
+       could fail
+     - high
+     - each fault patches the drawing too (the swapped inputs, the EN
+       polarity slip on bias_gen's string switches) or the drawing alone
+       (the VOCMREF string's unit length, which LVS cannot see), and is
+       rebuilt by make gds; tests/test_startup.py checks that the swap still
+       applies to both
+     - faults check of signoff/mixer.toml, A
+   * - Segmented strings carry a head per unit (found while drawing)
+     - bias_gen's strings cut into 1/11 and 1/9 of their lengths: ten
+       more heads of 140 Ohm, 7 % on the twin's string
+     - medium
+     - units sized on resistance, 11 x 3.13u and 9 x 4.435u; the heads do
+       not track the sheet over the corners, VOCMREF moves 3.2 mV at
+       ss_hot (doc/notes/bias-gen-layout.md)
+     - bias_gen.toml's rows vocmref_level and twin_tap; conversion and
+       vocm_error on the extracted bias generator, A
+   * - LO lines 4 % apart in the first drawing (found while drawing)
+     - LOP 10.64 fF against LON 11.06 fF: the pair and sink rows are
+       mirror-symmetric but their bands are stacked alike
+     - low
+     - the sink row's LON band moved under LOP's and the VXN bus given a
+       track of its own: 0.59 % (doc/notes/layout-lo-line-balance.md)
+     - lo_buffer.toml's row lo_cap_balance, A
+   * - First DRC runs of the drawn blocks (found while drawing)
+     - M1.d on one-contact gate buses (0.078 um2 against 0.09) in the LO
+       buffer and the bias generator; pSD.b between facing PMOS rows in the
+       LO buffer and the CMFB amplifier
+     - low
+     - one-contact buses widened; one pSD box over each gap
+       (doc/notes/bias-gen-layout.md, layout-lo-buffer-first-drc.md,
+       layout-cmfb-psd-gap.md)
+     - DRC of each block's configuration, A

@@ -46,7 +46,7 @@ LO common-mode clamp that keeps the four-high stack's window open at the
 fast corners), `lo_input`, `bias_gen` (with the clamp's replica twin, the
 bleeders' VBB diode and the VOCMREF string), `enable` (EN's inverter and
 the IF output holds), and the top `fagim` with the estimated wire loads
-of the blocks not drawn.
+between the blocks.
 
 ## Pins
 
@@ -69,23 +69,30 @@ within 10 mV and the IF within 0.5 dB of their settled values in 0.14 to
 ## Results
 
 Figures of the whole mixer as transistors. Source says what was simulated:
-*extracted* is the whole mixer with `mixer_core` from its extracted layout
-(devices and wiring capacitance) and the other blocks from `cells/` with
-estimated wire loads; *estimate* is the quasi-static frozen-LO-phase noise
-estimate on the extracted mixer (ngspice has no periodic noise analysis),
+*extracted* is the whole mixer with every drawn block (`mixer_core`,
+`lo_buffer`, `cmfb`, `bias_gen`, `enable`) from its extracted layout
+(devices and wiring capacitance), the input networks `rf_input` and
+`lo_input` from `cells/`, and the top's estimated wire loads between the
+blocks; *extracted core* is the same with `mixer_core` alone extracted and
+the other blocks from `cells/` with estimated wire loads (the runs made
+before the other blocks were drawn); *estimate* is the quasi-static
+frozen-LO-phase noise estimate (ngspice has no periodic noise analysis),
 checked against transient injections with the LO running (run D); *model*
-is `model/fagim.va` fitted on the extracted core. Runs B, D and H ran
-before the power-down switches went in; with the switches the conversion
-bench at tt and ss_cold gave the same gain within 0.003 dB and the same
-output common mode within 0.3 mV (doc/notes/power-down.md). Runs:
+is `model/fagim.va` fitted on the extracted netlist. Runs:
 
-- **A**: `bash .ci/run` on a clean clone (signoff run of both
-  configurations; the rows and spec/table.md), on the commit that the CI
-  section names.
-- **B**: `make twotone` (doc/runs/twotone.txt), tree 0d45fce.
-- **C**: `make crossings` (doc/runs/crossings.txt), tree 2dcbf5d.
+- **A**: `bash .ci/run` on a clean clone (signoff run of every
+  configuration; the rows and spec/table.md), on the commit that the CI
+  section names. Extracted.
+- **B**: `make twotone` (doc/runs/twotone.txt), tree 4177970. Extracted.
+- **C**: `make crossings` (doc/runs/crossings.txt), tree 4177970. Extracted.
 - **D**: `make injection` (doc/runs/injection.txt), tree 93c9cf0.
+  Extracted core, before the power-down switches.
 - **H**: `make noise-corners` (doc/runs/noise_corners.txt), tree fbedbb0.
+  Extracted core, before the power-down switches.
+
+Runs D and H stand for the noise estimate over the corners; at tt the
+estimate moved from 10.09 dB on the extracted core to 10.20 dB with every
+block extracted (noise bench, tree 4177970).
 
 | figure | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
@@ -137,30 +144,50 @@ operating conditions and main curves. The aims of the plan still missed,
 each with its figure, stand in `signoff/pending`, which `make test` prints;
 none is a row of the specification.
 
-## The drawn core
+## The drawn blocks
 
-`layout/mixer_core.py` draws `mixer_core` with the kit's PCells as a
-common-centroid array of unit fingers: the transconductor in two-finger
-units with VSS sources at the row ends, the quad cross-coupled in two
-mirrored rows, then in one n-well the bleeders (their CSP and CSN halves
-interleaved, two-finger units with the drains inside, so that the
-common-source nets carry the least drain area), a row of the PCM fingers
-(steered bleeders and steered loads), three rows of fixed loads, and the
-R_D halves matched above them; row-end dummies that LVS drops as shorted,
-substrate and n-well ties. `make gds` writes `build/gds/mixer_core.gds`
-(never committed); `make png` draws `doc/img/mixer_core.png`.
+Every block with transistors is drawn with the kit's PCells, one short
+klayout.db script a block in `layout/`, with its matching written beside
+the code: dummies at every row end (tied wholly to the net they abut, so
+that LVS drops them), substrate and n-well tie rings, every port and every
+net that a bench probes labelled on metal. `make gds` writes
+`build/gds/BLOCK.gds` (never committed), `make png` the pictures in
+`doc/img/`, and `make rules` measures LU.b and the wide-metal spacing on
+each block. Each block has a configuration of its own in `signoff/` with
+zero DRC errors, an LVS match and rows on its extraction alone; the whole
+mixer (`signoff/mixer.toml`) simulates all five extractions. The input
+networks `rf_input` and `lo_input` (MIM capacitors and rppd) are not drawn
+and stay schematics, as do the top's estimated wire loads between the
+blocks (`cells/fagim.spice`).
 
-![the drawn core](doc/img/mixer_core.png)
+| block | matching | area | extracted wiring | own rows (least or worst of tt, ss_hot, ff_cold) |
+|---|---|---|---|---|
+| `mixer_core` | transconductor and quad in common centroid, bleeders and loads interleaved and mirror-symmetric, R_D halves matched | 3994 µm² (49.5 × 80.6 µm) | 451 fF | core_gain 12.01 dB (≥ 9 dB); CSP/CSN 0.51 %, OUTP/OUTN 0.47 % (≤ 2 %) |
+| `lo_buffer` | pair cross-coupled in two rows, the 50-unit tail with the VBN diode's unit at its centroid, sinks interleaved on LOP/LON, R_L halves side by side | 2062 µm² (39.1 × 52.7 µm) | 184 fF | lo_swing 0.364 V (≥ 0.25 V); LOP/LON 0.59 % (≤ 2 %); tail_copy 49.25 (49 to 51) |
+| `cmfb` | pair ABBA, PMOS mirrors in four rows about one centroid, NMOS mirror 9 8 8 9, C_c's bottom plate on VOCM | 2042 µm² (57.3 × 35.6 µm) | 101 fF | amplifier gain 35.8 dB (≥ 30 dB); NA/NB 1.80 % (≤ 2 %) |
+| `bias_gen` | IREF mirror in a two-dimensional common centroid, PB mirrors interleaved in two rows, both strings in matched units | 6746 µm² (45.7 × 147.6 µm) | 676 fF | VBN feed 19.15–20.81 µA (18.4 to 21 µA); VOCMREF and VBP equal to the schematic's (±5 and ±3 mV); twin tap 9/11 within 1 % |
+| `enable` | the two output holds mirror images about a shared VDD source | 50 µm² (5.2 × 9.6 µm) | 3.4 fF | EN to ENB 0.217 ns (≤ 2 ns) |
 
-Core area 3994.4 µm² (49.5 × 80.6 µm; signoff's figure
-mixer_core.area_um2), 451 fF of extracted wiring capacitance in all; on
-the balanced pairs CSP/CSN 63.3/63.6 fF and OUTP/OUTN 103.9/103.4 fF
-(balance 0.51 % and 0.47 %, own rows of `signoff/core.toml`, run A).
-`signoff run signoff/core.toml` passes DRC and LVS and the core's own gain
-row on a bench of the core alone, biased by the schematic `bias_gen` and
-`cmfb`: 12.02 dB least (ss_hot) to 14.17 dB, run A. `make rules` measures
-on the drawn core two rules of the kit that its DRC deck does not (LU.b
-and the wide-metal spacing).
+Areas and wiring are signoff's figures (BLOCK.area_um2, BLOCK.wiring_fF)
+and the rows the block configurations' own, in run A. The bias generator
+is drawn as one column beside a routing channel, so it is the largest
+block; its area could shrink.
+
+![the drawn core](doc/img/mixer_core.png) ![the LO buffer](doc/img/lo_buffer.png)
+![the CMFB amplifier](doc/img/cmfb.png) ![the bias generator](doc/img/bias_gen.png)
+
+The core is a common-centroid array of unit fingers: the transconductor
+in two-finger units with VSS sources at the row ends, the quad
+cross-coupled in two mirrored rows, then in one n-well the bleeders (their
+CSP and CSN halves interleaved, two-finger units with the drains inside,
+so that the common-source nets carry the least drain area), a row of the
+PCM fingers (steered bleeders and steered loads), three rows of fixed
+loads, and the R_D halves matched above them. Its bench biases the core
+alone with the schematic `bias_gen` and `cmfb`. Drawing the other blocks
+cost the LO at the quad gates 7 % (0.373 V against 0.399 V at tt, the
+LO lines' wiring and the sink row's end dummies) and the gain 0.1 dB at
+tt; the blocks' own notes in `doc/notes/` (layout-*, bias-gen-layout)
+record what their first drawings missed.
 
 ## The model
 

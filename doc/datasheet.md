@@ -8,23 +8,29 @@ into 1 pF per side. Its switching quad sits at an inversion coefficient
 near 1, which keeps the quad's flicker noise out of a 1 MHz IF.
 
 Every figure below says where it comes from: *extracted* is the whole mixer
-as transistors with the core (`mixer_core`: transconductor, quad, loads,
-R_D) from its extracted layout and the other blocks from their schematics
-with estimated wire loads; *model* is the Verilog-A model
-(`model/fagim.va`) fitted at that corner on the extracted core; *estimate*
-is the frozen-LO-phase noise estimate (ngspice has no periodic noise
-analysis). Runs:
+as transistors with every drawn block (the core `mixer_core`, the LO
+buffer, the CMFB amplifier, the bias generator and the enable cell) from
+its extracted layout, the two input networks from their schematics, and
+estimated wire loads between the blocks; *extracted core* is the same with
+the core alone extracted and the other blocks from their schematics (runs
+made before those were drawn); *model* is the Verilog-A model
+(`model/fagim.va`) fitted at that corner on the extracted netlist;
+*estimate* is the frozen-LO-phase noise estimate (ngspice has no periodic
+noise analysis). Runs:
 
 - **A**: `bash .ci/run` on a clean clone of the commit that the README's CI
-  section names: `signoff run` of `signoff/core.toml` and
-  `signoff/mixer.toml`, every row at every corner.
-- **B**: `make twotone` (doc/runs/twotone.txt), the transistor two-tone.
-- **C**: `make crossings` (doc/runs/crossings.txt).
+  section names: `signoff run` of every configuration in `signoff/`, every
+  row at every corner. Extracted.
+- **B**: `make twotone` (doc/runs/twotone.txt), the transistor two-tone,
+  tree 4177970. Extracted.
+- **C**: `make crossings` (doc/runs/crossings.txt), tree 4177970.
+  Extracted.
 - **D**: `make injection` (doc/runs/injection.txt), the noise estimate's
-  transfers beside transient injections.
-- **G**: `make model-records` (doc/runs/model_records.txt), the model.
+  transfers beside transient injections, tree 93c9cf0. Extracted core.
+- **G**: `make model-records` (doc/runs/model_records.txt), the model,
+  tree 6979178. Extracted core.
 - **H**: `make noise-corners` (doc/runs/noise_corners.txt), the noise
-  estimate over the corners and crossings.
+  estimate over the corners and crossings, tree fbedbb0. Extracted core.
 
 ## Pins
 
@@ -179,20 +185,30 @@ the LO-drive plot.
 
 ![gain and IIP3 against RF frequency](img/rf_sweep.png)
 
-## The drawn core
+## Layout
 
-![the drawn core](img/mixer_core.png)
+Every block with transistors is drawn, DRC clean and LVS matched by its
+own `signoff run signoff/BLOCK.toml` (run A); the input networks are not
+drawn. The figures are signoff's BLOCK.area_um2 and BLOCK.wiring_fF.
 
-The core is a common-centroid array of unit fingers drawn by
-`layout/mixer_core.py`; DRC clean and LVS matched by `signoff run
-signoff/core.toml` (run A). Its extracted wiring is 451 fF in all, 63 fF
-on each common-source net and 104 fF on each output.
+| block | size | area | extracted wiring |
+|---|---|---|---|
+| core (`mixer_core`) | 49.5 × 80.6 µm | 3994 µm² | 451 fF; 63 fF on each common-source net, 104 fF on each output |
+| LO buffer (`lo_buffer`) | 39.1 × 52.7 µm | 2062 µm² | 184 fF; 10.8 fF on each of LOP and LON |
+| CMFB amplifier (`cmfb`) | 57.3 × 35.6 µm | 2042 µm² | 101 fF, with C_c's bottom plate (12.6 fF) on VOCM |
+| bias generator (`bias_gen`) | 45.7 × 147.6 µm | 6746 µm² | 676 fF |
+| enable cell (`enable`) | 5.2 × 9.6 µm | 50 µm² | 3.4 fF |
+| all five | | 14894 µm² | 1416 fF |
+
+![the drawn core](img/mixer_core.png) ![the LO buffer](img/lo_buffer.png)
+![the CMFB amplifier](img/cmfb.png) ![the bias generator](img/bias_gen.png)
+![the enable cell](img/enable.png)
 
 ## What the figures rest on
 
 Every plot is drawn by `doc/plots.py` (`make plots`) from run A's folder
 (`build/signoff/mixer/spec`) and from doc/runs/model_records.txt (run G);
 each plot names its run in its corner. The model's figures come from a
-behavioural model fitted at that corner on the extracted core; the model
+behavioural model fitted at that corner on the extracted netlist; the model
 bench fails where a fit misses its bound, and the own row
 model_iip3_agreement holds its IIP3 within 1 dB of the transistors'.
