@@ -194,7 +194,8 @@ Runs named below:
      - two-finger gm units with VSS sources at the row ends; quad dummies
        tied wholly to the output they abut (layout/mixer_core.py). The
        extraction gives those dummies the output's diffusion again, 40 fF
-       a side (pending extraction-dummy-area)
+       a side, and the LO buffer's sink-row dummies LOP's and LON's alike
+       (pending extraction-dummy-area)
      - LVS of the core and the layout fault m1_drain_on_csn, A
        (core.toml); own rows cs_cap_balance and out_cap_balance (CSP/CSN
        0.51 %, OUTP/OUTN 0.47 %), A
