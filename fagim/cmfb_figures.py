@@ -5,7 +5,7 @@ input pair's drains NA and NB and their balance, and VOCM's capacitance to
 the substrate, most of it the Miller capacitor's Metal5 bottom plate."""
 import os
 
-from fagim import flatten
+from fagim import wiring
 from fagim.transient import BenchError, main
 
 CELL = "cmfb"
@@ -13,40 +13,19 @@ CELL = "cmfb"
 
 def capacitors(path):
     """(node, node, F) of each plain capacitor of subcircuit cmfb."""
-    try:
-        subckts = flatten.read_subckts([path])
-    except flatten.NetlistError as err:
-        raise BenchError(str(err)) from None
-    if CELL not in subckts:
-        raise BenchError(f"{path} defines no subcircuit {CELL}")
-    found = []
-    for letter, _, nodes, value, where in subckts[CELL].elements:
-        if letter != "c":
-            continue
-        try:
-            found.append((nodes[0], nodes[1], flatten.spice_value(value)))
-        except flatten.NetlistError as err:
-            raise BenchError(f"{where}: {err}") from None
-    return found
+    return wiring.capacitors(path, CELL)
 
 
 def figures(caps):
     """NA's and NB's wiring capacitance (fF), the larger over the smaller
     (%), and VOCM's capacitance to VSS (fF). A drain with none fails, as
     does a VOCM with none to VSS: neither is an extracted netlist."""
-    total = {}
-    for a, b, c in caps:
-        for node in (a, b):
-            total[node] = total.get(node, 0.0) + c
-    na, nb = total.get("na", 0.0), total.get("nb", 0.0)
-    if not (na > 0 and nb > 0):
-        raise BenchError("no wiring capacitance on NA or NB: not an extracted netlist")
+    out = wiring.balance(wiring.totals(caps), "na", "nb", "pair")
     vocm = sum(c for a, b, c in caps if {a, b} == {"vocm", "vss"})
     if not vocm > 0:
         raise BenchError("no capacitance from VOCM to VSS: not an extracted netlist")
-    return {"na_ff": na * 1e15, "nb_ff": nb * 1e15,
-            "pair_imbalance_pct": (max(na, nb) / min(na, nb) - 1) * 100,
-            "vocm_substrate_ff": vocm * 1e15}
+    out["vocm_substrate_ff"] = vocm * 1e15
+    return out
 
 
 def measure(folder, log):

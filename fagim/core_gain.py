@@ -8,8 +8,9 @@ each pair (design review DR-14)."""
 import math
 import os
 
-from fagim import flatten, tones
-from fagim.transient import F_IF, F_LO, F_RF, BenchError, check_settled, main, window
+from fagim import tones
+from fagim.wiring import balance as pair_balance, capacitors, totals
+from fagim.transient import F_IF, F_LO, F_RF, check_settled, main, window
 
 PAIRS = (("csp", "csn"), ("outp", "outn"))
 
@@ -17,23 +18,7 @@ PAIRS = (("csp", "csn"), ("outp", "outn"))
 def wiring(path):
     """Capacitance (F) of the plain capacitors of subcircuit mixer_core on
     each of its nets, from the extracted netlist."""
-    try:
-        subckts = flatten.read_subckts([path])
-    except flatten.NetlistError as err:
-        raise BenchError(str(err)) from None
-    if "mixer_core" not in subckts:
-        raise BenchError(f"{path} defines no subcircuit mixer_core")
-    total = {}
-    for letter, _, nodes, value, where in subckts["mixer_core"].elements:
-        if letter != "c":
-            continue
-        try:
-            c = flatten.spice_value(value)
-        except flatten.NetlistError as err:
-            raise BenchError(f"{where}: {err}") from None
-        for node in nodes:
-            total[node] = total.get(node, 0.0) + c
-    return total
+    return totals(capacitors(path, "mixer_core"))
 
 
 def balance(total):
@@ -41,13 +26,9 @@ def balance(total):
     larger to the smaller; a net with none fails (no extraction)."""
     out = {}
     for a, b in PAIRS:
-        ca, cb = total.get(a, 0.0), total.get(b, 0.0)
-        if not (ca > 0 and cb > 0):
-            raise BenchError(f"no wiring capacitance on {a.upper()} or {b.upper()}: not an extracted netlist")
-        out[f"{a}_ff"] = ca * 1e15
-        out[f"{b}_ff"] = cb * 1e15
-        out[f"{a[:-1]}_imbalance_pct"] = (max(ca, cb) / min(ca, cb) - 1) * 100
+        out.update(pair_balance(total, a, b, a[:-1]))
     return out
+
 
 NAMES = ["ifp", "ifn", "rfp", "rfn", "lop", "lon", "pcm", "vocm", "vocmref"]
 

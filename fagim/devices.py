@@ -82,31 +82,8 @@ def core_nets(subckts, top, path, top_nodes):
     """mixer_core's instance path inside `top` (instantiated as `path` on
     `top_nodes`) and its nets by their own names, flattened as
     flatten.flatten names them."""
-    if top not in subckts:
-        raise DeviceError(f"the netlist defines no subcircuit {top}")
-    if CORE not in subckts:
-        raise DeviceError(f"the netlist defines no subcircuit {CORE}")
-    sub = subckts[top]
-    here = dict(zip(sub.ports, top_nodes))
-    found = [e for e in sub.elements if e[0] == "x" and e[3] == CORE]
-    if len(found) != 1:
-        raise DeviceError(f"expected one instance of {CORE} in {top}, found {len(found)}")
-    _, name, nodes, _, _ = found[0]
-    core_path = f"{path}.{name}"
-    ports = subckts[CORE].ports
-    if len(nodes) != len(ports):
-        raise DeviceError(f"{CORE} has {len(ports)} ports, its instance {len(nodes)} nodes")
-
-    def flat(n):
-        return "0" if n == "0" else here.get(n, f"{path}.{n}")
-
-    nets = {p: flat(n) for p, n in zip(ports, nodes)}
-    for net in NETS:
-        nets.setdefault(net, f"{core_path}.{net}")
-    missing = [n for n in NETS if n not in nets]
-    if missing:
-        raise DeviceError(f"{CORE} lacks the nets {', '.join(missing)}")
-    return core_path, nets
+    core_path, flat = cell_nets(subckts, top, path, top_nodes, CORE)
+    return core_path, {net: flat(net) for net in list(subckts[CORE].ports) + list(NETS)}
 
 
 def in_core(leaf):
@@ -283,6 +260,8 @@ def cell_nets(subckts, top, path, top_nodes, cell):
         raise DeviceError(f"expected one instance of {cell} in {top}, found {len(found)}")
     _, name, nodes, _, _ = found[0]
     inst = f"{path}.{name}"
+    if len(nodes) != len(subckts[cell].ports):
+        raise DeviceError(f"{cell} has {len(subckts[cell].ports)} ports, its instance {len(nodes)} nodes")
     ports = dict(zip(subckts[cell].ports, nodes))
 
     def flat(net):

@@ -14,6 +14,7 @@ import sys
 
 from fagim import flatten, tones
 from fagim.transient import F_LO, BenchError, check_operating_point, emit, environment, logged_value, run_deck
+from fagim.wiring import balance as pair_balance, subckt_capacitors, totals
 
 BLOCK = "lo_buffer"
 TESTBED = os.path.join("benches", "lo_buffer.sp")
@@ -62,26 +63,13 @@ def current_lines(name, fingers, instance="xdut"):
 
 def wiring(subckt):
     """Capacitance (F) of the block's plain capacitors on each of its nets."""
-    total = {}
-    for letter, _, nodes, value, where in subckt.elements:
-        if letter != "c":
-            continue
-        try:
-            c = flatten.spice_value(value)
-        except flatten.NetlistError as err:
-            raise BenchError(f"{where}: {err}") from None
-        for node in nodes:
-            total[node] = total.get(node, 0.0) + c
-    return total
+    return totals(subckt_capacitors(subckt))
 
 
 def balance(total):
     """LOP's and LON's wiring capacitance (fF) and their imbalance (%),
     larger over smaller; a side with none fails."""
-    lop, lon = total.get("lop", 0.0), total.get("lon", 0.0)
-    if not (lop > 0 and lon > 0):
-        raise BenchError("no wiring capacitance on LOP or LON: not an extracted netlist")
-    return {"lop_ff": lop * 1e15, "lon_ff": lon * 1e15, "lo_imbalance_pct": (max(lop, lon) / min(lop, lon) - 1) * 100}
+    return pair_balance(total, "lop", "lon", "lo")
 
 
 def deck(root, header, netlist, tail, diode):

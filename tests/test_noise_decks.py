@@ -1,26 +1,10 @@
 """Tests of fagim.noise_decks: the settling run and the measured transient
 that starts from its state."""
-import os
 import types
 import unittest
 
 from fagim import noise_decks, noise_design
-
-CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
-
-
-def case(name):
-    return os.path.join(CASES, name)
-
-
-class Unchanged:
-    """Nothing is written in the case folder while a reader runs."""
-
-    def setUp(self):
-        self.before = sorted(os.listdir(CASES))
-
-    def tearDown(self):
-        self.assertEqual(sorted(os.listdir(CASES)), self.before)
+from tests.noise_cases import Unchanged, case
 
 
 class Settling(Unchanged, unittest.TestCase):

@@ -6,13 +6,9 @@ import types
 import unittest
 
 from fagim import flatten, ngspice, noise_design
+from tests.noise_cases import Unchanged, case
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
-
-
-def case(name):
-    return os.path.join(CASES, name)
 
 
 def fake_design():
@@ -26,16 +22,6 @@ def fake_design():
     sources = [noise_design.Source("xdut.xm1", "gm", "mos", "xdut.cs", "0", "nsg13_lv_nmos"),
                noise_design.Source("rrp", "source", "r", "rfp_s", "rfp", None)]
     return types.SimpleNamespace(sources=sources, leaves=[m1, c1])
-
-
-class Unchanged:
-    """Nothing is written in the case folder while a reader runs."""
-
-    def setUp(self):
-        self.before = sorted(os.listdir(CASES))
-
-    def tearDown(self):
-        self.assertEqual(sorted(os.listdir(CASES)), self.before)
 
 
 class SplitNoise(Unchanged, unittest.TestCase):

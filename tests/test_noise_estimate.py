@@ -11,13 +11,9 @@ import unittest
 import numpy as np
 
 from fagim import frozen, noise_decks, noise_design, noise_estimate
+from tests.noise_cases import case
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
-
-
-def case(name):
-    return os.path.join(CASES, name)
 
 
 def bleed_design():

@@ -1,28 +1,12 @@
 """Tests of the readers of ngspice output that the noise bench uses: a good
 file gives its known numbers; a missing, short or garbled one fails with a
 clear message and nothing is written."""
-import os
 import unittest
 
 import numpy as np
 
 from fagim import ngspice
-
-CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
-
-
-def case(name):
-    return os.path.join(CASES, name)
-
-
-class Unchanged:
-    """Nothing is written in the case folder while a reader runs."""
-
-    def setUp(self):
-        self.before = sorted(os.listdir(CASES))
-
-    def tearDown(self):
-        self.assertEqual(sorted(os.listdir(CASES)), self.before)
+from tests.noise_cases import Unchanged, case
 
 
 class Raw(Unchanged, unittest.TestCase):
