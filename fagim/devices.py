@@ -215,6 +215,20 @@ def core_form(subckts):
     return "schematic" if inner else "extracted layout"
 
 
+def drawn_forms(subckts, cells):
+    """Each cell's form in the netlist: 'extracted layout' where its
+    subcircuit is flat and holds the plain capacitors of its wiring (the
+    cells/ schematics of the blocks hold none), else 'schematic'."""
+    forms = {}
+    for cell in cells:
+        if cell not in subckts:
+            raise DeviceError(f"the netlist defines no subcircuit {cell}")
+        elements = subckts[cell].elements
+        flat = all(e[0] != "x" or e[3] in flatten.KIT_DEVICES for e in elements)
+        forms[cell] = "extracted layout" if flat and any(e[0] == "c" for e in elements) else "schematic"
+    return forms
+
+
 # ---------------------------------------------------------------------------
 # Devices of the other blocks, named by what they do and found as the core's
 # are, by their terminal nets in the block's own names (its ports and the

@@ -95,10 +95,11 @@ def share_lines(full):
     return lines
 
 
-def report(result, tr, kit, drives, form):
+def report(result, tr, kit, drives, extracted):
     full, qs = result["full"], result["qs"]
+    blocks = ", ".join(extracted) if extracted else "none"
     print("nf_dsb_db is an estimate, quasi-static: frozen LO phases (32 phases, LO harmonics to k = 7) of the "
-          f"netlist with the core as its {form}; ngspice has no periodic noise analysis")
+          f"netlist with these blocks as their extracted layouts: {blocks}; ngspice has no periodic noise analysis")
     print(f"nf_dsb_db = {full.figure_db:.3f}")
     print(f"nf_dsb_qs_db = {qs.figure_db:.3f}")
     print(f"qs_gain_db = {20 * math.log10(result['qs_gain']):.3f}")
@@ -158,7 +159,7 @@ def main():
     for log in ngspice.run_pair(decks, folder, MARKER):
         prints.update(ngspice.read_prints(log, "fagim-phase"))
     result = estimate(design, Phases(folder, design, prints, PHASES), targets, temp_k)
-    report(result, tr, (ratio, gamma), drives, design.form)
+    report(result, tr, (ratio, gamma), drives, design.extracted)
 
     # 4. The checks.
     r, node, j = result["residual"]

@@ -56,6 +56,8 @@ BLOCKS = {
     "rf_input": "rf_input", "lo_buffer": "lo", "lo_input": "lo",
     "bias_gen": "bias_gen", "cmfb": "cmfb", "enable": "enable",
 }
+# The blocks that may reach the bench as their extracted layouts.
+DRAWN = ["mixer_core", "lo_buffer", "cmfb", "bias_gen", "enable"]
 # Ahead of the switches, taken at their own frequencies: the transconductor,
 # the bleeders from VDD into its drains (the common-source nodes), the RF
 # input network and the signal source.
@@ -136,6 +138,9 @@ class Design:
         # extracted layout, where the core is one flat subcircuit.
         _, self.core_nets = devices.core_nets(subckts, "fagim", "xdut", self.TOP_NODES)
         self.form = devices.core_form(subckts)
+        forms = devices.drawn_forms(subckts, DRAWN)
+        forms["mixer_core"] = self.form
+        self.extracted = [cell for cell in DRAWN if forms[cell] == "extracted layout"]
         self.groups = devices.groups(self.leaves, self.core_nets)
         in_group = {leaf.path: ROLE_BLOCK[g.role] for gs in self.groups.values() for g in gs for leaf in g.fingers}
         for leaf in self.leaves:

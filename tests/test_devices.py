@@ -233,6 +233,13 @@ class BlockDevices(unittest.TestCase):
         group = devices.named(subckts, leaves, "fagim", "xdut", NODES, "twin_string")
         self.assertEqual([leaf.path for leaf in group.fingers], ["xdut.xbias.xsra"])
 
+    def test_forms_of_the_drawn_blocks(self):
+        cells = ["lo_buffer", "cmfb", "bias_gen", "enable"]
+        self.assertEqual(set(devices.drawn_forms(self.forms["schematic"][0], cells).values()), {"schematic"})
+        forms = devices.drawn_forms(self.forms["extracted"][0], cells)
+        self.assertEqual(forms["lo_buffer"], "extracted layout")
+        self.assertEqual(forms["cmfb"], "schematic")
+
     def test_absent_device_fails(self):
         with self.assertRaisesRegex(devices.DeviceError, r"lo_buffer has no NMOS .* \(clamp\)"):
             self.named("extracted", "clamp")
