@@ -190,10 +190,14 @@ DRAWN := mixer_core lo_buffer cmfb bias_gen enable
 
 .PHONY: gds png
 
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names, so two builds at once (the faults' copies) would
+# read each other's half-written files: each KLayout run gets a folder of
+# its own.
 gds:
 	@set -e; for cell in $(DRAWN); do \
 	  echo "$(KLAYOUT_ENV) -r layout/$$cell.py"; \
-	  $(KLAYOUT_ENV) -r layout/$$cell.py; \
+	  tmp=$$(mktemp -d); TMPDIR=$$tmp $(KLAYOUT_ENV) -r layout/$$cell.py; rm -rf $$tmp; \
 	done
 
 png: gds
