@@ -54,7 +54,8 @@ Runs named below:
      - R_L 430 Ohm, tail 1.8 mA (cells/lo_buffer.spice); the gate CM is
        clamped lower at the fast corners (DR-12)
      - own row lo_swing (at least 0.25 V) on conversion at every corner,
-       A; 0.358 V least at the crossings, C
+       A; 0.335 V least at the crossings, C; the drawn buffer alone gives
+       0.364 V least (lo_buffer.toml's lo_swing, ss_hot), A
    * - DR-2 headroom of the four-high stack at hot and fast corners
      - ss_hot and ff/85 C/1.08 V with +-0.1 V of IF: the window closes
      - high
@@ -114,14 +115,14 @@ Runs named below:
      - sized with L_eff (W L_eff 10.6 um^2); the common-source term in the
        noise figure (DR-17)
      - conversion prints quad_ic (0.91-1.04 at the four corners before the
-       bleeders, E; 0.93-0.96 with them at tt and ff_cold, C); noise prints
+       bleeders, E; 0.96 and 1.02 with them at tt and ff_cold, C); noise prints
        the shares and nf_dsb_qs_db beside nf_dsb_db, A
    * - DR-9 power counted without the real buffer current
      - 1.8 mA buffer with a 1.7 mA core: 4.6-4.8 mW
      - medium
      - core 1.5 mA, buffer 1.8 mA; the LO clamp adds its sinks (0.12 mA a
        side at tt). With the bleeders the buffer runs at 1.0 mA
-     - power row at tt, A; 4.00 mW at IREF +20 %, C
+     - power row at tt, A; 3.99 mW at IREF +20 %, C
    * - DR-10 model without the RF-side losses its gain row compares
      - a DC-fitted model reads 0.7-1.3 dB high
      - high
@@ -173,10 +174,10 @@ Runs named below:
        every corner; at ff_cold that took the CMFB's answer to the
        transconductor's even-order beat into the model
        (doc/notes/model-cmfb-even-order.md)
-     - B: -5.24, -5.99, -5.04 and -7.04 dBm at tt, ss_hot, ff_cold and
-       ss_cold with the bleeders (the -7 dBm aim is missed at ss_cold by
-       0.04 dB: pending iip3-aim); C at the crossings (-5.45 to -6.31
-       dBm); iip3 from the model and model_iip3_agreement, F
+     - B: -5.23, -6.03, -5.06 and -7.06 dBm at tt, ss_hot, ff_cold and
+       ss_cold with every block extracted (the -7 dBm aim is missed at
+       ss_cold by 0.06 dB: pending iip3-aim); C at the crossings (-5.48 to
+       -6.29 dBm); iip3 from the model and model_iip3_agreement, F
    * - DR-13 the extracted core breaks the noise and conversion benches
      - the noise bench stops without 4 quad and 2 gm transistors; the
        common-source term per finger grows 10 times; device currents by
@@ -247,7 +248,7 @@ Runs named below:
        and its twin, CSS and CSB pulled to VSS (cells/lo_buffer.spice,
        cells/bias_gen.spice, doc/notes/power-down.md)
      - own row off_current on the power_down bench's .op at every corner,
-       with each branch printed: 0.086 uA largest (ss_hot), A; 1.57 uA at
+       with each branch printed: 0.082 uA largest (ss_hot), A; 1.55 uA at
        ff_hot_lv, C; the fault en_polarity_string_switches (bias_gen's
        string switches on EN, drawn and in the cell) caught by off_current
        (35.2 uA at tt by hand; every corner in the faults check), A

@@ -96,48 +96,45 @@ block extracted (noise bench, tree 4177970).
 
 | figure | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, 2.44 GHz → 20 MHz | conv_gain_tt | ≥ 12 dB, tt | 13.19 dB | tt | extracted | A |
-| Voltage conversion gain | conv_gain | ≥ 9 dB, every corner | 11.50 dB (least); 14.42 dB (most) | ss_hot; ss_cold | extracted | A |
-| Voltage conversion gain at the crossings | — | (≥ 9 dB) | 10.32 dB (least) | ss, 85 °C, bcs passives | extracted | C |
+| Voltage conversion gain, 2.44 GHz → 20 MHz | conv_gain_tt | ≥ 12 dB, tt | 13.09 dB | tt | extracted | A |
+| Voltage conversion gain | conv_gain | ≥ 9 dB, every corner | 11.30 dB (least); 14.30 dB (most) | ss_hot; ss_cold | extracted | A |
+| Voltage conversion gain at the crossings | — | (≥ 9 dB) | 10.15 dB (least) | ss, 85 °C, bcs passives | extracted | C |
 | DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 10.09 dB | tt | estimate | A, D |
 | DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 10.09 dB, met with 0.91 dB | tt | estimate | A |
-| DSB noise figure over the corners and crossings | — | — | 8.55–12.25 dB; 11.75 dB at tt and 85 °C | ff_cold_wcs to ss_hot_bcs | estimate | H |
+| DSB noise figure over the corners and crossings | — | — | 8.55–12.25 dB; 11.75 dB at tt and 85 °C | ff_cold_wcs to ss_hot_bcs | estimate, extracted core | H |
 | IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | −7.10 dBm (least); −5.34; −6.05; −5.28 dBm | ss_cold; tt; ss_hot; ff_cold | model | A |
-| IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −5.24; −5.99; −5.04; −7.04 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
-| IIP3 of the transistors at the crossings | — | — | −5.45 to −6.31 dBm | five crossings | extracted | C |
+| IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −5.23; −6.03; −5.06; −7.06 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
+| IIP3 of the transistors at the crossings | — | — | −5.48 to −6.29 dBm | five crossings | extracted | C |
 | LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 40.06 dB | ff_cold, sample 4 | extracted | A |
-| CMFB phase margin, worst of balanced and switched LO, loop broken at the amplifier's input | cmfb_phase_margin | ≥ 50°, every corner | 67.6° | ff_cold | extracted | A |
-| CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 57.5 dB; 57.0 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
-| Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 3.51 mW (4.00 mW with IREF 20 % high) | tt | extracted | A (C) |
+| CMFB phase margin, worst of balanced and switched LO, loop broken at the amplifier's input | cmfb_phase_margin | ≥ 50°, every corner | 69.7° | ff_cold | extracted | A |
+| CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 57.7 dB; 57.5 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
+| Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 3.49 mW (3.99 mW with IREF 20 % high) | tt | extracted | A (C) |
 | Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | 0.10 dB (largest) | ss_cold | model against extracted | A |
 | Model IIP3 against the transistor two-tone | model_iip3_agreement (own) | ≤ 1 dB | 0.24 dB (largest) | ff_cold | model against extracted | A |
 | Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs | all four, and the crossings | extracted | A, C |
-| LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.371–0.413 V | all four | extracted | A |
-| Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 178.6 mV (least) | tt, sample 1 | extracted | A |
-| Load headroom, above V_SDsat + 50 mV, 10 samples | load_headroom (own) | ≥ 0 mV | 126.8 mV (least); 71.3 mV at the crossings | tt, sample 2; ss_hot_bcs | extracted | A, C |
-| Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.204 (least); 0.141 at IREF +20 % | ss_cold, sample 5; ss_cold | extracted | A, C |
-| Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −3.0 to 4.6 mV | ff_cold, sample 9 (largest) | extracted | A |
+| LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.345–0.388 V; 0.335 V least at the crossings | all four; ss_hot_bcs | extracted | A, C |
+| Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 190.7 mV (least) | tt, sample 5 | extracted | A |
+| Load headroom, above V_SDsat + 50 mV, 10 samples | load_headroom (own) | ≥ 0 mV | 134.9 mV (least); 73.0 mV at the crossings | ss_hot, sample 4; ss_hot_bcs | extracted | A, C |
+| Steered share of the load current, 10 samples | steered_share (own) | ≥ 0.10 | 0.179 (least); 0.124 at IREF +20 % | ss_cold, sample 7; ss_cold, sample 8 | extracted | A, C |
+| Output common mode against VOCMREF, 10 samples | vocm_error (own) | ±10 mV | −4.2 to 5.4 mV | ff_cold, sample 4 (largest) | extracted | A |
 | Quad inversion coefficient at the balanced LO | — | (≈ 1) | 0.96 at tt | tt | extracted | C |
-| Supply current with EN low, reference excluded | off_current (own) | ≤ 1 µA at the four corners | 0.086 µA (largest); 0.0006–0.036 µA at the others | ss_hot | extracted | A |
-| Supply current with EN low at the crossings | — | (≤ 10 µA at ff_hot_lv) | 1.57 µA (largest) | ff, 85 °C, 1.08 V | extracted | C |
-| Wake-up from EN rising, LO running | wake_up (own) | ≤ 2 µs, every corner | 0.246 µs (longest); 0.142 µs (shortest) | ss_cold; ff_cold | extracted | A, C |
+| Supply current with EN low, reference excluded | off_current (own) | ≤ 1 µA at the four corners | 0.082 µA (largest); 0.0005–0.034 µA at the others | ss_hot | extracted | A |
+| Supply current with EN low at the crossings | — | (≤ 10 µA at ff_hot_lv) | 1.55 µA (largest) | ff, 85 °C, 1.08 V | extracted | C |
+| Wake-up from EN rising, LO running | wake_up (own) | ≤ 2 µs, every corner | 0.264 µs (longest); 0.148 µs (shortest) | ss_cold; ff_cold | extracted | A, C |
 | Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 12.02 dB (least) | ss_hot | extracted | A |
 
-Against the plan's aims beyond the specification (extracted core): the
-noise figure at tt is 10.09 dB against 10.5 dB and 11.75 dB at 85 °C
-against 12 dB, the power 3.51 mW against 4.0 mW (4.00 mW with IREF 20 %
-high against 5 mW), the gain at every corner and crossing at least
-10.32 dB against 10 dB, the LO at the quad gates at least 0.37 V against
-0.3 V, and the steered share at least 0.141 against 0.10, all met. Missed,
-each by little and each in `signoff/pending` with its attempts: the gain
-at tt, 13.19 dB against 13.3 dB (11.92 dB with IREF 20 % low against
-12 dB); the loads' share of F − 1, 3.79 against 3.6; the transistor IIP3
-at ss_cold, −7.04 dBm against −7 dBm. The LO-to-IF isolation lost about
-9 dB of its margin to the bleeders and the lighter quad (40.06 dB against
-49.38 dB before). It meets the project's 40 dB aim in run A by 0.06 dB,
-which is less than the figure moved when the power-down devices were
-added (39.75 dB before them), so the aim stays open
-(doc/notes/isolation-aim.md).
+Against the plan's aims beyond the specification (every block extracted):
+the noise figure at tt is 10.20 dB against 10.5 dB (11.75 dB at 85 °C
+against 12 dB, run H on the extracted core), the power 3.49 mW against
+4.0 mW (3.99 mW with IREF 20 % high against 5 mW), the gain at every
+corner and crossing at least 10.15 dB against 10 dB, the LO at the quad
+gates at least 0.335 V against 0.3 V, and the steered share at least 0.124
+against 0.10, all met. Missed, each by little and each in
+`signoff/pending` with its attempts: the gain at tt, 13.09 dB against
+13.3 dB (11.82 dB with IREF 20 % low against 12 dB); the loads' share of
+F − 1, 3.87 against 3.6; the transistor IIP3 at ss_cold, −7.06 dBm
+against −7 dBm. Drawing the LO buffer, the CMFB amplifier and the bias
+generator took 0.1 dB of gain at tt and 0.11 dB of noise figure. ISOLATION_SENTENCE
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the IP's pins,
 operating conditions and main curves. The aims of the plan still missed,

@@ -41,7 +41,7 @@ noise analysis). Runs:
 | LOP_IN, LON_IN | in | LO, 20 MHz below the channel, 300 mV differential peak EMF from 2 × 50 Ω; AC coupled on chip |
 | IFP, IFN | out | IF, differential, 1–20 MHz; common mode set on chip (0.73 V at tt, run A), load 1 pF per side |
 | IREF | in | 20 µA reference current into the pin (sunk to VSS by the bias generator's diode, which stays on the pin while EN is low) |
-| EN | in | power-down, CMOS level (VSS or VDD), high = on; draws only gate leakage (0.02–0.43 nA at the four corners with EN low, run A) |
+| EN | in | power-down, CMOS level (VSS or VDD), high = on; draws only gate leakage (0.02–0.37 nA at the four corners with EN low, run A) |
 
 While EN is low, IFP and IFN are held at VDD, each through a 1 µm PMOS.
 
@@ -61,22 +61,22 @@ While EN is low, IFP and IFN are held at VDD, each through a 1 µm PMOS.
 
 | figure | specification | value | corner | source | run |
 |---|---|---|---|---|---|
-| Conversion gain, 2.44 GHz → 20 MHz | ≥ 12 dB at tt | 13.19 dB | tt | extracted | A |
-| Conversion gain | ≥ 9 dB every corner | 11.50 dB least; 14.01, 14.42 dB | ss_hot; ff_cold, ss_cold | extracted | A |
+| Conversion gain, 2.44 GHz → 20 MHz | ≥ 12 dB at tt | 13.09 dB | tt | extracted | A |
+| Conversion gain | ≥ 9 dB every corner | 11.30 dB least; 13.94, 14.30 dB | ss_hot; ff_cold, ss_cold | extracted | A |
 | DSB noise figure, 1 MHz IF | ≤ 14 dB at tt | 10.09 dB | tt | estimate | A |
 | DSB noise figure, stretch | ≤ 11 dB (gates nothing) | 10.09 dB, met | tt | estimate | A |
-| DSB noise figure over the corners and crossings | — | 8.55–12.25 dB | ff_cold_wcs to ss_hot_bcs | estimate | H |
+| DSB noise figure over the corners and crossings | — | 8.55–12.25 dB | ff_cold_wcs to ss_hot_bcs | estimate, extracted core | H |
 | IIP3, tones at 2.44 and 2.445 GHz | ≥ −8 dBm every corner | −7.10 dBm least; −5.34, −6.05, −5.28 dBm | ss_cold; tt, ss_hot, ff_cold | model | A |
-| IIP3 of the transistors, same tones | — | −7.04 dBm least; −5.24, −5.99, −5.04 dBm | ss_cold; tt, ss_hot, ff_cold | extracted | A (and B) |
+| IIP3 of the transistors, same tones | — | −7.06 dBm least; −5.23, −6.03, −5.06 dBm | ss_cold; tt, ss_hot, ff_cold | extracted | B |
 | Model gain against the transistors | ≤ 1 dB every corner | 0.10 dB largest | ss_cold | model, extracted | A |
 | LO-to-IF isolation, worst of 10 mismatch samples | ≥ 35 dB every corner | 40.06 dB | ff_cold | extracted | A |
-| CMFB phase margin | ≥ 50° every corner | 67.6° least | ff_cold | extracted | A |
-| Power, LO buffer and IREF included | ≤ 5 mW at tt | 3.51 mW | tt | extracted | A |
+| CMFB phase margin | ≥ 50° every corner | 69.7° least | ff_cold | extracted | A |
+| Power, LO buffer and IREF included | ≤ 5 mW at tt | 3.49 mW | tt | extracted | A |
 | Start-up after a 1 µs supply ramp | ≤ 5 µs | 0 µs | every corner | extracted | A |
-| Input 1 dB compression point | — | −15.8 dBm; −16.0, −16.8 dBm (the output swings past the loads' fit range there) | tt; ss_hot, ss_cold | model | G |
+| Input 1 dB compression point | — | −15.8 dBm; −16.0, −16.8 dBm (the output swings past the loads' fit range there) | tt; ss_hot, ss_cold | model, extracted core | G |
 | Quad inversion coefficient, balanced LO | (≈ 1) | 0.96 | tt | extracted | C |
-| LO at the quad gates, differential peak | — | 0.371–0.413 V | every corner | extracted | A |
-| Core area (transconductor, bleeders, quad, loads, R_D, dummies) | — | 3994.4 µm² (49.5 × 80.6 µm) | — | layout | A |
+| LO at the quad gates, differential peak | — | 0.345–0.388 V | every corner | extracted | A |
+| Drawn area, five blocks (see Layout) | — | 14894 µm²; the core 3994 µm² (49.5 × 80.6 µm) | — | layout | A |
 
 ![conversion gain over the corners](img/gain_corners.png)
 
@@ -93,15 +93,15 @@ low).
 
 | corner | supply current with EN low (reference excluded) | wake-up time | source | run |
 |---|---|---|---|---|
-| tt | 0.036 µA | 0.174 µs | extracted | A |
-| ss_hot | 0.086 µA | 0.214 µs | extracted | A |
-| ff_cold | 0.029 µA | 0.142 µs | extracted | A |
-| ss_cold | 0.0006 µA | 0.246 µs | extracted | A |
-| ss_cold_hv | 0.0012 µA | 0.222 µs | extracted | C |
-| ff_hot_lv | 1.57 µA | 0.142 µs | extracted | C |
-| ss_hot_bcs | 0.086 µA | 0.170 µs | extracted | C |
-| ss_cold_bcs | 0.0006 µA | 0.186 µs | extracted | C |
-| ff_cold_wcs | 0.029 µA | 0.188 µs | extracted | C |
+| tt | 0.034 µA | 0.186 µs | extracted | A |
+| ss_hot | 0.082 µA | 0.230 µs | extracted | A |
+| ff_cold | 0.027 µA | 0.148 µs | extracted | A |
+| ss_cold | 0.0005 µA | 0.264 µs | extracted | A |
+| ss_cold_hv | 0.0011 µA | 0.234 µs | extracted | C |
+| ff_hot_lv | 1.55 µA | 0.148 µs | extracted | C |
+| ss_hot_bcs | 0.082 µA | 0.184 µs | extracted | C |
+| ss_cold_bcs | 0.0005 µA | 0.206 µs | extracted | C |
+| ff_cold_wcs | 0.027 µA | 0.198 µs | extracted | C |
 
 The project's own limits are 1 µA at the four corners above (10 µA as the
 aim at ff_hot_lv) and 2 µs (1 µs as the aim) for the wake-up. Most of the
@@ -116,8 +116,8 @@ the mixer twice, with EN low for 200 ns between.
 PMOS bleeders from VDD put half of it straight into the common-source
 nodes, so the quad and the loads carry the other half. Each quad device
 is 37.5 µm × 0.2 µm (L_eff 0.141 µm) and carries a quarter of its side's
-current at the balanced LO: an inversion coefficient near 1 (0.93–0.96
-at tt and ff_cold, run C). In moderate inversion the quad's flicker-noise
+current at the balanced LO: an inversion coefficient near 1 (0.96
+at tt and 1.02 at ff_cold, run C). In moderate inversion the quad's flicker-noise
 gain falls against its conversion gain while the common-source
 capacitance stays small (C. Enz, "Low-power Radio Design for the IoT",
 9. Mixers, "LO Gain" and "Input Referred DSB Noise"). Half the quad is
@@ -131,8 +131,8 @@ inside a window of the four-high stack (M1, the quad, the loads): the
 load PMOS's and the switches' drain conductances bend with the output
 voltage, and the common-mode feedback answers the transconductor's
 even-order beat through the steered loads and bleeders. Gain and IIP3
-trade dB for dB through R_D (3.1 kΩ): gain + IIP3 is about 8.0 dB at tt
-and 7.4 dB at ss_cold on the transistors (runs B and C), and the quad's
+trade dB for dB through R_D (3.1 kΩ): gain + IIP3 is about 7.9 dB at tt
+and 7.2 dB at ss_cold on the transistors (runs A and B), and the quad's
 V_DS at the LO peak sets it at ss_cold. The output common mode must stay
 in its window: a VOCMREF 90 mV low (the planted fault) takes the model's
 IIP3 under −8 dBm at three corners. The model carries each of these
@@ -140,11 +140,14 @@ IIP3 under −8 dBm at three corners. The model carries each of these
 
 ![two-tone fundamental and third-order product against input power](img/im3_power.png)
 
-**Noise.** At tt (estimate, run A) the loads make 3.79 of F − 1 (2.89
-thermal, 0.90 flicker), the transconductor 2.39, the quad 1.62 (0.68 and
-0.94), the bleeders 0.91 (thermal), R_D 0.47. Over the corners and
-crossings (run H) the estimate runs from 8.5 dB (ff_cold with slow
-passives) to 12.3 dB (ss_hot with fast passives):
+**Noise.** At tt (estimate, run A) the loads make 3.87 of F − 1 (2.96
+thermal, 0.91 flicker), the transconductor 2.40, the quad 1.79 (0.74 and
+1.05), the bleeders 0.91 (thermal), R_D 0.48; the LO buffer, the bias
+generator and the CMFB amplifier make less than 0.0001 each, their noise
+reaching the output in common mode. The figure is 10.20 dB. Over the
+corners and crossings (run H, on the extracted core alone, where tt gave
+10.09 dB) the estimate runs from 8.5 dB (ff_cold with slow passives) to
+12.3 dB (ss_hot with fast passives):
 
 | corner | NF estimate | corner | NF estimate |
 |---|---|---|---|
@@ -156,7 +159,7 @@ passives) to 12.3 dB (ss_hot with fast passives):
 
 A transient injection with the LO running reads the quad gate's transfer
 1.5 dB above the estimate (run D); scaled by it, the estimate at tt would
-be 10.25 dB (doc/notes/noise-gate-transfer-bled-core.md).
+be 10.25 dB on the extracted core (doc/notes/noise-gate-transfer-bled-core.md).
 
 ![noise shares by block](img/noise_shares.png)
 
