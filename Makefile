@@ -38,9 +38,11 @@ unit:
 
 # The drawn blocks' configurations run beside the whole mixer's, one core
 # each; their outputs are printed once all have ended, and any that failed
-# fails the target.
+# fails the target. The mixer's run takes 12 jobs on 8 cores: signoff shares
+# its jobs among the planted faults, and at 8 the model fault ran its four
+# corners two at a time, in two rounds of 8 minutes.
 BLOCK_CONFIGS := $(filter-out signoff/mixer.toml,$(CONFIGS))
-MIXER_JOBS ?= 8
+MIXER_JOBS ?= 12
 
 signoff: gds
 	@mkdir -p build/blocks; rm -f build/blocks/*; \
