@@ -99,18 +99,18 @@ block extracted (noise bench, tree 4177970).
 | Voltage conversion gain, 2.44 GHz → 20 MHz | conv_gain_tt | ≥ 12 dB, tt | 13.09 dB | tt | extracted | A |
 | Voltage conversion gain | conv_gain | ≥ 9 dB, every corner | 11.30 dB (least); 14.30 dB (most) | ss_hot; ss_cold | extracted | A |
 | Voltage conversion gain at the crossings | — | (≥ 9 dB) | 10.15 dB (least) | ss, 85 °C, bcs passives | extracted | C |
-| DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 10.09 dB | tt | estimate | A, D |
-| DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 10.09 dB, met with 0.91 dB | tt | estimate | A |
+| DSB noise figure, 1 MHz IF | nf_dsb | ≤ 14 dB, tt | 10.20 dB | tt | estimate | A, D |
+| DSB noise figure, stretch | nf_dsb_stretch | ≤ 11 dB (gates nothing) | 10.20 dB, met with 0.80 dB | tt | estimate | A |
 | DSB noise figure over the corners and crossings | — | — | 8.55–12.25 dB; 11.75 dB at tt and 85 °C | ff_cold_wcs to ss_hot_bcs | estimate, extracted core | H |
-| IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | −7.10 dBm (least); −5.34; −6.05; −5.28 dBm | ss_cold; tt; ss_hot; ff_cold | model | A |
+| IIP3 | iip3 | ≥ −8 dBm, every corner, from the model | −7.01 dBm (least); −5.23; −6.03; −5.05 dBm | ss_cold; tt; ss_hot; ff_cold | model | A |
 | IIP3 of the transistors (two tones, −40 and −37 dBm) | — (stands beside iip3) | — | −5.23; −6.03; −5.06; −7.06 dBm | tt; ss_hot; ff_cold; ss_cold | extracted | B |
 | IIP3 of the transistors at the crossings | — | — | −5.48 to −6.29 dBm | five crossings | extracted | C |
-| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 40.06 dB | ff_cold, sample 4 | extracted | A |
+| LO-to-IF isolation, worst of 10 samples | lo_if_isolation | ≥ 35 dB, every corner | 39.91 dB | ff_cold, sample 4 | extracted | A |
 | CMFB phase margin, worst of balanced and switched LO, loop broken at the amplifier's input | cmfb_phase_margin | ≥ 50°, every corner | 69.7° | ff_cold | extracted | A |
 | CMFB loop gain at DC | cmfb_dc_gain (own) | ≥ 40 dB | 57.7 dB; 57.5 dB at the crossings | ss_hot; ss_hot_bcs | extracted | A, C |
 | Power, LO buffer and IREF included | power | ≤ 5 mW, tt | 3.49 mW (3.99 mW with IREF 20 % high) | tt | extracted | A (C) |
-| Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | 0.10 dB (largest) | ss_cold | model against extracted | A |
-| Model IIP3 against the transistor two-tone | model_iip3_agreement (own) | ≤ 1 dB | 0.24 dB (largest) | ff_cold | model against extracted | A |
+| Model gain against the circuit | model_gain_error | ≤ 1 dB, every corner | 0.09 dB (largest) | ss_cold | model against extracted | A |
+| Model IIP3 against the transistor two-tone | model_iip3_agreement (own) | ≤ 1 dB | 0.04 dB (largest) | ss_cold | model against extracted | A |
 | Start-up after a 1 µs supply ramp | startup | ≤ 5 µs, every corner | 0 µs | all four, and the crossings | extracted | A, C |
 | LO at the quad gates, differential peak | lo_swing (own) | ≥ 0.25 V | 0.345–0.388 V; 0.335 V least at the crossings | all four; ss_hot_bcs | extracted | A, C |
 | Quad headroom at the LO peak, above 0.1 V, 10 samples | quad_headroom (own) | ≥ 0 mV | 190.7 mV (least) | tt, sample 5 | extracted | A |
@@ -121,7 +121,7 @@ block extracted (noise bench, tree 4177970).
 | Supply current with EN low, reference excluded | off_current (own) | ≤ 1 µA at the four corners | 0.082 µA (largest); 0.0005–0.034 µA at the others | ss_hot | extracted | A |
 | Supply current with EN low at the crossings | — | (≤ 10 µA at ff_hot_lv) | 1.55 µA (largest) | ff, 85 °C, 1.08 V | extracted | C |
 | Wake-up from EN rising, LO running | wake_up (own) | ≤ 2 µs, every corner | 0.264 µs (longest); 0.148 µs (shortest) | ss_cold; ff_cold | extracted | A, C |
-| Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 12.02 dB (least) | ss_hot | extracted | A |
+| Gain of the drawn core alone (core bench) | core_gain (own, core.toml) | ≥ 9 dB | 12.01 dB (least) | ss_hot | extracted core alone | A |
 
 Against the plan's aims beyond the specification (every block extracted):
 the noise figure at tt is 10.20 dB against 10.5 dB (11.75 dB at 85 °C
@@ -134,7 +134,10 @@ against 0.10, all met. Missed, each by little and each in
 13.3 dB (11.82 dB with IREF 20 % low against 12 dB); the loads' share of
 F − 1, 3.87 against 3.6; the transistor IIP3 at ss_cold, −7.06 dBm
 against −7 dBm. Drawing the LO buffer, the CMFB amplifier and the bias
-generator took 0.1 dB of gain at tt and 0.11 dB of noise figure. ISOLATION_SENTENCE
+generator took 0.1 dB of gain at tt and 0.11 dB of noise figure. The LO-to-IF isolation lost about 9 dB of its margin
+to the bleeders and the lighter quad (49.38 dB before them) and now misses
+the project's 40 dB aim by 0.09 dB (39.91 dB in run A; 40.06 dB with the
+core alone extracted), which stays open (doc/notes/isolation-aim.md).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the IP's pins,
 operating conditions and main curves. The aims of the plan still missed,

@@ -63,13 +63,13 @@ While EN is low, IFP and IFN are held at VDD, each through a 1 µm PMOS.
 |---|---|---|---|---|---|
 | Conversion gain, 2.44 GHz → 20 MHz | ≥ 12 dB at tt | 13.09 dB | tt | extracted | A |
 | Conversion gain | ≥ 9 dB every corner | 11.30 dB least; 13.94, 14.30 dB | ss_hot; ff_cold, ss_cold | extracted | A |
-| DSB noise figure, 1 MHz IF | ≤ 14 dB at tt | 10.09 dB | tt | estimate | A |
-| DSB noise figure, stretch | ≤ 11 dB (gates nothing) | 10.09 dB, met | tt | estimate | A |
+| DSB noise figure, 1 MHz IF | ≤ 14 dB at tt | 10.20 dB | tt | estimate | A |
+| DSB noise figure, stretch | ≤ 11 dB (gates nothing) | 10.20 dB, met | tt | estimate | A |
 | DSB noise figure over the corners and crossings | — | 8.55–12.25 dB | ff_cold_wcs to ss_hot_bcs | estimate, extracted core | H |
-| IIP3, tones at 2.44 and 2.445 GHz | ≥ −8 dBm every corner | −7.10 dBm least; −5.34, −6.05, −5.28 dBm | ss_cold; tt, ss_hot, ff_cold | model | A |
+| IIP3, tones at 2.44 and 2.445 GHz | ≥ −8 dBm every corner | −7.01 dBm least; −5.23, −6.03, −5.05 dBm | ss_cold; tt, ss_hot, ff_cold | model | A |
 | IIP3 of the transistors, same tones | — | −7.06 dBm least; −5.23, −6.03, −5.06 dBm | ss_cold; tt, ss_hot, ff_cold | extracted | B |
-| Model gain against the transistors | ≤ 1 dB every corner | 0.10 dB largest | ss_cold | model, extracted | A |
-| LO-to-IF isolation, worst of 10 mismatch samples | ≥ 35 dB every corner | 40.06 dB | ff_cold | extracted | A |
+| Model gain against the transistors | ≤ 1 dB every corner | 0.09 dB largest | ss_cold | model, extracted | A |
+| LO-to-IF isolation, worst of 10 mismatch samples | ≥ 35 dB every corner | 39.91 dB | ff_cold | extracted | A |
 | CMFB phase margin | ≥ 50° every corner | 69.7° least | ff_cold | extracted | A |
 | Power, LO buffer and IREF included | ≤ 5 mW at tt | 3.49 mW | tt | extracted | A |
 | Start-up after a 1 µs supply ramp | ≤ 5 µs | 0 µs | every corner | extracted | A |

@@ -157,3 +157,31 @@ the last printed digit in conversion (13.0886 dB), isolation (70.127 dB),
 power_down (0.186 us, 0.0341 uA) and the noise bench's transients
 (10.201 dB). The .ac and .noise decks of the noise bench keep the default
 solver, since KLU breaks .noise. The windows were not shortened.
+
+## CI over 30 minutes with every block extracted
+
+**Seen:** `bash .ci/run` on a clean clone of c9ad2e2 (8 cores, nothing else
+running) took 2647 s and 279 CPU minutes, every configuration SIGNOFF PASS.
+The mixer's spec check took 1702 s (conversion 44 runs, 4245 s of run time
+in all; isolation 40 runs, 4649 s; the model bench 4 runs of about 680 s,
+two cores each during its two-tone; power_down 4 runs, 765 s; noise
+402 s), and its faults about 18 minutes: signoff shared the 8 jobs among
+the three faults, so the model fault ran its four corners two at a time,
+in two rounds of about 8 minutes.
+
+**Tried:**
+
+- The mixer's run at 12 jobs, so that each fault gets four: the model
+  fault then runs its corners in one round.
+- The measured runs' largest step at 20 ps instead of 10 ps: the LO at
+  the quad gates read 2.3 % low (0.364 V against 0.3726 V) and the gain
+  0.04 dB low at tt. Rejected.
+- The isolation bench's window checked on its own two halves (60 LO
+  periods each, at 0.50 mV, the conversion bench's slope of 1 mV per 121
+  periods), so that its measured run is one window: the output common
+  mode moved 0.51 mV (window at 150 ns) and 0.53 mV (window at 200 ns,
+  after a 200 ns settling run) between the halves at ss_hot. The kick of
+  the handover from the coarse run lies in the window. Rejected.
+
+What is left is the cost of the devices themselves. The rows' samples and
+windows were kept; CI's time stands in signoff/pending (ci-time).

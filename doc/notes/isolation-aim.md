@@ -31,3 +31,14 @@ in CI on 423d77f. The 40 dB aim is met there by 0.06 dB, less than that
 change, so it stays open in the pending list. The cause of the change was
 not looked into: the new devices carry mismatch draws of their own, and the
 clamp, active at ff_cold, now has switches in its strings.
+
+## With every block drawn
+
+CI on c9ad2e2, with the LO buffer, the CMFB amplifier, the bias generator
+and the enable cell extracted beside the core, gave 39.91 dB at ff_cold
+sample 4 (41.45 dB at tt, 43.92 dB at ss_hot, 41.14 dB at ss_cold, worst of
+10 samples each): the aim is missed by 0.09 dB, where it was met by
+0.06 dB with the core alone extracted. The LO at the quad gates fell 7 %
+with the drawn buffer, which moves the quad's commutation of the DC
+difference at its inputs; the cause of the last 0.15 dB has not been
+separated from the new mismatch draws of the drawn blocks' devices.
