@@ -180,8 +180,9 @@ in two rounds of about 8 minutes.
   periods each, at 0.50 mV, the conversion bench's slope of 1 mV per 121
   periods), so that its measured run is one window: the output common
   mode moved 0.51 mV (window at 150 ns) and 0.53 mV (window at 200 ns,
-  after a 200 ns settling run) between the halves at ss_hot. The kick of
-  the handover from the coarse run lies in the window. Rejected.
+  after a 200 ns settling run) between the halves at ss_hot. Both windows
+  start at the handover from the coarse run, which the conversion bench's
+  first measured IF period takes up. Rejected.
 
 What is left is the cost of the devices themselves. The rows' samples and
 windows were kept; CI's time stands in signoff/pending (ci-time).
