@@ -113,13 +113,7 @@ INNER = set(TWIN[1:9] + TWIN[10:11] + VOCM[1:4] + VOCM[5:9])  # joins with no ta
 WANT, ENDS, DEVICES = cell_devices("bias_gen")
 RES = [(pins[0], pins[1], par["w"], par["l"], par["b"], pins[2])
        for pins, model, par in DEVICES.values() if model == "rppd"]
-drawn, ends = {}, []
-for kind, cols, gates, *_ in NROWS + PROWS:
-    cols, gates = split(cols), split(gates)
-    for k, v in fingers(cols, gates, kind).items():
-        k = (k[0], k[1], k[2], round(k[3], 4), k[4])
-        drawn[k] = drawn.get(k, 0) + v
-    ends += dummies(cols, gates, kind)
+drawn, ends = drawn_devices([(split(cols), split(gates), kind) for kind, cols, gates, *_ in NROWS + PROWS])
 assert drawn == WANT, (sorted(set(drawn.items()) ^ set(WANT.items())))
 assert sorted(ends) == sorted(ENDS), "row-end dummies differ from cells/bias_gen.spice"
 

@@ -64,11 +64,7 @@ OTHER = {k: (pins, par) for k, (pins, _, par) in DEVICES.items()}
 XM5 = ("sg13_lv_nmos", "VBN", ("NT", "VSS"), 4.0, 1.0)
 XSPC = ("sg13_lv_pmos", "EN", ("PCM", "VDD"), 1.0, 0.13)
 ROWS = [(PAIR_COLS, PAIR_GATES, PAIR)] + [(c, gt, PMIR) for c, gt in PMIR_NETS] + [(NMIR_COLS, NMIR_GATES, NMIR)]
-_drawn, _ends = {XM5: 1, XSPC: 1}, []
-for cols, gates, kind in ROWS:
-    for k, v in fingers(cols, gates, kind).items():
-        _drawn[k] = _drawn.get(k, 0) + v
-    _ends += dummies(cols, gates, kind)
+_drawn, _ends = drawn_devices(ROWS, {XM5: 1, XSPC: 1})
 assert _drawn == WANT, (sorted(_drawn.items()), sorted(WANT.items()))
 assert sorted(_ends) == sorted(ENDS), "row-end dummies differ from cells/cmfb.spice"
 assert OTHER["XRZ"] == (["PCM", "NZ", "VSS"], {"w": "1u", "l": "9.5u", "b": "0"}), OTHER["XRZ"]

@@ -240,6 +240,19 @@ def fingers(cols, gates, kind):  # {(model, gate, drain/source pair, wf, l): fin
     return found
 
 
+def drawn_devices(rows, extra=None):
+    """The fingers and the row-end dummies of (cols, gates, kind) rows, as
+    cell_devices gives a cell's, to compare the drawing with the netlist;
+    `extra` holds devices drawn outside the rows."""
+    drawn, ends = dict(extra or {}), []
+    for cols, gates, kind in rows:
+        for k, v in fingers(cols, gates, kind).items():
+            k = (k[0], k[1], k[2], round(k[3], 4), k[4])
+            drawn[k] = drawn.get(k, 0) + v
+        ends += dummies(cols, gates, kind)
+    return drawn, ends
+
+
 def dummies(cols, gates, kind):  # (model, net, wf, l) of each shorted end finger
     return [("sg13_lv_" + kind["cell"], gate, kind["wf"], kind["l"])
             for a, gate, b in zip(cols, gates, cols[1:]) if a == b == gate]

@@ -92,11 +92,7 @@ ROWS = [(FULL_COLS, FULL_GATES, TAIL_UNIT)] * 2 + [(SIDE_COLS, SIDE_GATES, TAIL_
 WANT, ENDS, DEVICES = cell_devices("lo_buffer")
 RES = {k: (par["w"], par["l"], par["b"]) for k, (pins, model, par) in DEVICES.items() if model == "rppd"}
 assert all(DEVICES[k][0][2] == "VSS" for k in RES), "an rppd not over the substrate"
-_drawn, _ends = {}, []
-for cols, gates, kind in ROWS:
-    for k, v in fingers(cols, gates, kind).items():
-        _drawn[k] = _drawn.get(k, 0) + v
-    _ends += dummies(cols, gates, kind)
+_drawn, _ends = drawn_devices(ROWS)
 assert _drawn == WANT, (sorted(_drawn.items()), sorted(WANT.items()))
 assert sorted(_ends) == sorted(ENDS), (sorted(_ends), sorted(ENDS))
 assert sorted(RES) == ["XRL1", "XRL2", "XRR", "XRS"], RES

@@ -131,11 +131,7 @@ def schematic():
 WANT, ENDS, R_D = schematic()
 ROWS = [(GM_COLS, GM_GATES, GM), (Q1_COLS, quad_gates(Q1_COLS), QUAD), (Q2_COLS, quad_gates(Q2_COLS), QUAD),
         (B_COLS, B_GATES, BLEED), (S_COLS, S_GATES, STEER)] + [(F_COLS, F_GATES, FIXED)] * 3
-_drawn, _ends = {}, []
-for cols, gates, kind in ROWS:
-    for k, v in fingers(cols, gates, kind).items():
-        _drawn[k] = _drawn.get(k, 0) + v
-    _ends += dummies(cols, gates, kind)
+_drawn, _ends = drawn_devices(ROWS)
 assert _drawn == WANT, (sorted(_drawn.items()), sorted(WANT.items()))
 assert sorted(_ends) == sorted(ENDS), "row-end dummies differ from cells/mixer_core.spice"
 assert len(set(R_D)) == 1 and len(R_D) == 2, R_D
