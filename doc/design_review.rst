@@ -277,9 +277,12 @@ Runs named below:
        ngspice's transient fallback; the wake-up transient starts at that
        operating point and ends 350 ns after it (doc/notes/power-down.md).
        The drawn blocks' configurations run beside the mixer's, one core
-       each (make signoff), and the transient decks take the KLU solver,
-       the same figures in 82 s at tt (doc/notes/bench-cpu-time.md); no
-       window was shortened
+       each, the mixer's at 12 jobs so that its faults run their corners in
+       one round (make signoff), and the transient decks take the KLU
+       solver, the same figures in 82 s at tt; a 20 ps step and a shorter
+       isolation window were tried and rejected
+       (doc/notes/bench-cpu-time.md). CI still takes CI_WALL against
+       the 30 minutes (pending ci-time)
      - CI's time in the README, A
    * - CMFB phase margin read at PCM (found while building)
      - the Miller capacitor's local loop stays closed at a PCM break: af1589b

@@ -192,13 +192,14 @@ the LO-drive plot.
 
 Every block with transistors is drawn, DRC clean and LVS matched by its
 own `signoff run signoff/BLOCK.toml` (run A); the input networks are not
-drawn. The figures are signoff's BLOCK.area_um2 and BLOCK.wiring_fF.
+drawn. The figures are signoff's BLOCK.area_um2 and BLOCK.wiring_fF and
+the block benches' own.
 
 | block | size | area | extracted wiring |
 |---|---|---|---|
 | core (`mixer_core`) | 49.5 × 80.6 µm | 3994 µm² | 451 fF; 63 fF on each common-source net, 104 fF on each output |
 | LO buffer (`lo_buffer`) | 39.1 × 52.7 µm | 2062 µm² | 184 fF; 10.8 fF on each of LOP and LON |
-| CMFB amplifier (`cmfb`) | 57.3 × 35.6 µm | 2042 µm² | 101 fF, with C_c's bottom plate (12.6 fF) on VOCM |
+| CMFB amplifier (`cmfb`) | 57.3 × 35.6 µm | 2042 µm² | 101 fF; 16.6 fF from VOCM to the substrate, most of it C_c's bottom plate (12.7 fF estimated from its Metal5 before drawing) |
 | bias generator (`bias_gen`) | 45.7 × 147.6 µm | 6746 µm² | 676 fF |
 | enable cell (`enable`) | 5.2 × 9.6 µm | 50 µm² | 3.4 fF |
 | all five | | 14894 µm² | 1416 fF |
