@@ -281,7 +281,7 @@ Runs named below:
        one round (make signoff), and the transient decks take the KLU
        solver, the same figures in 82 s at tt; a 20 ps step and a shorter
        isolation window were tried and rejected
-       (doc/notes/bench-cpu-time.md). CI still takes CI_WALL against
+       (doc/notes/bench-cpu-time.md). CI still takes 2339 s against
        the 30 minutes (pending ci-time)
      - CI's time in the README, A
    * - CMFB phase margin read at PCM (found while building)

@@ -286,21 +286,22 @@ the model in its bench; `.ci/run` installs what a registry gives and calls
 
 ## CI
 
-`bash .ci/run` on a clean clone of commit CI_COMMIT with an empty HOME,
-8 cores, nothing else running: CI_WALL of wall time and CI_CPU CPU minutes
-(`/usr/bin/time`), over the plan's 30 minutes (pending ci-time). `make
+`bash .ci/run` on a clean clone of commit 3ee416d with an empty HOME,
+8 cores, nothing else running: 2339 s (39 min) of wall time and 295.1 CPU
+minutes (17573 s user and 132 s system, `/usr/bin/time`), over the plan's
+30 minutes (pending ci-time). `make
 signoff` runs the five drawn blocks' configurations beside the mixer's, one
 core each, and the mixer's at 12 jobs. `signoff run signoff/mixer.toml`
-took CI_SPEC for its spec check (every whole-mixer bench on the five
+took 1793 s for its spec check (every whole-mixer bench on the five
 extracted blocks, the mismatch rows over 10 samples at four corners, the
 model bench at four corners with its transistor conversion and two-tone,
-the noise bench and the power-down bench) and CI_FAULTS for its faults (the
+the noise bench and the power-down bench) and 523 s for its faults (the
 swapped CMFB inputs caught by startup; the string switches on the wrong
 polarity of EN caught by off_current; the VOCMREF string drawn at the wrong
 length caught by iip3 from the model). The block configurations ran DRC,
 LVS, the extraction and their own rows, and the core's its layout fault.
 The extraction lists every finger and dummy as a device, which doubled the
-cost of each whole-mixer run (doc/notes/bench-cpu-time.md). CI_TESTS unit
+cost of each whole-mixer run (doc/notes/bench-cpu-time.md). 386 unit
 tests, one of them a listed expected failure (the power-down bench reports
 an IF lost in LO ripple as not settled rather than as missing). Verdicts:
 SIGNOFF PASS for mixer, core, lo_buffer, cmfb, bias_gen and enable. This

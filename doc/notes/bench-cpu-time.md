@@ -184,5 +184,8 @@ in two rounds of about 8 minutes.
   start at the handover from the coarse run, which the conversion bench's
   first measured IF period takes up. Rejected.
 
+With the mixer's run at 12 jobs, CI on 3ee416d took 2339 s and 295 CPU
+minutes: the spec check 1793 s (the oversubscribed machine costs it about
+5 %), the faults 523 s, with the model fault's four corners in one round.
 What is left is the cost of the devices themselves. The rows' samples and
 windows were kept; CI's time stands in signoff/pending (ci-time).
