@@ -199,7 +199,7 @@ device by the EKV interpolation, forward minus reverse, with a DIBL term;
 the loads' current against V_SD and the steered gate; R_D and the outputs'
 capacitance; the CMFB amplifier as its transfer from VOCM to PCM. The
 command bench `model` (`fagim.model`) fits every parameter at each corner
-from sweeps of the netlist that the sign-off gives (the extracted core),
+from sweeps of the netlist that the sign-off gives (every drawn block extracted),
 each fit against a bound on its residual, compiles the model, runs it
 behind the kit's `rf_input` with the LO buffer's own waveform at the quad
 gates, and runs the transistor conversion and two-tone on the same netlist
