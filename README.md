@@ -60,11 +60,11 @@ between the blocks.
 | EN | in | power-down, CMOS level (VSS or VDD), high = on |
 
 With EN low every bias line sits at its rail and the mixer draws
-at most 0.086 µA from VDD at the four corners of CI (ss_hot, run A; the
-reference excluded), and 1.57 µA at the hot, fast crossing at 1.08 V
+at most 0.082 µA from VDD at the four corners of CI (ss_hot, run A; the
+reference excluded), and 1.55 µA at the hot, fast crossing at 1.08 V
 (run C). Raising EN with the LO running brings the output common mode
-within 10 mV and the IF within 0.5 dB of their settled values in 0.14 to
-0.25 µs (run A; 0.14 to 0.22 µs at the crossings, run C).
+within 10 mV and the IF within 0.5 dB of their settled values in 0.15 to
+0.26 µs (run A; 0.15 to 0.23 µs at the crossings, run C).
 
 ## Results
 
