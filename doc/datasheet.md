@@ -144,7 +144,9 @@ IIP3 under −8 dBm at three corners. The model carries each of these
 thermal, 0.91 flicker), the transconductor 2.40, the quad 1.79 (0.74 and
 1.05), the bleeders 0.91 (thermal), R_D 0.48; the LO buffer, the bias
 generator and the CMFB amplifier make less than 0.0001 each, their noise
-reaching the output in common mode. The figure is 10.20 dB. Over the
+reaching the output in common mode: at the first frozen phase they make
+46 % and 36 % of the density on each common-source node and under 1e-7 of
+it across the outputs (the noise runs of run A, read by source). The figure is 10.20 dB. Over the
 corners and crossings (run H, on the extracted core alone, where tt gave
 10.09 dB) the estimate runs from 8.5 dB (ff_cold with slow passives) to
 12.3 dB (ss_hot with fast passives):
