@@ -328,6 +328,7 @@ Runs named below:
        their channel alone, so that a polarity slip is still read;
        split_gate moves every finger of the CMFB's input device;
        bias_op a command bench
+       (doc/notes/benches-on-drawn-blocks.md)
      - tests/test_devices.py, tests/test_bias_op.py, tests/test_netlist.py,
        tests/test_power_down.py; power_down, cmfb_loop and the noise bench
        on the extracted blocks, A
@@ -341,6 +342,7 @@ Runs named below:
        (the VOCMREF string's unit length, which LVS cannot see), and is
        rebuilt by make gds; tests/test_startup.py checks that the swap still
        applies to both
+       (doc/notes/benches-on-drawn-blocks.md)
      - faults check of signoff/mixer.toml, A
    * - Segmented strings carry a head per unit (found while drawing)
      - bias_gen's strings cut into 1/11 and 1/9 of their lengths: ten
